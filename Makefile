@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/viecol.toml
+CORNER ?= tt
+
+.PHONY: all function blocks test signoff clean
+
+all: test
+
+# Whole circuit at one corner: frequency and swing
+function:
+	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+
+# Block benches while designing
+blocks:
+	for bench in bank_block var_block bias_block buf_block; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+"""Amplitude trim at 27 C and 1.5 V, then swing and supply current at the corner."""
+
+import sys
+
+from viecol import procedure, sim, trim, waveform
+
+
+def main():
+    signoff = sim.Signoff.from_environment()
+    readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
+    code = procedure.amplitude_trim(readings)
+
+    # At typical the tester's sweep is the corner's sweep
+    corner = readings if procedure.at_trim_conditions(signoff) else procedure.amplitude_sweep(signoff, "corner", at_trim=False)
+
+    swing, icc_ma = corner[code]
+    if swing is None:
+        raise waveform.MeasureError(f"the trimmed amplitude code {code} does not oscillate at {signoff.corner}")
+    sim.emit("trim_code", code)
+    sim.emit("swing_mvpp", 1e3 * swing)
+    sim.emit("icc_ma", icc_ma)
+    for each, (each_swing, each_icc) in corner.items():
+        if each_swing is not None:
+            sim.emit(f"swing_code{each}_mvpp", 1e3 * each_swing)
+        sim.emit(f"icc_code{each}_ma", each_icc)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, waveform.MeasureError, trim.TrimError) as error:
+        print(f"amplitude: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,25 @@
+Viecol tank resonance per band code at the tuning extremes
+.param band=0 amp=4 vtune=0 en_start=0 ten=1u
+.include ../spice/vco.spice
+.include fixture.spice
+
+* Core held off, so the tank is only loaded by the disabled pair
+Iprobe xvco.tankp xvco.tankn dc 0 ac 1
+
+.control
+set num_threads=1
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam band=$code
+  alterparam vtune=0
+  reset
+  ac lin 801 3g 7g
+  let phase = ph(v(xvco.tankp) - v(xvco.tankn))
+  meas ac f_{$code}_lo_hz when phase=0
+  alterparam vtune=1.2
+  reset
+  ac lin 801 3g 7g
+  let phase = ph(v(xvco.tankp) - v(xvco.tankn))
+  meas ac f_{$code}_hi_hz when phase=0
+end
+.endc
+.end

@@ -1,0 +1,99 @@
+Viecol buffer block, swing, current and tank loading
+
+.param tank_peak=0.4 enable=1
+
+* Supplies
+* The buffer has its own vcc source, so its current is read alone
+Vcc vcc 0 {vdd}
+Vcc_buffer vcc_buffer 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* Buffer bias from the bias block at amplitude code 4
+Iref_source pref 0 100u
+Xmirror_in pref pref vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
+Xmirror_out iref pref vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
+Ramp2 vddd amp2 1k
+Ramp1 0 amp1 1k
+Ramp0 0 amp0 1k
+Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias
+
+* Tank drive
+* Antiphase sines at 5 GHz around 1.35 V through 10 ohm, with the sense sources at the pins
+Vtankp tank_drive_p 0 dc 1.35 ac 0.5 sin(1.35 {tank_peak} 5g 0 0 0)
+Vtankn tank_drive_n 0 dc 1.35 ac 0.5 180 sin(1.35 {tank_peak} 5g 0 0 180)
+Rtankp tank_drive_p tank_sense_p 10
+Rtankn tank_drive_n tank_sense_n 10
+Vsensep tank_sense_p tankp 0
+Vsensen tank_sense_n tankn 0
+
+* Enable through 1 kohm
+Ven en_drive 0 {vddd*enable}
+Ren en_drive en 1k
+
+* Prescaler load
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+Rloadp outp 0 2k
+Rloadn outn 0 2k
+
+Xdut tankp tankn vbuf en outp outn vcc_buffer 0 vco_buf
+
+.control
+set num_threads=1
+
+* Tank loading at 5 GHz
+op
+ac lin 3 4.9g 5.1g
+let admittance = i(vsensep)/v(tankp)
+let cin = imag(admittance)/(2*pi*frequency)*1e15
+let rin = 1/real(admittance)/1e3
+meas ac cin_ff find cin at=5g
+meas ac rin_kohm find rin at=5g
+
+* Swing and current at 0.4 V per side
+tran 2p 10n 0 2p
+let out_diff = v(outp) - v(outn)
+meas tran out_max max out_diff from=8n to=10n
+meas tran out_min min out_diff from=8n to=10n
+let out_mvpp = (out_max - out_min)*1000
+echo "out_mvpp = $&out_mvpp"
+meas tran icc_avg avg i(vcc_buffer) from=8n to=10n
+let icc_ma = -icc_avg*1000
+echo "icc_ma = $&icc_ma"
+* Large-signal input resistance from the power taken at the fundamental
+let tank_power = (v(tankp) - 1.35)*i(vsensep)
+meas tran input_power avg tank_power from=8n to=10n
+let rin_large_kohm = 0.4*0.4/2/input_power/1e3
+echo "rin_large_kohm = $&rin_large_kohm"
+
+* Swing, current and follower stress at 0.8 V per side
+alterparam tank_peak = 0.8
+reset
+tran 2p 10n 0 2p
+let out_diff = v(outp) - v(outn)
+meas tran out_max_large max out_diff from=8n to=10n
+meas tran out_min_large min out_diff from=8n to=10n
+let out_large_mvpp = (out_max_large - out_min_large)*1000
+echo "out_large_mvpp = $&out_large_mvpp"
+meas tran icc_avg_large avg i(vcc_buffer) from=8n to=10n
+let icc_large_ma = -icc_avg_large*1000
+echo "icc_large_ma = $&icc_large_ma"
+let tank_power = (v(tankp) - 1.35)*i(vsensep)
+meas tran input_power_large avg tank_power from=8n to=10n
+let rin_large_08_kohm = 0.8*0.8/2/input_power_large/1e3
+echo "rin_large_08_kohm = $&rin_large_08_kohm"
+let vce = v(vcc_buffer) - v(outp)
+meas tran vce_peak_v max vce from=8n to=10n
+let vbc = v(xdut.basep) - v(vcc_buffer)
+meas tran vbc_peak_v max vbc from=8n to=10n
+
+* Current with en low, tank still driven
+alterparam tank_peak = 0.4
+alterparam enable = 0
+reset
+tran 2p 10n 0 2p
+meas tran icc_off_avg avg i(vcc_buffer) from=8n to=10n
+let icc_off_ua = -icc_off_avg*1e6
+echo "icc_off_ua = $&icc_off_ua"
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Trim at 27 C and 1.5 V, then the mid-tuning frequency at the supply and temperature extremes."""
+
+import sys
+
+from viecol import measure, procedure, sim, trim, waveform
+
+TARGET_GHZ = 5.15
+
+# Both supplies sit low together or high together
+EXTREMES = [("low_cold", 1.35, 1.14, -40.0), ("low_hot", 1.35, 1.14, 105.0),
+            ("high_cold", 1.65, 1.26, -40.0), ("high_hot", 1.65, 1.26, 105.0)]
+
+
+def frequency_at(signoff, label, amp, band, vcc, vddd, temp):
+    deck = sim.Deck(f"Viecol drift {label}", params={"amp": amp, "band": band}, lines=[sim.KICK],
+                    control=sim.kick_transient(f"drift_{label}.txt"))
+    deck.temp, deck.vdd, deck.vddd = temp, vcc, vddd
+    sim.run(deck, signoff, f"drift_{label}")
+    trace = waveform.read_wrdata(signoff.folder / f"drift_{label}.txt")
+    start, stop = sim.KICK_WINDOW_NS
+    return measure.oscillation(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9).frequency / 1e9
+
+
+def main():
+    signoff = sim.Signoff.from_environment()
+    amp = procedure.amplitude_trim(procedure.amplitude_sweep(signoff, "trim", at_trim=True))
+    frequencies = procedure.band_sweep(signoff, "band", amp)
+    band = trim.band_code_by_search(frequencies, TARGET_GHZ)
+    trimmed = frequencies[band]
+
+    # Any die lands within half the local step of the target, whatever this one's residual
+    neighbours = [frequencies[code] for code in (band - 1, band + 1) if code in frequencies]
+    half_step_pct = 50 * max(abs(trimmed - other) for other in neighbours) / TARGET_GHZ
+    residual_pct = 100 * (trimmed - TARGET_GHZ) / TARGET_GHZ
+    mapping_pct = max(0.0, abs(residual_pct) - half_step_pct)
+
+    shifts = {label: frequency_at(signoff, label, amp, band, vcc, vddd, temp)
+              for label, vcc, vddd, temp in EXTREMES}
+    worst_label, worst_shift = measure.largest_magnitude({label: 100 * (value - trimmed) / TARGET_GHZ for label, value in shifts.items()})
+    _, measured_pct = measure.largest_magnitude({label: 100 * (value - TARGET_GHZ) / TARGET_GHZ for label, value in shifts.items()})
+    print(f"largest shift at {worst_label}", file=sys.stderr)
+
+    sim.emit("error_pct", half_step_pct + mapping_pct + abs(worst_shift))
+    sim.emit("measured_error_pct", abs(measured_pct))
+    sim.emit("band_code", band)
+    sim.emit("amp_code", amp)
+    sim.emit("trimmed_ghz", trimmed)
+    sim.emit("half_step_pct", half_step_pct)
+    sim.emit("shift_pct", abs(worst_shift))
+    for label, value in shifts.items():
+        sim.emit(f"f_{label}_ghz", value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, waveform.MeasureError, trim.TrimError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,17 @@
+Viecol whole circuit at band 8, amplitude 4, mid tuning
+.param band=8 amp=4 vtune=0.6 en_start=1 ten=1n
+.include ../spice/vco.spice
+.include fixture.spice
+
+* Initial condition from a 100 ps current kick across the tank, about 0.4 V differential
+Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 2p 25n 0 2p
+wrdata function.txt v(outp) v(outn)
+.endc
+.end

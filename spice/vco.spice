@@ -1,0 +1,22 @@
+* vco
+.subckt vco vcc vddd gnd iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn
+
+Xcore tankp tankn ct vb en vcc vddd gnd vco_core
+Xind tankp tankn ct vco_ind
+Xbank tankp tankn band3 band2 band1 band0 vmid vddd gnd vco_bank
+Xvar tankp tankn vtune vmid gnd vco_var
+Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
+Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf
+
+* Tank wiring between the blocks
+* About 150 um of top-metal bus per side from core to bank, varactor and buffer
+Xwtankp tankp gnd cparasitic c=12f
+Xwtankn tankn gnd cparasitic c=12f
+Xwct ct gnd cparasitic c=4f
+
+* Bias routing
+Xwvb vb gnd cparasitic c=6f
+Xwvbuf vbuf gnd cparasitic c=6f
+Xwvmid vmid gnd cparasitic c=8f
+Xwvtune vtune gnd cparasitic c=5f
+.ends vco

@@ -1,0 +1,130 @@
+import math
+
+import pytest
+
+from viecol.trim import TrimError, amplitude_code, band_code_by_search, band_code_from_reading
+
+# swing readings, mVpp at codes 0 to 7
+KNEE = [212.0, 305.0, 431.0, 562.0, 641.0, 668.0, 675.0, 679.0]
+NO_KNEE = [100.0, 200.0, 300.0, 400.0, 500.0, 600.0, 700.0, 800.0]
+
+# band readings, GHz at mid tuning, falling with code
+FALLING = {code: 5.70 - 0.09 * code for code in range(16)}
+RISING = {code: 4.35 + 0.09 * code for code in range(16)}
+
+
+def db_below(reference, db):
+    return reference * 10 ** (-db / 20)
+
+
+# amplitude
+
+def test_knee_picks_first_code_within_1_db():
+    # 1 dB below 679 is 605.2, so code 4 (641) is kept and code 3 (562) is not
+    assert amplitude_code(list(enumerate(KNEE))) == 4
+    assert amplitude_code(dict(enumerate(KNEE))) == 4
+
+
+def test_no_knee_picks_largest():
+    assert amplitude_code(list(enumerate(NO_KNEE))) == 7
+
+
+def test_largest_first_or_last():
+    assert amplitude_code(list(enumerate(NO_KNEE))) == 7
+    assert amplitude_code(list(enumerate(reversed(NO_KNEE)))) == 0
+
+
+@pytest.mark.parametrize("db, code", [(0.99, 6), (1.01, 7), (1.5, 7)])
+def test_window_is_1_db_in_voltage(db, code):
+    # at 1.5 dB the swing is 0.75 dB down in power, which must not count
+    readings = [100.0, 200.0, 300.0, 400.0, 500.0, 600.0, db_below(700.0, db), 700.0]
+    assert amplitude_code(list(enumerate(readings))) == code
+
+
+def test_dead_codes_are_skipped():
+    readings = [0.0, 0.0, 0.0, 655.0, 670.0, 675.0, 677.0, 678.0]
+    assert amplitude_code(list(enumerate(readings))) == 3
+
+
+@pytest.mark.parametrize(
+    "readings, reason",
+    [
+        (list(enumerate(KNEE[:7])), "7 swing readings"),
+        (list(enumerate(KNEE + [680.0])), "9 swing readings"),
+        ([(0, 212.0), (1, 305.0), (1, 431.0)] + list(enumerate(KNEE))[3:], "repeat"),
+        ([(1, 305.0), (0, 212.0)] + list(enumerate(KNEE))[2:], "in order"),
+        ([(float(code), swing) for code, swing in enumerate(KNEE)], "not all integers"),
+        (list(enumerate(KNEE[:5] + [-668.0] + KNEE[6:])), "negative"),
+        (list(enumerate(KNEE[:5] + [math.nan] + KNEE[6:])), "not finite"),
+        (list(enumerate(KNEE[:5] + ["abc"] + KNEE[6:])), "not a number"),
+        (list(enumerate([swing / 1000 for swing in KNEE])), "volts"),
+        (list(enumerate([swing * 1000 for swing in KNEE])), "not mVpp"),
+        (list(enumerate([0.0] * 8)), "no amplitude code oscillates"),
+    ],
+)
+def test_bad_swing_readings_fail(readings, reason):
+    with pytest.raises(TrimError, match=reason):
+        amplitude_code(readings)
+
+
+# band by search
+
+def test_search_nearest_code_either_direction():
+    # falling: code 6 is 5.16 GHz, code 7 is 5.07 GHz
+    assert band_code_by_search(FALLING) == 6
+    # rising: code 9 is 5.16 GHz, code 8 is 5.07 GHz
+    assert band_code_by_search(RISING) == 9
+
+
+@pytest.mark.parametrize("target, code", [(5.12, 6), (5.11, 7), (4.00, 15), (6.00, 0)])
+def test_search_target_between_codes(target, code):
+    assert band_code_by_search(FALLING, target) == code
+
+
+@pytest.mark.parametrize(
+    "change, reason",
+    [
+        (lambda readings: readings.pop(15), "exactly 0 to 15"),
+        (lambda readings: readings.update({16: 4.0}), "exactly 0 to 15"),
+        (lambda readings: readings.update({3: math.nan}), "not finite"),
+        (lambda readings: readings.update({3: 5.43e9}), "not a frequency in GHz"),
+        (lambda readings: readings.update({3: 5430.0}), "not a frequency in GHz"),
+        (lambda readings: readings.update({3: 0.0}), "not a frequency in GHz"),
+    ],
+)
+def test_bad_band_readings_fail(change, reason):
+    readings = dict(FALLING)
+    change(readings)
+    with pytest.raises(TrimError, match=reason):
+        band_code_by_search(readings)
+
+
+def test_search_target_in_mhz_fails():
+    with pytest.raises(TrimError, match="target"):
+        band_code_by_search(FALLING, 5150.0)
+
+
+# band from one reading
+
+def ratio_model(code, reference_ghz):
+    return reference_ghz * FALLING[code] / FALLING[8]
+
+
+@pytest.mark.parametrize("reading, code", [(5.00, 6), (5.05, 7)])
+def test_reading_moves_the_code(reading, code):
+    # at 5.00 GHz code 6 predicts 5.181 and code 7 5.090; at 5.05 code 7 predicts 5.141
+    assert band_code_from_reading(reading, ratio_model) == code
+
+
+@pytest.mark.parametrize(
+    "reading, model, reason",
+    [
+        (5.0e9, ratio_model, "band 8 reading"),
+        (5.0, lambda code, reference: ratio_model(code, reference) * 1e9, "not a frequency in GHz"),
+        (5.0, lambda code, reference: math.nan, "not finite"),
+        (5.0, lambda code, reference: ratio_model(code, reference) * 1.02, "against a reading"),
+    ],
+)
+def test_bad_reading_or_model_fails(reading, model, reason):
+    with pytest.raises(TrimError, match=reason):
+        band_code_from_reading(reading, model)

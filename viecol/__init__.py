@@ -1,0 +1,1 @@
+"""Viecol measurement, model and trim code."""

@@ -1,0 +1,63 @@
+"""Steps that several command benches share: sweeps at the tester's conditions and the trim."""
+
+import sys
+
+from viecol import measure, sim, trim, waveform
+
+AMPLITUDE_CODES = range(8)
+BAND_CODES = range(16)
+REFERENCE_MA = 0.1
+
+
+def _oscillation(signoff, file, start, stop, what):
+    """The oscillation in the late window, or None where the R6 guard refuses it."""
+    trace = waveform.read_wrdata(signoff.folder / file)
+    try:
+        return measure.oscillation(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9)
+    except waveform.MeasureError as error:
+        print(f"{what}: {error}", file=sys.stderr)
+        return None
+
+
+def amplitude_sweep(signoff, name, at_trim, band=8):
+    """Swing and vcc current at every amplitude code, band 8, mid tuning; None for a code that does not run."""
+    deck = sim.Deck(f"Viecol amplitude sweep {name}", params={"band": band}, lines=[sim.KICK])
+    start, stop = sim.KICK_WINDOW_NS
+    for code in AMPLITUDE_CODES:
+        deck.control += [f"alterparam amp={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt"),
+                         f"meas tran icc_pin_{code} avg i(vmacro_vcc) from={start}n to={stop}n"]
+    if at_trim:
+        sim.trim_conditions(deck)
+    log = sim.run(deck, signoff, name)
+
+    results = {}
+    for code in AMPLITUDE_CODES:
+        icc_ma = 1e3 * sim.measured(log, f"icc_pin_{code}") + REFERENCE_MA
+        found = _oscillation(signoff, f"{name}_{code}.txt", start, stop, f"amplitude code {code} ({name})")
+        results[code] = (found.swing if found else None, icc_ma)
+    return results
+
+
+def amplitude_trim(readings):
+    """The tester reads no swing from a code that does not oscillate."""
+    return trim.amplitude_code({code: 1e3 * (swing or 0.0) for code, (swing, _) in readings.items()})
+
+
+def band_sweep(signoff, name, amp, codes=BAND_CODES):
+    """Mid-tuning frequency of each band code at the tester's conditions, in GHz."""
+    deck = sim.trim_conditions(sim.Deck(f"Viecol band sweep {name}", params={"amp": amp}, lines=[sim.KICK]))
+    start, stop = sim.KICK_WINDOW_NS
+    for code in codes:
+        deck.control += [f"alterparam band={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt")]
+    sim.run(deck, signoff, name)
+    frequencies = {}
+    for code in codes:
+        found = _oscillation(signoff, f"{name}_{code}.txt", start, stop, f"band code {code} ({name})")
+        if found is None:
+            raise waveform.MeasureError(f"band code {code} does not oscillate at the tester's conditions")
+        frequencies[code] = found.frequency / 1e9
+    return frequencies
+
+
+def at_trim_conditions(signoff):
+    return (signoff.temp, signoff.vdd, signoff.vddd) == (sim.TRIM_TEMP_C, sim.TRIM_VCC, sim.TRIM_VDDD)

@@ -1,0 +1,142 @@
+"""Tester trim from readings at 27 C and 1.5 V."""
+
+from __future__ import annotations
+
+import math
+from collections.abc import Callable, Iterable, Mapping
+
+AMPLITUDE_CODES = tuple(range(8))
+BAND_CODES = tuple(range(16))
+REFERENCE_BAND = 8
+TARGET_GHZ = 5.15
+LIMITING_WINDOW_DB = 1.0
+
+# plausible units
+SWING_RANGE_MVPP = (1.0, 10000.0)
+FREQUENCY_RANGE_GHZ = (1.0, 20.0)
+
+# The model must give back the reading it was calibrated on, within the
+# specification's model agreement of 1 %.
+MODEL_TOLERANCE = 0.01
+
+
+class TrimError(Exception):
+    """Readings that the trim cannot trust."""
+
+
+def _is_code(code) -> bool:
+    return isinstance(code, int) and not isinstance(code, bool)
+
+
+def _finite(value, what: str) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what}: {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{what}: {value} is not finite")
+    return value
+
+
+# amplitude
+
+def _checked_swings(readings: Mapping[int, float] | Iterable[tuple[int, float]]) -> list[tuple[int, float]]:
+    pairs = list(readings.items()) if isinstance(readings, Mapping) else list(readings)
+    if len(pairs) != len(AMPLITUDE_CODES):
+        raise TrimError(f"{len(pairs)} swing readings, exactly {len(AMPLITUDE_CODES)} needed (codes 0 to 7)")
+
+    codes = [code for code, _ in pairs]
+    if not all(_is_code(code) for code in codes):
+        raise TrimError(f"amplitude codes {codes} are not all integers")
+    repeated = sorted({code for code in codes if codes.count(code) > 1})
+    if repeated:
+        raise TrimError(f"amplitude codes {codes} repeat {repeated}")
+    if codes != list(AMPLITUDE_CODES):
+        raise TrimError(f"amplitude codes {codes}, 0 to 7 in order needed")
+
+    swings = [(code, _finite(swing, f"amplitude code {code}")) for code, swing in pairs]
+    negative = [code for code, swing in swings if swing < 0]
+    if negative:
+        raise TrimError(f"negative swing at amplitude codes {negative}")
+
+    low, high = SWING_RANGE_MVPP
+    values = [swing for _, swing in swings]
+    if max(values) == 0:
+        raise TrimError("every swing is zero, so no amplitude code oscillates")
+    if max(values) < low:
+        raise TrimError(f"every swing is below {low:g}, which looks like volts where mVpp is needed")
+    if max(values) > high:
+        raise TrimError(f"swing of {max(values):g} above {high:g}, which is not mVpp")
+    return swings
+
+
+def amplitude_code(readings: Mapping[int, float] | Iterable[tuple[int, float]]) -> int:
+    """Lowest amplitude code within 1 dB of the largest swing (mVpp, codes 0 to 7)."""
+    swings = _checked_swings(readings)
+    largest = max(swing for _, swing in swings)
+    within = [
+        code
+        for code, swing in swings
+        if swing > 0 and 20 * math.log10(largest / swing) <= LIMITING_WINDOW_DB
+    ]
+    return within[0]
+
+
+# band
+
+def _checked_frequencies(frequencies: Mapping[int, float], source: str) -> dict[int, float]:
+    codes = list(frequencies)
+    if not all(_is_code(code) for code in codes):
+        raise TrimError(f"{source} band codes {codes} are not all integers")
+    if sorted(codes) != list(BAND_CODES):
+        raise TrimError(f"{source} band codes {sorted(codes)}, exactly 0 to 15 needed")
+
+    low, high = FREQUENCY_RANGE_GHZ
+    checked = {}
+    for code in BAND_CODES:
+        frequency = _finite(frequencies[code], f"{source} band {code}")
+        if not low <= frequency <= high:
+            raise TrimError(f"{source} band {code}: {frequency:g} is not a frequency in GHz")
+        checked[code] = frequency
+    return checked
+
+
+def _checked_ghz(value, what: str) -> float:
+    value = _finite(value, what)
+    low, high = FREQUENCY_RANGE_GHZ
+    if not low <= value <= high:
+        raise TrimError(f"{what}: {value:g} is not a frequency in GHz")
+    return value
+
+
+def band_code_by_search(frequencies: Mapping[int, float], target_ghz: float = TARGET_GHZ) -> int:
+    """Band code whose reading (GHz, mid tuning) lies nearest the target."""
+    frequencies = _checked_frequencies(frequencies, "measured")
+    target_ghz = _checked_ghz(target_ghz, "target")
+
+    # ties go to the lower code
+    return min(BAND_CODES, key=lambda code: (abs(frequencies[code] - target_ghz), code))
+
+
+def band_code_from_reading(
+    reference_ghz: float,
+    model: Callable[[int, float], float],
+    target_ghz: float = TARGET_GHZ,
+) -> int:
+    """Band code nearest the target, from one band 8 reading and a model.
+
+    model(code, reference_ghz) gives the frequency in GHz at mid tuning that
+    the model predicts for a code, on a part that reads reference_ghz at band 8.
+    """
+    reference_ghz = _checked_ghz(reference_ghz, f"band {REFERENCE_BAND} reading")
+    predicted = _checked_frequencies(
+        {code: model(code, reference_ghz) for code in BAND_CODES}, "model"
+    )
+
+    error = predicted[REFERENCE_BAND] / reference_ghz - 1
+    if abs(error) > MODEL_TOLERANCE:
+        raise TrimError(
+            f"model gives {predicted[REFERENCE_BAND]:.4f} GHz at band {REFERENCE_BAND} against a "
+            f"reading of {reference_ghz:.4f} GHz ({error * 100:+.2f} %)"
+        )
+    return band_code_by_search(predicted, target_ghz)
