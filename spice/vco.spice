@@ -3,7 +3,7 @@
 
 Xcore tankp tankn ct vb en vcc vddd gnd vco_core
 Xind tankp tankn ct vco_ind
-Xbank tankp tankn band3 band2 band1 band0 vmid vddd gnd vco_bank
+Xbank tankp tankn band3 band2 band1 band0 vddd gnd vco_bank
 Xvar tankp tankn vtune vmid gnd vco_var
 Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
 Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf

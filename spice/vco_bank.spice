@@ -1,31 +1,22 @@
 * vco_bank
-* 4-bit binary switched-capacitor band bank, one side per unit: 1, 2, 4 and 8 units
-* per side for band0..band3. A band bit of 1 closes the switches: more capacitance,
-* lower frequency.
 
-* One unit, one side. Off: the tank sees Cs in series with the drain node's own
-* capacitance (about 17 fF: switch junction and overlap, bias resistor, wire), 12.8 fF;
-* on: Cs through about 24 ohm, 48.9 fF. No extra divider cap is needed.
-.subckt vco_bank_unit tank gate vmid gnd
-* Cs 5.66 um square, 49 fF: on minus off is 36 fF per unit. Cs/(Cs + Cd) is 0.74,
-* so 0.8 V peak on the tank puts 0.59 V peak on the drain, around vmid
-Xcs tank drain cap_cmim w=5.66u l=5.66u
-* Switch 27 um, 8 fingers of 3.375 um at l = 0.13 um: about 24 ohm on (680 ohm um at 1.2 V),
-* Q 31 at 4.4 GHz; its drain capacitance is the whole shunt arm of the divider
+* One unit, one side
+.subckt vco_bank_unit tank gate gate_bar gnd
+* 55 fF, about 41 fF on minus off; Cs/(Cs + Cdrain) puts three quarters of the tank swing on the drain
+Xcs tank drain cap_cmim w=6.04u l=6.04u
+* 27 um for about 24 ohm on, a unit Q near 30 at 4.4 GHz; its drain capacitance is the shunt arm
 Xsw drain gate gnd gnd sg13_lv_nmos w=27u l=0.13u ng=8 as=6.14p ad=5.13p ps=37.39u pd=30.04u
-* Drain bias 106 kohm (rhigh 0.5 um by 2 x 16 um, one bend): holds the off drain at vmid,
-* and loads the off unit to a Q of about 70 at 5 GHz
-Xrb drain vmid gnd rhigh w=0.5u l=16u b=1
-* Wire load of the drain node
-Xwd drain gnd cparasitic c=0.3f
+* The drain is biased from the unit's own inverted gate through two 200 kohm legs, so an off
+* drain sits at vddd/2 and an on drain draws no bias current. A bias to a shared vmid would
+* pull that node to ground through every closed switch.
+Xrtop gate_bar drain gnd rhigh w=0.5u l=73.5u b=0
+Xrbottom drain gnd gnd rhigh w=0.5u l=73.5u b=0
+Xwdrain drain gnd cparasitic c=0.5f
 .ends vco_bank_unit
 
-.subckt vco_bank tankp tankn band3 band2 band1 band0 vmid vddd gnd
+.subckt vco_bank tankp tankn band3 band2 band1 band0 vddd gnd
 
-* Gate drivers on vddd, two inverters a bit (non-inverting). The first is small and is the
-* only load on the band input; the second drives the switch gates of both sides, whose
-* antiphase drain couplings cancel on the shared gate net. Its size follows the bit
-* (gate load 54 um of switch per unit pair), so every bit settles in a few ns.
+* Input inverters
 Xi0n nb0 band0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xi0p nb0 band0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xi1n nb1 band1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -34,8 +25,8 @@ Xi2n nb2 band2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 Xi2p nb2 band2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xi3n nb3 band3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xi3p nb3 band3 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Second stage: 1 um / 2 um for bits 0 and 1 (54 and 108 um of gate), 2 / 4 um for bit 2
-* (216 um), 4 / 8 um for bit 3 (432 um)
+
+* Gate drivers, sized to the bit's switch gate
 Xd0n gate0 nb0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd0p gate0 nb0 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xd1n gate1 nb1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -46,48 +37,48 @@ Xd3n gate3 nb3 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 Xd3p gate3 nb3 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Units, tankp side
-Xu0p0 tankp gate0 vmid gnd vco_bank_unit
-Xu1p0 tankp gate1 vmid gnd vco_bank_unit
-Xu1p1 tankp gate1 vmid gnd vco_bank_unit
-Xu2p0 tankp gate2 vmid gnd vco_bank_unit
-Xu2p1 tankp gate2 vmid gnd vco_bank_unit
-Xu2p2 tankp gate2 vmid gnd vco_bank_unit
-Xu2p3 tankp gate2 vmid gnd vco_bank_unit
-Xu3p0 tankp gate3 vmid gnd vco_bank_unit
-Xu3p1 tankp gate3 vmid gnd vco_bank_unit
-Xu3p2 tankp gate3 vmid gnd vco_bank_unit
-Xu3p3 tankp gate3 vmid gnd vco_bank_unit
-Xu3p4 tankp gate3 vmid gnd vco_bank_unit
-Xu3p5 tankp gate3 vmid gnd vco_bank_unit
-Xu3p6 tankp gate3 vmid gnd vco_bank_unit
-Xu3p7 tankp gate3 vmid gnd vco_bank_unit
+Xu0p0 tankp gate0 nb0 gnd vco_bank_unit
+Xu1p0 tankp gate1 nb1 gnd vco_bank_unit
+Xu1p1 tankp gate1 nb1 gnd vco_bank_unit
+Xu2p0 tankp gate2 nb2 gnd vco_bank_unit
+Xu2p1 tankp gate2 nb2 gnd vco_bank_unit
+Xu2p2 tankp gate2 nb2 gnd vco_bank_unit
+Xu2p3 tankp gate2 nb2 gnd vco_bank_unit
+Xu3p0 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p1 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p2 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p3 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p4 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p5 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p6 tankp gate3 nb3 gnd vco_bank_unit
+Xu3p7 tankp gate3 nb3 gnd vco_bank_unit
 
 * Units, tankn side
-Xu0n0 tankn gate0 vmid gnd vco_bank_unit
-Xu1n0 tankn gate1 vmid gnd vco_bank_unit
-Xu1n1 tankn gate1 vmid gnd vco_bank_unit
-Xu2n0 tankn gate2 vmid gnd vco_bank_unit
-Xu2n1 tankn gate2 vmid gnd vco_bank_unit
-Xu2n2 tankn gate2 vmid gnd vco_bank_unit
-Xu2n3 tankn gate2 vmid gnd vco_bank_unit
-Xu3n0 tankn gate3 vmid gnd vco_bank_unit
-Xu3n1 tankn gate3 vmid gnd vco_bank_unit
-Xu3n2 tankn gate3 vmid gnd vco_bank_unit
-Xu3n3 tankn gate3 vmid gnd vco_bank_unit
-Xu3n4 tankn gate3 vmid gnd vco_bank_unit
-Xu3n5 tankn gate3 vmid gnd vco_bank_unit
-Xu3n6 tankn gate3 vmid gnd vco_bank_unit
-Xu3n7 tankn gate3 vmid gnd vco_bank_unit
+Xu0n0 tankn gate0 nb0 gnd vco_bank_unit
+Xu1n0 tankn gate1 nb1 gnd vco_bank_unit
+Xu1n1 tankn gate1 nb1 gnd vco_bank_unit
+Xu2n0 tankn gate2 nb2 gnd vco_bank_unit
+Xu2n1 tankn gate2 nb2 gnd vco_bank_unit
+Xu2n2 tankn gate2 nb2 gnd vco_bank_unit
+Xu2n3 tankn gate2 nb2 gnd vco_bank_unit
+Xu3n0 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n1 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n2 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n3 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n4 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n5 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n6 tankn gate3 nb3 gnd vco_bank_unit
+Xu3n7 tankn gate3 nb3 gnd vco_bank_unit
 
-* Wire loads: tank bus along 15 units per side, gate nets
-Xwtp tankp gnd cparasitic c=4f
-Xwtn tankn gnd cparasitic c=4f
-Xwg0 gate0 gnd cparasitic c=1f
-Xwg1 gate1 gnd cparasitic c=1.5f
-Xwg2 gate2 gnd cparasitic c=2.5f
-Xwg3 gate3 gnd cparasitic c=4f
-Xwb0 nb0 gnd cparasitic c=0.5f
-Xwb1 nb1 gnd cparasitic c=0.5f
-Xwb2 nb2 gnd cparasitic c=0.5f
-Xwb3 nb3 gnd cparasitic c=0.5f
+* Wire loads
+Xwnb0 nb0 gnd cparasitic c=1f
+Xwgate0 gate0 gnd cparasitic c=2f
+Xwnb1 nb1 gnd cparasitic c=2f
+Xwgate1 gate1 gnd cparasitic c=4f
+Xwnb2 nb2 gnd cparasitic c=3f
+Xwgate2 gate2 gnd cparasitic c=8f
+Xwnb3 nb3 gnd cparasitic c=4f
+Xwgate3 gate3 gnd cparasitic c=16f
+Xwtankp tankp gnd cparasitic c=6f
+Xwtankn tankn gnd cparasitic c=6f
 .ends vco_bank

@@ -72,10 +72,10 @@ echo "side_mismatch_ff = $&sided"
 
 * Stress: 0.8 V peak per side, antiphase, 5 GHz, at vtune 0 and 1.2 V (the extremes), and
 * at 0.3, 0.6 and 0.9 V for the large-signal capacitance along the tuning curve
-* The RF model's non-quasi-static nodes hold the step near 75 fs at vtune 1.2 V with
-* reltol 1e-4 (60 s a corner); at 1e-3 the peaks agree within 0.1 mV and the
-* large-signal capacitance within 0.05 fF, in 8 s (set after each reset, which restores
-* the deck's options)
+* The RF model's non-quasi-static nodes hold the step near 75 fs at vtune 0.9 V and up
+* with reltol 1e-4: the five transients take 67 s at tt. At 1e-3 they take 18 s, and the
+* peaks agree within 0.1 mV and the large-signal capacitance within 0.1 fF. The option is
+* set after each reset, which restores the deck's options.
 alterparam tamp=0.8
 foreach v 0 3 6 9 12
   let vv = $v/10
