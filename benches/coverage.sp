@@ -1,5 +1,7 @@
 Viecol band coverage over all codes at the tuning extremes
-.param band=0 amp=4 vtune=0 en_start=1 ten=1n
+
+* Amplitude code 6, the one that the trim picks at typical
+.param band=0 amp=6 vtune=0 en_start=1 ten=1n
 .include ../spice/vco.spice
 .include fixture.spice
 

@@ -26,7 +26,8 @@ def noise_density(signoff, amp, band):
     """Input-referred current noise across the tank at 5 GHz, with the core enabled."""
     deck = sim.Deck("Viecol noise at the tank", params={"amp": amp, "band": band},
                     lines=["Iseed_probe xvco.tankp xvco.tankn dc 0 ac 1"],
-                    control=[NOISE_SWEEP, "setplot noise1", f'echo "inoise_density = $&inoise_spectrum[{NOISE_INDEX}]"'])
+                    control=[NOISE_SWEEP, "setplot noise1", f"let density = inoise_spectrum[{NOISE_INDEX}]",
+                             'echo "inoise_density = $&density"'])
     log = sim.run(deck, signoff, f"noise_{band}")
     density = sim.measured(log, "inoise_density")
     if not np.isfinite(density) or density <= 0:

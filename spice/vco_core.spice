@@ -14,12 +14,14 @@ Xcbp basep gnd cap_cmim w=36u l=36u
 Xcbn basen gnd cap_cmim w=36u l=36u
 
 * Colpitts divider
-* C1 0.6 pF and C2 1.1 pF give n = 0.35 for the Vce swing. The emitter's 1/gm shunts C2,
-* so the negative conductance peaks at gm = w (C1 + C2): 1.7 pF puts that peak near 1.4 mA.
-Xc1p tankp emitp cap_cmim w=19.8u l=19.8u
-Xc1n tankn emitn cap_cmim w=19.8u l=19.8u
-Xc2p emitp gnd cap_cmim w=26.9u l=26.9u
-Xc2n emitn gnd cap_cmim w=26.9u l=26.9u
+* C1 0.7 pF and C2 1.3 pF give n = 0.35 for the Vce swing. The emitter's 1/gm shunts C2,
+* so the negative conductance peaks at gm = w (C1 + C2), near 1.5 mA here, and its peak
+* w C1 C2 / 2 (C1 + C2) grows only with the series capacitance. That takes the band's
+* whole fixed-capacitance budget.
+Xc1p tankp emitp cap_cmim w=21.4u l=21.4u
+Xc1n tankn emitn cap_cmim w=21.4u l=21.4u
+Xc2p emitp gnd cap_cmim w=29.2u l=29.2u
+Xc2n emitn gnd cap_cmim w=29.2u l=29.2u
 
 * Tail resistors
 * 105 ohm plus the 15 ohm switch sets about 1.2 mA at the mid trim code

@@ -1,24 +1,12 @@
-bank_block
-* Block bench of vco_bank alone.
-* Each tank node is driven from its own source at 1.3 V DC, AC 1 V in antiphase (the
-* differential drive that the tank gives it), so the admittance of one side is
-* -i(source) / 1 V; C = Im(Y) / w and Q = Im(Y) / Re(Y), at 5 GHz and, at code 15,
-* 4.4 GHz (the bottom of the band). Codes 0 1 2 4 8 15, and 7 for the 7 to 8 step.
-* The band inputs come from vddd-level sources through 1 kohm; vmid is vddd / 2, as the
-* bias divider gives it.
-* A transient at code 0 and code 15 with 0.8 V peak per side at 5 GHz reads the largest
-* voltage between two terminals of every sg13_lv device (mos_peak_v) and the largest
-* swing of a switch drain around its DC (node_swing_v), and the large-signal capacitance
-* of one side at that swing (c_ls_code*_ff).
+Viecol band bank alone, per-side capacitance, Q and device stress
 
-Xbank tankp tankn band3 band2 band1 band0 vmid vddd 0 vco_bank
+Xbank tankp tankn band3 band2 band1 band0 vddd 0 vco_bank
 
 .param c0=0 c1=0 c2=0 c3=0 tamp=0
 Vtp tankp 0 dc 1.3 ac 1 sin(1.3 {tamp} 5g)
 Vtn tankn 0 dc 1.3 ac 1 180 sin(1.3 {-tamp} 5g)
 
 Vdd vddd 0 {vddd}
-Vmid vmid 0 {vddd/2}
 Vb0 b0s 0 {c0*vddd}
 Vb1 b1s 0 {c1*vddd}
 Vb2 b2s 0 {c2*vddd}

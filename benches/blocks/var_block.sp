@@ -1,13 +1,4 @@
-var_block
-* Block bench of vco_var alone.
-* Each tank node is driven from its own source at 1.3 V DC, AC 1 V in antiphase, so the
-* admittance of one side is -i(source) / 1 V; C = Im(Y) / w and Q = Im(Y) / Re(Y) at 5 GHz.
-* vtune comes from a source through 10 kohm; vmid is vddd / 2, as the bias divider gives it.
-* A transient with 0.8 V peak per side at 5 GHz, at vtune 0 and 1.2 V (and 0.3, 0.6, 0.9),
-* reads the largest voltage between two terminals of the sg13_lv varactors (mos_peak_v),
-* the largest swing of a varactor gate around its DC (node_swing_v), and the large-signal
-* capacitance of one side at that swing (c_ls_*, dvar_ls_ff), which is what the
-* oscillator sees.
+Viecol varactor alone, capacitance over vtune, Q and device stress
 
 Xvar tankp tankn vtune vmid 0 vco_var
 
@@ -72,17 +63,12 @@ echo "side_mismatch_ff = $&sided"
 
 * Stress: 0.8 V peak per side, antiphase, 5 GHz, at vtune 0 and 1.2 V (the extremes), and
 * at 0.3, 0.6 and 0.9 V for the large-signal capacitance along the tuning curve
-* The RF model's non-quasi-static nodes hold the step near 75 fs at vtune 0.9 V and up
-* with reltol 1e-4: the five transients take 67 s at tt. At 1e-3 they take 18 s, and the
-* peaks agree within 0.1 mV and the large-signal capacitance within 0.1 fF. The option is
-* set after each reset, which restores the deck's options.
 alterparam tamp=0.8
 foreach v 0 3 6 9 12
   let vv = $v/10
   set sv = $&vv
   alterparam vt=$sv
   reset
-  option reltol=1e-3
   tran 2p 3n
   let vt = v(vtune)
   let pk = vecmax(abs(vt))

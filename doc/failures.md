@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure we met while building the circuit, with its cause and the fix. Figures are from schematic simulations at tt unless the entry says otherwise.
+
+## Inductor coupled the wrong way
+
+The first whole-core run oscillated at 10.3 GHz instead of about 6 GHz. Both halves of vco_ind were written from the tank node to the tap, so a differential current entered one dotted end and left the other, and the mutual term subtracted. The differential mode then saw 0.3 nH per side. We now write the tankn half from the tap outward, so a current from tankp to tankn enters both dotted ends.
+
+## Initial condition across the tank
+
+A `.ic` of 0.4 V across the tank made the first nanosecond swing by 9 V. The operating point holds the pinned voltages across the coil's 3.8 ohm, so the coil starts with about 100 mA of DC current. The benches now start the tank with a 100 ps current kick of 2 mA across it, about 0.4 V of differential charge, from the normal operating point.
+
+## Too little divider capacitance
+
+With C1 + C2 at 1 pF, the core started at tt but the small-signal tank impedance at slow_hot, band 8, code 4 had a positive real part, so it would not start from noise. The emitter's 1/gm (about 20 ohm) is below the reactance of C2, so the negative conductance gm C1 C2 / ((gm + 1/Re)^2/w^2 + (C1 + C2)^2) had passed its peak at gm = w (C1 + C2). C1 and C2 were raised to 0.6 and 1.1 pF, which puts the peak near 1.4 mA per side.
+
+## Band bank pulled vmid to ground
+
+The varactor's tuning range fell from 4 % at band 0 to 1 % at band 8. Each bank unit biased its drain from vmid through 106 kohm, so every closed switch drew about 6 uA from the 6 uA vmid divider, and vmid fell towards ground. The varactor gates then sat near 0 V and stayed depleted. Each unit now biases its drain from its own inverted gate drive through two 200 kohm legs, so an off drain sits at vddd/2 and an on drain draws nothing. vco_bank no longer takes vmid.
+
+## Varactor RF model too slow for the benches
+
+With 17 to 20 repeated varactor cells in the kit's RF model (rfmode 1), one 25 ns transient of the whole circuit ran for more than 10 minutes, because the non-quasi-static nodes hold the time step near 75 fs. The varactor is now one 240 um device per side in the quasi-static model, and the transient takes about 25 s. That model reads the varactor Q at about 340 where the RF model gives 50 to 60, so the tank Q in the transient benches is about 2.5 % optimistic at band 8. The phase-noise model must take the varactor Q from the RF model's .ac run.
+
+## Buffer drivers without a supply
+
+The first vco_buf used vddd inverters for its enable, but the cell has no vddd pin, so the switch gate floated at 0.56 V and 0.31 mA flowed with en low. en now drives the emitter switches directly, and a resistor-loaded inverter on vbuf makes the inverted enable.
+
+## Buffer current with en low
+
+With the emitter switches open, the 2 kohm prescaler load still drew about 0.1 mA per side, because the bases stayed at vbuf. A switch now pulls the base bias down with en low, and the current is in the pA range.
+
+## Trim steps at the resistor corners
+
+One rppd per trim bit gave step errors of 5 to 8 % at the corners, because the contact resistance is a different share of each bit. The string is now built from equal 250 ohm units with 40 um switches, and the step error is 4 % at most.
+
+## Buffer current grows with swing
+
+The buffer's resistive emitter loads rectify, so the 0.58 mA operating point became 0.76 mA per side with the tank running. The loads are sized from the transient average, not from the operating point.
