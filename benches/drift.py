@@ -28,24 +28,18 @@ def main():
     band = trim.band_code_by_search(frequencies, TARGET_GHZ)
     trimmed = frequencies[band]
 
-    # Any die lands within half the local step of the target, whatever this one's residual
-    neighbours = [frequencies[code] for code in (band - 1, band + 1) if code in frequencies]
-    half_step_pct = 50 * max(abs(trimmed - other) for other in neighbours) / TARGET_GHZ
-    residual_pct = 100 * (trimmed - TARGET_GHZ) / TARGET_GHZ
-    mapping_pct = max(0.0, abs(residual_pct) - half_step_pct)
-
     shifts = {label: frequency_at(signoff, label, amp, band, vcc, vddd, temp)
               for label, vcc, vddd, temp in EXTREMES}
-    worst_label, worst_shift = measure.largest_magnitude({label: 100 * (value - trimmed) / TARGET_GHZ for label, value in shifts.items()})
+    error_pct, half_step_pct, mapping_pct, worst_shift = procedure.drift_error(frequencies, band, shifts, TARGET_GHZ)
     _, measured_pct = measure.largest_magnitude({label: 100 * (value - TARGET_GHZ) / TARGET_GHZ for label, value in shifts.items()})
-    print(f"largest shift at {worst_label}", file=sys.stderr)
 
-    sim.emit("error_pct", half_step_pct + mapping_pct + abs(worst_shift))
+    sim.emit("error_pct", error_pct)
     sim.emit("measured_error_pct", abs(measured_pct))
     sim.emit("band_code", band)
     sim.emit("amp_code", amp)
     sim.emit("trimmed_ghz", trimmed)
     sim.emit("half_step_pct", half_step_pct)
+    sim.emit("mapping_pct", mapping_pct)
     sim.emit("shift_pct", abs(worst_shift))
     for label, value in shifts.items():
         sim.emit(f"f_{label}_ghz", value)

@@ -8,10 +8,11 @@ Vvcc vcc 0 {vdd}
 Vvddd vddd 0 {vddd}
 Vmacro_vcc vcc vcc_macro 0
 
-* Reference current from a PMOS mirror on vcc, so its compliance is real
+* Reference current from a PMOS mirror on vcc, so its compliance is real; 100 um keeps
+* it in saturation down to about 0.2 V across it
 Iref_sink mirror_gate 0 100u
-Xmirror_in mirror_gate mirror_gate vcc vcc sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
-Xmirror_out iref mirror_gate vcc vcc sg13_lv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=43u pd=43u
+Xmirror_in mirror_gate mirror_gate vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
+Xmirror_out iref mirror_gate vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
 
 * Static digital inputs at vddd levels through 1 kohm
 Vband3 band3_drive 0 {vddd*bit3}

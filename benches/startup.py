@@ -35,6 +35,27 @@ def noise_density(signoff, amp, band):
     return density
 
 
+def loop_gain(signoff, amp, band):
+    """Small-signal loop gain at the tank's resonance, from its impedance with the core off and on.
+
+    With the core off the real part at resonance is the tank loss alone; with it on, the loss less the
+    core's negative conductance. Their ratio gives the loop gain, which is above 1 where the on
+    impedance turns negative.
+    """
+    control = []
+    for state in (0, 1):
+        control += [f"alterparam en_start={state}", "reset", "ac lin 1201 3g 7g",
+                    "let z = v(xvco.tankp) - v(xvco.tankn)", "let phase = ph(z)", "let resistance = real(z)",
+                    f"meas ac f_{state} when phase=0", f"meas ac r_{state} find resistance when phase=0"]
+    deck = sim.Deck("Viecol loop gain at the tank", params={"amp": amp, "band": band, "en_start": 0},
+                    lines=["Iprobe xvco.tankn xvco.tankp dc 0 ac 1"], control=control)
+    log = sim.run(deck, signoff, f"loop_gain_{band}")
+    off, on = sim.measured(log, "r_0"), sim.measured(log, "r_1")
+    if off <= 0:
+        raise sim.SimulationError(f"the disabled tank reads {off} ohm at resonance")
+    return 1 - off / on
+
+
 def pwl(values):
     points = " ".join(f"{index * NOISE_STEP_PS}p {value:.4e}" for index, value in enumerate(values))
     words = points.split()
@@ -61,6 +82,7 @@ def main():
     bandwidth = 1.0 / (2 * NOISE_STEP_PS * 1e-12)
 
     densities = {band: noise_density(signoff, code, band) for band in sorted({band for _, band, _ in CASES})}
+    gains = {band: loop_gain(signoff, code, band) for band in densities}
 
     times, emitters = {}, {}
     for label, band, mode in CASES:
@@ -85,6 +107,7 @@ def main():
     sim.emit("emitter_disabled_mv", 1e3 * min(emitters.values()))
     for band, density in densities.items():
         sim.emit(f"seed_b{band}_pa_rthz", density * 1e12)
+        sim.emit(f"loop_gain_b{band}", gains[band])
 
 
 if __name__ == "__main__":

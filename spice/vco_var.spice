@@ -6,10 +6,10 @@
 Xcs tank gate cap_cmim w=17u l=17u
 * 106 kohm from vmid, a gate Q above 1000 at 5 GHz
 Xrbias gate vmid gnd rhigh w=0.5u l=16u b=1
-* 240 um at l = 0.13 um for about 2.5 % of tuning at band 8. We simulate the quasi-static
+* 330 um at l = 0.13 um for about 3 % of tuning at band 8. We simulate the quasi-static
 * PSP model (rfmode 0), because the RF model slows every tank transient several times;
 * it reads the varactor Q high, which the failure notes record.
-Xvaractor vtune gate vtune gnd sg13_lv_nmos w=240u l=0.13u ng=48 as=22.8p ad=22.8p ps=300u pd=300u
+Xvaractor vtune gate vtune gnd sg13_lv_nmos w=330u l=0.13u ng=66 as=31.4p ad=31.4p ps=412u pd=412u
 Xwgate gate gnd cparasitic c=2f
 .ends vco_var_half
 

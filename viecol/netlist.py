@@ -68,7 +68,7 @@ def devices(paths, top="vco", instance="xvco", ports=None):
         for words in elements:
             nodes_and_model = [word for word in words[1:] if "=" not in word]
             model = nodes_and_model[-1]
-            nodes = [mapping.get(node.lower(), f"{prefix}.{node}".lower()) for node in nodes_and_model[:-1]]
+            nodes = ["0" if node == "0" else mapping.get(node.lower(), f"{prefix}.{node}".lower()) for node in nodes_and_model[:-1]]
             path = f"{prefix}.{words[0]}".lower()
             if MOS.match(model) or HBT.match(model):
                 result.append(Device(path, model.lower(), tuple(nodes)))

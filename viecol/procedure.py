@@ -59,5 +59,23 @@ def band_sweep(signoff, name, amp, codes=BAND_CODES):
     return frequencies
 
 
+def drift_error(frequencies, band, extremes, target_ghz):
+    """Worst error after trim, in % of the target: half the local step, any mapping error, the largest shift.
+
+    Any die lands within half the local band step of the target, whatever this die's own residual,
+    so we take that half step in place of the residual, plus any part of the residual beyond it.
+    """
+    if band not in frequencies or not extremes:
+        raise waveform.MeasureError(f"drift needs the trimmed code {band} and at least one extreme")
+    trimmed = frequencies[band]
+    neighbours = [frequencies[code] for code in (band - 1, band + 1) if code in frequencies]
+    if not neighbours:
+        raise waveform.MeasureError(f"no neighbour of band code {band} was measured")
+    half_step = 50 * max(abs(trimmed - other) for other in neighbours) / target_ghz
+    mapping = max(0.0, 100 * abs(trimmed - target_ghz) / target_ghz - half_step)
+    _, shift = measure.largest_magnitude({label: 100 * (value - trimmed) / target_ghz for label, value in extremes.items()})
+    return half_step + mapping + abs(shift), half_step, mapping, shift
+
+
 def at_trim_conditions(signoff):
     return (signoff.temp, signoff.vdd, signoff.vddd) == (sim.TRIM_TEMP_C, sim.TRIM_VCC, sim.TRIM_VDDD)

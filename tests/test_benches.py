@@ -1,0 +1,89 @@
+from pathlib import Path
+
+import pytest
+
+from viecol import netlist, procedure, sim, waveform
+
+CASES = Path(__file__).parent / "cases"
+PORTS = "vcc_macro vddd 0 iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn".split()
+
+
+# drift error
+
+def test_drift_error_known_answer():
+    frequencies = {7: 5.20, 8: 5.12, 9: 5.04}
+    error, half_step, mapping, shift = procedure.drift_error(frequencies, 8, {"cold": 5.15, "hot": 5.07}, 5.15)
+    assert half_step == pytest.approx(50 * 0.08 / 5.15)
+    assert mapping == 0.0
+    assert shift == pytest.approx(100 * -0.05 / 5.15)
+    assert error == pytest.approx(half_step + 100 * 0.05 / 5.15)
+
+
+def test_drift_error_takes_largest_shift_in_either_order():
+    frequencies = {3: 5.25, 4: 5.15, 5: 5.05}
+    small, large = {"a": 5.16}, {"b": 5.05}
+    first = procedure.drift_error(frequencies, 4, small | large, 5.15)[0]
+    second = procedure.drift_error(frequencies, 4, large | small, 5.15)[0]
+    assert first == second == pytest.approx(50 * 0.10 / 5.15 + 100 * 0.10 / 5.15)
+
+
+def test_drift_error_counts_a_residual_beyond_half_a_step():
+    frequencies = {0: 5.60, 1: 5.55}
+    error, half_step, mapping, _ = procedure.drift_error(frequencies, 1, {"x": 5.55}, 5.15)
+    assert mapping == pytest.approx(100 * 0.40 / 5.15 - half_step)
+    assert error == pytest.approx(100 * 0.40 / 5.15)
+
+
+def test_drift_error_needs_a_neighbour_and_an_extreme():
+    with pytest.raises(waveform.MeasureError):
+        procedure.drift_error({8: 5.1}, 8, {"x": 5.1}, 5.15)
+    with pytest.raises(waveform.MeasureError):
+        procedure.drift_error({7: 5.2, 8: 5.1}, 8, {}, 5.15)
+
+
+# logs
+
+def test_measured_reads_one_value():
+    assert sim.measured("icc_pin_3 = 1.25e-03\nother = 2\n", "icc_pin_3") == pytest.approx(1.25e-3)
+
+
+def test_measured_fails_on_missing_or_repeated_value():
+    with pytest.raises(sim.SimulationError):
+        sim.measured("icc_pin_2 = 1e-3\n", "icc_pin_3")
+    with pytest.raises(sim.SimulationError):
+        sim.measured("x = 1\nx = 2\n", "x")
+
+
+def test_signoff_environment_must_be_complete(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sim.SimulationError):
+        sim.Signoff.from_environment()
+
+
+# devices
+
+def test_devices_are_named_as_ngspice_names_them():
+    found = netlist.devices([CASES / "two_level.spice"], ports=PORTS)
+    by_path = {device.path: device for device in found}
+    switch = by_path["xvco.xcore.xsw"]
+    assert switch.model == "sg13_lv_nmos"
+    assert switch.nodes == ("xvco.xcore.tail", "en", "0", "0")
+    pair = by_path["xvco.xcore.xq"]
+    assert pair.nodes[:3] == ("xvco.tankp", "xvco.xcore.base", "xvco.xcore.tail")
+    assert "xvco.xcore.xr" not in by_path
+
+
+def test_devices_fail_on_wrong_node_count(tmp_path):
+    text = (CASES / "two_level.spice").read_text().replace("Xcore tankp en 0 core", "Xcore tankp en core")
+    path = tmp_path / "broken.spice"
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([path], ports=PORTS)
+
+
+def test_devices_fail_without_top(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices([path], ports=PORTS)

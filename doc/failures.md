@@ -37,3 +37,19 @@ One rppd per trim bit gave step errors of 5 to 8 % at the corners, because the c
 ## Buffer current grows with swing
 
 The buffer's resistive emitter loads rectify, so the 0.58 mA operating point became 0.76 mA per side with the tank running. The loads are sized from the transient average, not from the operating point.
+
+## No start-up at slow_hot in band 15
+
+At slow_hot the small-signal tank impedance in band 15 keeps a positive real part at every amplitude code, so the core does not start from noise there. With the core off, the tank reads 175 ohm per side at 4.05 GHz (the coil's loss grows 27 % at 105 C and its Q falls with frequency). The core's negative conductance cannot exceed about w C1 C2 / 2 (C1 + C2), which is 5.9 mS for the 0.46 pF of series divider capacitance that the top band leaves room for, against 5.7 mS of tank loss and 0.6 mS of tail loading. These attempts were simulated with the small-signal tank impedance at slow_hot, band 15, amplitude codes 4, 6 and 7:
+
+| attempt | C1, C2 | tail | real part at code 7 (differential) |
+|---|---|---|---|
+| 1 | 0.35, 0.65 pF | 105 ohm | not started at codes 0 to 4 in a 20 ns kicked run |
+| 2 | 0.7, 1.3 pF | 105 ohm, then 150 ohm | +1560 ohm at code 6 |
+| 3 | 0.8, 1.5 pF and 0.86, 1.6 pF | 84 ohm | +2170 ohm and +3080 ohm |
+
+More current moves the real part towards zero but not past it, because the optimum gm of w (C1 + C2) is already reached near code 6. Meeting the start-up row there needs more series divider capacitance, which the top band's 0.87 pF per side does not leave, or a tank with less loss at 105 C. The row stays open with these figures.
+
+## Varactor gate stress at fast_cold
+
+The stress bench reads 1.49 V between a varactor's gate and its source and drain at fast_cold, band 0, vtune 1.2 V. The tank there swings well past the 0.8 V per side that the plan expected, because the base-collector knee is soft: the collector falls to 0.1 V before the amplitude stops growing, so Rct places no firm limit. The gate then takes about two thirds of that swing on top of vmid. The fix is still open. It needs either a firmer amplitude limit at the fast corners or a shunt capacitor at the varactor gate, with a larger varactor to keep the tuning range.
