@@ -13,16 +13,17 @@ def main():
     # At typical the tester's sweep is the corner's sweep
     corner = readings if procedure.at_trim_conditions(signoff) else procedure.amplitude_sweep(signoff, "corner", at_trim=False)
 
-    swing, icc_ma = corner[code]
-    if swing is None:
-        raise waveform.MeasureError(f"the trimmed amplitude code {code} does not oscillate at {signoff.corner}")
     sim.emit("trim_code", code)
-    sim.emit("swing_mvpp", 1e3 * swing)
-    sim.emit("icc_ma", icc_ma)
     for each, (each_swing, each_icc) in corner.items():
         if each_swing is not None:
             sim.emit(f"swing_code{each}_mvpp", 1e3 * each_swing)
         sim.emit(f"icc_code{each}_ma", each_icc)
+
+    swing, icc_ma = corner[code]
+    if swing is None:
+        raise waveform.MeasureError(f"the trimmed amplitude code {code} does not oscillate at {signoff.corner}")
+    sim.emit("swing_mvpp", 1e3 * swing)
+    sim.emit("icc_ma", icc_ma)
 
 
 if __name__ == "__main__":

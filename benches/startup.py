@@ -84,7 +84,8 @@ def main():
     densities = {band: noise_density(signoff, code, band) for band in sorted({band for _, band, _ in CASES})}
     gains = {band: loop_gain(signoff, code, band) for band in densities}
 
-    times, emitters = {}, {}
+    # Every case runs, so that the log holds the figures of those that start
+    times, emitters, failures = {}, {}, []
     for label, band, mode in CASES:
         rms = densities[band] * np.sqrt(bandwidth)
         deck = sim.Deck(f"Viecol start-up {label}", params={"amp": code, "band": band, "en_start": 0, "ten": f"{ENABLE_NS:g}n"},
@@ -95,20 +96,25 @@ def main():
         emitters[label] = sim.measured(log, "emitter_off")
         trace = waveform.read_wrdata(signoff.folder / f"startup_{label}.txt")
         start, stop = FINAL_WINDOW_NS
-        times[label] = measure.startup_time(trace.time, waveform.differential(trace), ENABLE_NS * 1e-9,
-                                            (start * 1e-9, stop * 1e-9)) * 1e9
+        try:
+            times[label] = measure.startup_time(trace.time, waveform.differential(trace), ENABLE_NS * 1e-9,
+                                                (start * 1e-9, stop * 1e-9)) * 1e9
+        except waveform.MeasureError as error:
+            failures.append(f"{label}: {error}")
 
-    worst, t90 = measure.largest(times)
-    print(f"slowest start-up: {worst}", file=sys.stderr)
     sim.emit("trim_code", code)
-    sim.emit("t90_ns", t90)
-    for label, value in times.items():
-        sim.emit(f"t90_{label}_ns", value)
     sim.emit("emitter_disabled_mv", 1e3 * min(emitters.values()))
     for band, density in densities.items():
         sim.emit(f"seed_b{band}_pa_rthz", density * 1e12)
         sim.emit(f"loop_gain_b{band}", gains[band])
+    for label, value in times.items():
+        sim.emit(f"t90_{label}_ns", value)
+    if failures:
+        raise waveform.MeasureError("; ".join(failures))
 
+    worst, t90 = measure.largest(times)
+    print(f"slowest start-up: {worst}", file=sys.stderr)
+    sim.emit("t90_ns", t90)
 
 if __name__ == "__main__":
     try:

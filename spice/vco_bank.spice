@@ -2,8 +2,8 @@
 
 * One unit, one side
 .subckt vco_bank_unit tank gate gate_bar gnd
-* 55 fF, about 41 fF on minus off; Cs/(Cs + Cdrain) puts three quarters of the tank swing on the drain
-Xcs tank drain cap_cmim w=6.04u l=6.04u
+* 53 fF, about 40 fF on minus off; Cs/(Cs + Cdrain) puts three quarters of the tank swing on the drain
+Xcs tank drain cap_cmim w=5.95u l=5.95u
 * 27 um for about 24 ohm on, a unit Q near 30 at 4.4 GHz; its drain capacitance is the shunt arm
 Xsw drain gate gnd gnd sg13_lv_nmos w=27u l=0.13u ng=8 as=6.14p ad=5.13p ps=37.39u pd=30.04u
 * The drain is biased from the unit's own inverted gate through two 200 kohm legs, so an off

@@ -39,9 +39,10 @@ Xinvmsbn gate_msb amp2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 Xinvmsbp gate_msb amp2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Mid-rail divider
-* Two 100 kohm rhigh legs draw 6 uA and keep vddd/2 across the rhigh corners
-Xrmidtop vddd vmid gnd rhigh w=0.5u l=33.7u b=0
-Xrmidbot vmid gnd gnd rhigh w=0.5u l=33.7u b=0
+* Two 10 kohm rhigh legs draw 60 uA, so the varactors' gate leakage of a few uA at full
+* swing moves vmid by only 20 mV
+Xrmidtop vddd vmid gnd rhigh w=0.5u l=3.37u b=0
+Xrmidbot vmid gnd gnd rhigh w=0.5u l=3.37u b=0
 Xcvmid vmid gnd cap_cmim w=30u l=30u
 
 * Buffer bias

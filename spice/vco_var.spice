@@ -4,8 +4,9 @@
 .subckt vco_var_half tank vtune vmid gnd
 * 17 um square, 435 fF: passes 0.5 to 0.65 of the tank swing to the gate
 Xcs tank gate cap_cmim w=17u l=17u
-* 106 kohm from vmid, a gate Q above 1000 at 5 GHz
-Xrbias gate vmid gnd rhigh w=0.5u l=16u b=1
+* 10 kohm from vmid, a gate Q near 250 at 5 GHz; a larger one lets the gate leakage pull the
+* gate's DC level down, which adds to the stress against vtune
+Xrbias gate vmid gnd rhigh w=0.5u l=3.68u b=0
 * 330 um at l = 0.13 um for about 3 % of tuning at band 8. We simulate the quasi-static
 * PSP model (rfmode 0), because the RF model slows every tank transient several times;
 * it reads the varactor Q high, which the failure notes record.

@@ -368,6 +368,32 @@ def test_cli_oscillation_other_columns(tmp_path, capsys):
     assert float(figures["swing_mvpp"]) == pytest.approx(1000, rel=1e-2)
 
 
+def test_cli_dead_swing_prints_a_failing_swing_alone(tmp_path, capsys):
+    time = uneven_time(20 * NS)
+    envelope = np.exp(-time / (1 * NS))
+    path = write_buffer(tmp_path / "dead.txt", time, sine(time, 5 * GHZ, 0.4) * envelope)
+    assert measure.main(["oscillation", str(path), "--start", "15", "--stop", "20", "--dead-swing"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(figures) == ["swing_mvpp"]
+    assert float(figures["swing_mvpp"]) < 1.0
+
+
+def test_cli_dead_swing_keeps_a_known_small_swing(tmp_path, capsys):
+    time = uneven_time(20 * NS)
+    path = write_buffer(tmp_path / "small.txt", time, sine(time, 5 * GHZ, 0.2))
+    assert measure.main(["oscillation", str(path), "--start", "5", "--stop", "15", "--dead-swing"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["swing_mvpp"]) == pytest.approx(200, rel=2e-2)
+
+
+def test_cli_dead_swing_refuses_an_unsteady_large_swing(tmp_path, capsys):
+    time = uneven_time(20 * NS)
+    envelope = np.exp(-(time - 5 * NS) / (40 * NS))
+    path = write_buffer(tmp_path / "decay.txt", time, sine(time, 5 * GHZ, 0.8) * envelope)
+    assert measure.main(["oscillation", str(path), "--start", "5", "--stop", "15", "--dead-swing"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_cli_failures_print_no_figure(tmp_path, capsys):
     time = uneven_time(20 * NS)
     envelope = np.exp(-(time - 5 * NS) / (6 * NS))

@@ -176,6 +176,15 @@ def oscillation(time, signal, start: float, stop: float) -> Oscillation:
     return Oscillation(float(1 / period), swing, float(envelope_change), count)
 
 
+def late_swing(time, signal, start: float, stop: float) -> float:
+    """Peak-to-peak (V) over the last quarter of the window, with no claim that anything oscillates."""
+    time, signal = check_trace(time, signal)
+    first, last = window_indices(time, start + 0.75 * (stop - start), stop)
+    if last - first < 2:
+        raise MeasureError(f"too few points in the last quarter of {_window_text(start, stop)}")
+    return float(np.max(signal[first:last + 1]) - np.min(signal[first:last + 1]))
+
+
 def startup_time(time, signal, enable_time: float, final_window: tuple[float, float]) -> float:
     """Seconds from enable until the envelope stays at 90 % of its final swing."""
     time, signal = check_trace(time, signal)
@@ -309,7 +318,17 @@ def _trace(path: str | Path, plus: str, minus: str) -> tuple[np.ndarray, np.ndar
 
 def _run_oscillation(arguments) -> list[tuple[str, str]]:
     time, signal = _trace(arguments.file, arguments.plus, arguments.minus)
-    result = oscillation(time, signal, arguments.start * 1e-9, arguments.stop * 1e-9)
+    start, stop = arguments.start * 1e-9, arguments.stop * 1e-9
+    try:
+        result = oscillation(time, signal, start, stop)
+    except MeasureError as error:
+        # A dead oscillator's late swing is a true figure that fails its row, so we print it;
+        # a swing above the limit that is not steady still prints nothing.
+        swing = late_swing(time, signal, start, stop) if arguments.dead_swing else MIN_SWING
+        if swing >= MIN_SWING:
+            raise
+        print(f"viecol.measure oscillation: {error}", file=sys.stderr)
+        return [(_prefixed(arguments.prefix, "swing_mvpp"), f"{swing * 1e3:.2f}")]
     return [
         (_prefixed(arguments.prefix, "freq_ghz"), f"{result.frequency * 1e-9:.6f}"),
         (_prefixed(arguments.prefix, "swing_mvpp"), f"{result.swing * 1e3:.2f}"),
@@ -383,6 +402,9 @@ def _parser() -> argparse.ArgumentParser:
     )
     command.add_argument("file")
     common(command, "window")
+    command.add_argument("--dead-swing", action="store_true",
+                         help="where the window holds no steady oscillation and its last quarter swings less "
+                         "than 300 mVpp, print that swing alone and exit 0")
     command.set_defaults(handler=_run_oscillation)
 
     command = commands.add_parser(

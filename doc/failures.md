@@ -52,4 +52,4 @@ More current moves the real part towards zero but not past it, because the optim
 
 ## Varactor gate stress at fast_cold
 
-The stress bench reads 1.49 V between a varactor's gate and its source and drain at fast_cold, band 0, vtune 1.2 V. The tank there swings well past the 0.8 V per side that the plan expected, because the base-collector knee is soft: the collector falls to 0.1 V before the amplitude stops growing, so Rct places no firm limit. The gate then takes about two thirds of that swing on top of vmid. The fix is still open. It needs either a firmer amplitude limit at the fast corners or a shunt capacitor at the varactor gate, with a larger varactor to keep the tuning range.
+The stress bench read 1.49 V between a varactor's gate and its source and drain at fast_cold, band 0, vtune 1.2 V. A transient there showed the tank swinging 0.93 V per side, well past the 0.8 V that the plan expected, because the base-collector knee is soft: the collector falls to 0.1 V before the amplitude stops growing. It also showed the varactor gate's mean at 0.44 V instead of vmid (0.63 V), because a few uA of gate leakage flowed through the 106 kohm gate bias and the 100 kohm vmid divider, and the gate's lowest point reached -0.16 V. With a 10 kohm gate bias and 10 kohm divider legs, the gate's mean is 0.56 V and its lowest point -0.04 V, 1.26 V from vtune. A firmer amplitude limit at the fast corners is still open.
