@@ -1,8 +1,7 @@
 """Amplitude trim at 27 C and 1.5 V, then swing and supply current at the corner."""
 
-import sys
 
-from viecol import procedure, sim, trim, waveform
+from viecol import procedure, sim, waveform
 
 
 def main():
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, waveform.MeasureError, trim.TrimError) as error:
-        print(f"amplitude: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("amplitude", main)

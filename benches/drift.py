@@ -1,6 +1,5 @@
 """Trim at 27 C and 1.5 V, then the mid-tuning frequency at the supply and temperature extremes."""
 
-import sys
 
 from viecol import measure, procedure, sim, trim, waveform
 
@@ -46,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, waveform.MeasureError, trim.TrimError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("drift", main)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from viecol import measure, procedure, sim, trim, waveform
+from viecol import measure, procedure, sim, waveform
 
 # The seed noise is drawn once with this seed, so every run of the bench sees the same noise
 STARTUP_NOISE_SEED = 5150
@@ -116,9 +116,6 @@ def main():
     print(f"slowest start-up: {worst}", file=sys.stderr)
     sim.emit("t90_ns", t90)
 
+
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, waveform.MeasureError, trim.TrimError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("startup", main)

@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, netlist.NetlistError) as error:
-        print(f"stress: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command("stress", main)

@@ -87,3 +87,23 @@ def test_devices_fail_without_top(tmp_path):
     path.write_text("* nothing\n")
     with pytest.raises(netlist.NetlistError):
         netlist.devices([path], ports=PORTS)
+
+
+# command entry
+
+def test_command_turns_a_failed_measure_into_exit_1(capsys):
+    def failing():
+        raise waveform.MeasureError("no trustworthy oscillation")
+
+    with pytest.raises(SystemExit) as stopped:
+        sim.command("bench", failing)
+    assert stopped.value.code == 1
+    assert "bench: no trustworthy oscillation" in capsys.readouterr().err
+
+
+def test_command_lets_other_errors_through():
+    def broken():
+        raise KeyError("x")
+
+    with pytest.raises(KeyError):
+        sim.command("bench", broken)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -131,3 +132,14 @@ def measured(log: str, name: str) -> float:
 
 def emit(name: str, value: float):
     print(f"{name} = {value:.6g}")
+
+
+def command(name, main):
+    """Run a command bench, so that a failed run or measure exits 1 with its reason."""
+    from viecol import netlist, trim, waveform
+
+    try:
+        main()
+    except (SimulationError, waveform.MeasureError, trim.TrimError, netlist.NetlistError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
