@@ -99,8 +99,8 @@ def test_differential_is_plus_less_minus(tmp_path):
         (" time v(outp)\n 0 1\n 1e-12 1.1\n 2e-12\n", r":4: 1 fields"),
         (" time v(outp)\n 0 1\n 1e-12 nan\n 2e-12 1\n", "non-finite"),
         (" time v(outp)\n 0 1\n 1e-12 1.1\n", "2 points"),
-        (" time v(outp)\n 0 1\n 2e-12 1.1\n 2e-12 1.2\n 3e-12 1.3\n", r":4: time .* does not increase"),
-        (" time v(outp)\n 0 1\n 2e-12 1.1\n 1e-12 1.2\n", r":4: time .* does not increase"),
+        (" time v(outp)\n 0 1\n 2e-12 1.1\n 2e-12 1.2\n", "2 distinct points"),
+        (" time v(outp)\n 0 1\n 2e-12 1.1\n 1e-12 1.2\n 3e-12 1.3\n", r":4: time .* goes back"),
     ],
 )
 def test_garbled_table_fails(tmp_path, text, reason):
@@ -108,6 +108,14 @@ def test_garbled_table_fails(tmp_path, text, reason):
     path.write_text(text)
     with pytest.raises(MeasureError, match=reason):
         read_wrdata(path)
+
+
+def test_repeated_time_point_keeps_the_later_sample(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(outp)\n 0 1\n 2e-12 1.1\n 2e-12 1.2\n 3e-12 1.3\n")
+    waveform = read_wrdata(path)
+    assert list(waveform.time) == pytest.approx([0, 2e-12, 3e-12])
+    assert list(waveform["v(outp)"]) == pytest.approx([1.0, 1.2, 1.3])
 
 
 def test_missing_file_fails(tmp_path):

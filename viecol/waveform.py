@@ -96,10 +96,15 @@ def read_wrdata(path: str | Path) -> Waveform:
     table = np.array(rows)
     time = table[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        first_bad = int(np.flatnonzero(steps <= 0)[0]) + 1
+    if np.any(steps < 0):
+        first_bad = int(np.flatnonzero(steps < 0)[0]) + 1
         number = lines[1 + first_bad][0]
-        raise MeasureError(f"{path}:{number}: time {time[first_bad]:.9e} s does not increase")
+        raise MeasureError(f"{path}:{number}: time {time[first_bad]:.9e} s goes back")
+
+    # ngspice writes a time point twice at some breakpoints, so we keep the later of the two
+    table = table[np.append(steps > 0, True)]
+    if len(table) < MIN_POINTS:
+        raise MeasureError(f"{path}: {len(table)} distinct points, at least {MIN_POINTS} needed")
 
     columns = {name: table[:, index].copy() for index, name in enumerate(names)}
     return Waveform(str(path), columns)

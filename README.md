@@ -36,7 +36,27 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of this revision on 2026-12-23. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
+
+| row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
+|---|---|---|---|---|---|---|---|
+| oscillates_tt, band 8 frequency | 4.7 to 5.3 GHz | 4.841 | | | | | met |
+| oscillates, buffer swing | 300 mVpp min | 795 | 916 | 12 | 1400 | 460 | open |
+| startup, t90 | 50 ns max | 27.0 | STARTUP_SC | no start | 15.2 | no start | open |
+| coverage_low | 4.7 GHz max | 4.383 | 4.191 | not measured | 4.575 | not measured | open |
+| coverage_high | 5.3 GHz min | 5.539 | 5.338 | not measured | 5.756 | not measured | open |
+| coverage_overlap | 0 MHz min | 30.5 | 6.0 | not measured | 37.5 | not measured | open |
+| coverage_mismatch, 16 samples | 0 MHz min | 25.0 | | | | | met |
+| drift | 2 % max | 1.08 | 1.15 | | | 1.08 | met |
+| vce_peak | 1.6 V max | 1.32 | 1.17 | 1.14 | 1.52 | 1.47 | met |
+| mos_stress | 1.3 V max | 1.21 | 1.21 | 1.21 | 1.28 | 1.27 | met |
+| swing after trim | 300 mVpp min | 972 | 957 | 306 | 1435 | 741 | met |
+| supply_current after trim | 8 mA max | 5.43 | | | | | met |
+| phase_noise, phase_noise_stretch, model_agreement | | | | | | | not built |
+
+The trim picks amplitude code 6 at every process. "No start" means that band 15 never leaves the noise level: its small-signal loop gain at the trimmed code is 0.81 at slow_hot and 0.97 at fast_hot, while band 0 starts in 8.2 and 7.5 ns. At 105 C the kicked tank also dies in the upper bands, so the coverage measure fails there. The design failure notes give the analysis under "No start-up at slow_hot in band 15": the divider's series capacitance, which the top band's capacitance budget caps, limits the core's negative conductance below the hot tank's loss.
+
+The sign-off run took CI_MINUTES minutes of wall time on 8 cores (`.ci/run` prints it).
 
 ## Use
 
