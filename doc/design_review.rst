@@ -63,7 +63,7 @@ Faults in the plan
      - serious
      - Drift trims once per corner and reads its four extremes in the same bench. Reads are 20 ns from a kick.
      - CI wall time printed by .ci/run and quoted in the README
-     - about 23 minutes on 8 cores
+     - 1219 s on 8 cores
    * - R9
      - Tail current at slow_hot. The core bases take 7 to 14 % of the reference from vb.
      - minor

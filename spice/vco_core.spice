@@ -24,7 +24,7 @@ Xc2p emitp gnd cap_cmim w=29.2u l=29.2u
 Xc2n emitn gnd cap_cmim w=29.2u l=29.2u
 
 * Tail resistors
-* 105 ohm plus the 15 ohm switch sets about 1.2 mA at the mid trim code
+* 105 ohm plus the 15 ohm switch give 1.2 to 1.8 mA per side over trim codes 3 to 6
 Xrep emitp tailp gnd rppd w=4u l=1.5u b=0
 Xren emitn tailn gnd rppd w=4u l=1.5u b=0
 Xswp tailp enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=60.5u pd=60.5u
@@ -42,23 +42,23 @@ Xinv2n enable_gate en_bar gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 Xinv2p enable_gate en_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 
 * Center tap feed
-* Rct of 150 ohm drops vcc by about 0.35 V at the trimmed code, which places the amplitude knee
+* 150 ohm drops vcc by 0.4 to 0.5 V at the upper codes, which lowers every Vce and the voltage limit
 Xrct vcc ct gnd rppd w=12u l=6.9u b=0
 * Rdamp in series with Cct keeps the common mode lossy, so the halves cannot lock in phase
 Xrdamp ct ct_decouple gnd rppd w=12u l=1.4u b=0
 Xcct ct_decouple gnd cap_cmim w=50u l=50u
 
 * Wire loads
-Xwtp tankp gnd cparasitic c=8f
-Xwtn tankn gnd cparasitic c=8f
-Xwep emitp gnd cparasitic c=4f
-Xwen emitn gnd cparasitic c=4f
-Xwbp basep gnd cparasitic c=3f
-Xwbn basen gnd cparasitic c=3f
-Xwtlp tailp gnd cparasitic c=3f
-Xwtln tailn gnd cparasitic c=3f
-Xwct ct gnd cparasitic c=6f
-Xwvb vb gnd cparasitic c=5f
-Xwen1 en_bar gnd cparasitic c=1f
-Xwen2 enable_gate gnd cparasitic c=3f
+Xwire_tankp tankp gnd cparasitic c=8f
+Xwire_tankn tankn gnd cparasitic c=8f
+Xwire_emitp emitp gnd cparasitic c=4f
+Xwire_emitn emitn gnd cparasitic c=4f
+Xwire_basep basep gnd cparasitic c=3f
+Xwire_basen basen gnd cparasitic c=3f
+Xwire_tailp tailp gnd cparasitic c=3f
+Xwire_tailn tailn gnd cparasitic c=3f
+Xwire_ct ct gnd cparasitic c=6f
+Xwire_vb vb gnd cparasitic c=5f
+Xwire_en_bar en_bar gnd cparasitic c=1f
+Xwire_enable_gate enable_gate gnd cparasitic c=3f
 .ends vco_core

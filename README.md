@@ -1,6 +1,6 @@
 # Viecol
 
-Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, the local oscillator of a point-to-point radio transceiver. Two npn13G2 transistors in common base drive a center-tapped 1.8 nH tank. A 4-bit MIM band bank sets the coarse frequency and a MOS varactor pair on vtune the fine one. A replica biases the bases, and its 3-bit trim lets the tester set the amplitude just below voltage limiting, which a resistor drop at the center tap places inside the trim range. Emitter followers drive the prescaler input.
+Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, the local oscillator of a point-to-point radio transceiver. Two npn13G2 transistors in common base drive a center-tapped 1.8 nH tank. A 4-bit MIM band bank sets the coarse frequency and a MOS varactor pair on vtune the fine one. A replica biases the bases, and its 3-bit trim lets the tester set the amplitude near the onset of voltage limiting. A resistor drop at the center tap lowers every Vce and that limit. Emitter followers drive the prescaler input.
 
 ```
                  vcc
@@ -18,7 +18,7 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
  vco_bias  iref, amp2..0 --> replica npn13G2 with rppd trim, vmid divider, buffer bias
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The trim register (vco_trim), the Python model and the layouts are not built yet; `signoff/pending` lists them.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The trim register (vco_trim), the Python model and the layouts are not built yet, and `signoff/pending` lists them.
 
 ## Ports
 
@@ -36,13 +36,13 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 ## Results
 
-All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of this revision on 2026-12-23. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
+All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of this revision's circuits. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
 | oscillates_tt, band 8 frequency | 4.7 to 5.3 GHz | 4.841 | | | | | met |
 | oscillates, buffer swing | 300 mVpp min | 795 | 916 | 12 | 1400 | 460 | open |
-| startup, t90 | 50 ns max | 27.0 | STARTUP_SC | no start | 15.2 | no start | open |
+| startup, t90 | 50 ns max | 27.0 | 17.9 | no start | 15.2 | no start | open |
 | coverage_low | 4.7 GHz max | 4.383 | 4.191 | not measured | 4.575 | not measured | open |
 | coverage_high | 5.3 GHz min | 5.539 | 5.338 | not measured | 5.756 | not measured | open |
 | coverage_overlap | 0 MHz min | 30.5 | 6.0 | not measured | 37.5 | not measured | open |
@@ -54,9 +54,9 @@ All figures come from the schematic (every block as transistors, estimated wire 
 | supply_current after trim | 8 mA max | 5.43 | | | | | met |
 | phase_noise, phase_noise_stretch, model_agreement | | | | | | | not built |
 
-The trim picks amplitude code 6 at every process. "No start" means that band 15 never leaves the noise level: its small-signal loop gain at the trimmed code is 0.81 at slow_hot and 0.97 at fast_hot, while band 0 starts in 8.2 and 7.5 ns. At 105 C the kicked tank also dies in the upper bands, so the coverage measure fails there. The design failure notes give the analysis under "No start-up at slow_hot in band 15": the divider's series capacitance, which the top band's capacitance budget caps, limits the core's negative conductance below the hot tank's loss.
+The trim picks amplitude code 6 at every process, because the knee is soft and no code below 6 comes within 1 dB of code 7. "No start" means that band 15 never leaves the noise level: its small-signal loop gain at the trimmed code is 0.81 at slow_hot and 0.97 at fast_hot, while band 0 starts in 8.2 and 7.5 ns. At 105 C the kicked tank also dies in the upper bands, so the coverage measure fails there. The design failure notes give the analysis under "No start-up at slow_hot in band 15": the divider's series capacitance, which the top band's capacitance budget caps, limits the core's negative conductance below the hot tank's loss.
 
-The sign-off run took CI_MINUTES minutes of wall time on 8 cores (`.ci/run` prints it).
+That CI run took 1219 s of wall time on 8 cores, 1186 s of it in signoff (`.ci/run` prints its own wall time).
 
 ## Use
 
