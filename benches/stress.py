@@ -6,7 +6,6 @@ import sys
 from viecol import measure, netlist, sim
 
 CASES = [(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
-FIXTURE_PORTS = "vcc_macro vddd 0 iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn".split()
 STOP_NS = 20.0
 
 
@@ -16,7 +15,7 @@ def voltage(node):
 
 def main():
     signoff = sim.Signoff.from_environment()
-    found = netlist.devices([signoff.netlist, sim.TOP], ports=FIXTURE_PORTS)
+    found = netlist.devices([signoff.netlist, sim.TOP], ports=sim.fixture_ports())
     mos = [device for device in found if netlist.MOS.match(device.model) and device.model.startswith("sg13_lv")]
     core = [device for device in found if netlist.HBT.match(device.model) and ".xcore." in device.path]
     if not mos or len(core) != 2:

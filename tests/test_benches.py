@@ -5,7 +5,7 @@ import pytest
 from viecol import netlist, procedure, sim, waveform
 
 CASES = Path(__file__).parent / "cases"
-PORTS = "vcc_macro vddd 0 iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn".split()
+PORTS = sim.fixture_ports()
 
 
 # drift error
@@ -39,6 +39,15 @@ def test_drift_error_needs_a_neighbour_and_an_extreme():
         procedure.drift_error({8: 5.1}, 8, {"x": 5.1}, 5.15)
     with pytest.raises(waveform.MeasureError):
         procedure.drift_error({7: 5.2, 8: 5.1}, 8, {}, 5.15)
+
+
+# fixture
+
+def test_fixture_places_the_vco_on_its_fifteen_ports():
+    ports = sim.fixture_ports()
+    assert len(ports) == 15
+    assert ports[:3] == ["vcc_macro", "vddd", "0"]
+    assert ports[-2:] == ["outp", "outn"]
 
 
 # logs

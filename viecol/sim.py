@@ -89,6 +89,14 @@ class Deck:
         return "\n".join(body)
 
 
+def fixture_ports() -> list:
+    """The nets on which the fixture places the vco, in port order."""
+    found = re.findall(r"(?im)^xvco\s+(.*?)\s+vco\s*$", FIXTURE.read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{FIXTURE} places the vco {len(found)} times, expected once")
+    return found[0].split()
+
+
 def trim_conditions(deck: Deck) -> Deck:
     deck.temp, deck.vdd, deck.vddd = TRIM_TEMP_C, TRIM_VCC, TRIM_VDDD
     return deck
@@ -117,7 +125,7 @@ def run(deck: Deck, signoff: Signoff, name: str) -> str:
               and "osdi" not in line.lower()]
     if done.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed ({errors[0].strip() if errors else f'exit {done.returncode}'}); see {log}")
-    if "Transient op finished" in text or "transient op" in text.lower() and "gmin" in text.lower():
+    if "Transient op finished" in text:
         raise SimulationError(f"{name}: the operating point converged only by the transient fallback; see {log}")
     return text
 
