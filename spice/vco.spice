@@ -1,9 +1,9 @@
 * vco
 .subckt vco vcc vddd gnd iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn
 
-Xcore tankp tankn ct vb en vcc vddd gnd vco_core
+Xcore tankp tankn ct vb en band3 vcc vddd gnd vco_core
 Xind tankp tankn ct vco_ind
-Xbank tankp tankn band3 band2 band1 band0 vddd gnd vco_bank
+Xbank tankp tankn band2 band1 band0 vddd gnd vco_bank
 Xvar tankp tankn vtune vmid gnd vco_var
 Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
 Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf

@@ -14,7 +14,9 @@ Xcvb vb gnd cap_cmim w=50u l=50u
 * built from 250 ohm units, so the fixed end resistance scales alike in every step and the
 * string stays even at the resistor corners. Each switched unit is lengthened by its share
 * of the switch that shorts it, and the fixed segment gives the three switches back.
-Xrfixed emitter trim_lsb gnd rppd w=2u l=4.81u b=0
+* The fixed segment is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so
+* gm holds at 105 C where the coil loses most
+Xrfixed emitter trim_lsb gnd rsil w=0.5u l=180u b=0
 Xrlsb trim_lsb trim_mid gnd rppd w=2u l=1.78u b=0
 Xrmid1 trim_mid mid_unit gnd rppd w=2u l=1.72u b=0
 Xrmid2 mid_unit trim_msb gnd rppd w=2u l=1.72u b=0

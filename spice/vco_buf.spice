@@ -5,6 +5,10 @@
 * 55 fF in series with the base keeps the tank load near 14 fF and still passes most of the swing
 Xcouplep tankp basep cap_cmim w=6u l=6u
 Xcouplen tankn basen cap_cmim w=6u l=6u
+* 45 fF from each base to ground passes about half of the tank swing, so the follower's
+* base stays below vcc at the fast corners and its Vce under 1.5 V
+Xdividep basep gnd cap_cmim w=5.5u l=5.5u
+Xdividen basen gnd cap_cmim w=5.5u l=5.5u
 
 * Base bias
 * 15 kohm stays well above the base reactance at 5 GHz and drops about 30 mV of base current at slow_hot

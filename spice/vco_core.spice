@@ -1,5 +1,5 @@
 * vco_core
-.subckt vco_core tankp tankn ct vb en vcc vddd gnd
+.subckt vco_core tankp tankn ct vb en band3 vcc vddd gnd
 
 * Common-base pair
 * Nx 8 keeps the class-C current peaks of about 8 mA below ikf
@@ -14,19 +14,30 @@ Xcbp basep gnd cap_cmim w=36u l=36u
 Xcbn basen gnd cap_cmim w=36u l=36u
 
 * Colpitts divider
-* C1 0.7 pF and C2 1.3 pF give n = 0.35 for the Vce swing. The emitter's 1/gm shunts C2,
-* so the negative conductance peaks at gm = w (C1 + C2), near 1.5 mA here, and its peak
-* w C1 C2 / 2 (C1 + C2) grows only with the series capacitance. That takes the band's
-* whole fixed-capacitance budget.
-Xc1p tankp emitp cap_cmim w=21.4u l=21.4u
-Xc1n tankn emitn cap_cmim w=21.4u l=21.4u
-Xc2p emitp gnd cap_cmim w=29.2u l=29.2u
-Xc2n emitn gnd cap_cmim w=29.2u l=29.2u
+* C1 1.36 pF and C2 0.67 pF in the upper bands. The negative conductance is capped at
+* w Cs / 2 with Cs the divider's series capacitance, so the divider grows with the tank:
+* band3 switches C2 up to 2.1 pF, which moves Cs from 0.45 to 0.82 pF and takes the
+* place of eight bank units. The lowest bands then see Cs/Ctot near 0.5.
+Xc1p tankp emitp cap_cmim w=30u l=30u
+Xc1n tankn emitn cap_cmim w=30u l=30u
+Xc2p emitp gnd cap_cmim w=21u l=21u
+Xc2n emitn gnd cap_cmim w=21u l=21u
+
+* Switched C2 section
+Xc2bp emitp switchp cap_cmim w=31.5u l=31.5u
+Xc2bn emitn switchn cap_cmim w=31.5u l=31.5u
+* One switch across both sides, so each side sees half of its 6 ohm
+Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=16 as=30.4p ad=30.4p ps=340u pd=340u
+* 200 kohm legs from band3_bar hold an open switch at vddd/2 and a closed one at 0 V
+Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
+Xrc2bp switchp gnd gnd rhigh w=0.5u l=73.5u b=0
+Xrc2tn band3_bar switchn gnd rhigh w=0.5u l=73.5u b=0
+Xrc2bn switchn gnd gnd rhigh w=0.5u l=73.5u b=0
 
 * Tail resistors
-* 105 ohm plus the 15 ohm switch give 1.2 to 1.8 mA per side over trim codes 3 to 6
-Xrep emitp tailp gnd rppd w=4u l=1.5u b=0
-Xren emitn tailn gnd rppd w=4u l=1.5u b=0
+* 135 ohm with the 15 ohm switch loads the emitter with about 7 mS, against 30 mS of gm
+Xrep emitp tailp gnd rppd w=4u l=2u b=0
+Xren emitn tailn gnd rppd w=4u l=2u b=0
 Xswp tailp enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=60.5u pd=60.5u
 Xswn tailn enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p ps=60.5u pd=60.5u
 
@@ -35,6 +46,12 @@ Xswn tailn enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=8 as=9.12p ad=9.12p
 Xbleedp emitp gnd gnd rppd w=0.5u l=96u b=0
 Xbleedn emitn gnd gnd rppd w=0.5u l=96u b=0
 
+* Band3 driver on vddd
+Xband3n band3_bar band3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xband3p band3_bar band3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xband3gn band3_gate band3_bar gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xband3gp band3_gate band3_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
 * Enable driver on vddd
 Xinv1n en_bar en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinv1p en_bar en vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -42,8 +59,8 @@ Xinv2n enable_gate en_bar gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 Xinv2p enable_gate en_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 
 * Center tap feed
-* 150 ohm drops vcc by 0.4 to 0.5 V at the upper codes, which lowers every Vce and the voltage limit
-Xrct vcc ct gnd rppd w=12u l=6.9u b=0
+* 45 ohm places the knee near 0.7 V per side at 1.5 V and keeps ct above vb at 1.35 V and 105 C
+Xrct vcc ct gnd rppd w=12u l=2u b=0
 * Rdamp in series with Cct keeps the common mode lossy, so the halves cannot lock in phase
 Xrdamp ct ct_decouple gnd rppd w=12u l=1.4u b=0
 Xcct ct_decouple gnd cap_cmim w=50u l=50u
@@ -61,4 +78,8 @@ Xwire_ct ct gnd cparasitic c=6f
 Xwire_vb vb gnd cparasitic c=5f
 Xwire_en_bar en_bar gnd cparasitic c=1f
 Xwire_enable_gate enable_gate gnd cparasitic c=3f
+Xwire_switchp switchp gnd cparasitic c=3f
+Xwire_switchn switchn gnd cparasitic c=3f
+Xwire_band3_gate band3_gate gnd cparasitic c=4f
+Xwire_band3_bar band3_bar gnd cparasitic c=1f
 .ends vco_core
