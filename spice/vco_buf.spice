@@ -5,10 +5,6 @@
 * 55 fF in series with the base keeps the tank load near 14 fF and still passes most of the swing
 Xcouplep tankp basep cap_cmim w=6u l=6u
 Xcouplen tankn basen cap_cmim w=6u l=6u
-* 45 fF from each base to ground passes about half of the tank swing, so the follower's
-* base stays below vcc at the fast corners and its Vce under 1.5 V
-Xdividep basep gnd cap_cmim w=5.5u l=5.5u
-Xdividen basen gnd cap_cmim w=5.5u l=5.5u
 
 * Base bias
 * 15 kohm stays well above the base reactance at 5 GHz and drops about 30 mV of base current at slow_hot
@@ -17,8 +13,15 @@ Xrbiasn bias_feed basen gnd rppd w=0.5u l=28.9u b=0
 
 * Emitter followers
 * Nx 4 lowers Vbe for emitter headroom and brings the density nearer to the vbuf diode, so the current tracks vbuf
-Xfollowp vcc basep outp gnd npn13G2 Nx=4
-Xfollown vcc basen outn gnd npn13G2 Nx=4
+Xfollowp collector basep outp gnd npn13G2 Nx=4
+Xfollown collector basen outn gnd npn13G2 Nx=4
+
+* Collector drop
+* At the fast corners a follower cuts off at the bottom of each cycle and its emitter falls
+* to ground, so its Vce would reach vcc. The shared 100 ohm carries both followers' current,
+* which stays near 1.9 mA while either one is off, and holds that Vce near vcc - 0.2 V.
+Xrcollector vcc collector gnd rppd w=4u l=1.54u b=0
+Xccollector collector gnd cap_cmim w=36u l=36u
 
 * Emitter loads
 * 300 ohm plus the 30 ohm switch sets 0.7 mA per side with the tank running, rectified current included
@@ -55,4 +58,5 @@ Xwfeed bias_feed gnd cparasitic c=2f
 Xwen en gnd cparasitic c=4f
 Xwoff bias_off gnd cparasitic c=2f
 Xwvbuf vbuf gnd cparasitic c=2f
+Xwcollector collector gnd cparasitic c=3f
 .ends vco_buf
