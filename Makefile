@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/viecol.toml
 CORNER ?= tt
 
-.PHONY: all function blocks test signoff clean
+.PHONY: all function blocks test signoff rules clean
 
 all: test
 
@@ -25,6 +25,10 @@ signoff:
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# Latch-up (LU.b) and wide-line spaces on the drawn layouts
+rules:
+	$(PYTHON) -m viecol.layout_rules build/gds/vco_core.gds vco_core build/gds/vco_bank.gds vco_bank
 
 clean:
 	rm -rf build
