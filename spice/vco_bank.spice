@@ -1,20 +1,21 @@
 * vco_bank
 
 * One unit, both sides
-.subckt vco_bank_unit tankp tankn gate gate_bar gnd
+.subckt vco_bank_unit tankp tankn gate gate_bar lift gnd
 * 53 fF each, about 42 fF on minus off per side
 Xcp tankp drainp cap_cmim w=5.95u l=5.95u
 Xcn tankn drainn cap_cmim w=5.95u l=5.95u
 * One switch across both sides, 48 ohm, so each side sees 24 ohm and half the drain
 * capacitance that a switch to ground of equal Q would add
 Xsw drainp gate drainn gnd sg13_lv_nmos w=13.5u l=0.13u ng=4 as=2.57p ad=2.57p ps=17.6u pd=17.6u
-* Each drain is biased from the unit's own inverted gate through two 200 kohm legs, so an
-* off drain sits at vddd/2 and an on drain at ground. A bias to a shared vmid would be
-* pulled down by every closed switch.
+* Each drain is biased from the unit's own inverted gate and the lift rail through two
+* 200 kohm legs, so an off drain sits near 0.7 V and an on drain near 0.13 V. The lift keeps
+* a closed switch's drains from dipping below ground against its 1.26 V gate, and a bias
+* to a shared mid-rail would be pulled down by every closed switch.
 Xrtopp gate_bar drainp gnd rhigh w=0.5u l=73.5u b=0
-Xrbottomp drainp gnd gnd rhigh w=0.5u l=73.5u b=0
+Xrbottomp drainp lift gnd rhigh w=0.5u l=44.1u b=0
 Xrtopn gate_bar drainn gnd rhigh w=0.5u l=73.5u b=0
-Xrbottomn drainn gnd gnd rhigh w=0.5u l=73.5u b=0
+Xrbottomn drainn lift gnd rhigh w=0.5u l=44.1u b=0
 Xwdrainp drainp gnd cparasitic c=0.5f
 Xwdrainn drainn gnd cparasitic c=0.5f
 .ends vco_bank_unit
@@ -33,19 +34,25 @@ Xi2p nb2 band2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * Gate drivers
 Xd0n gate0 nb0 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xd0p gate0 nb0 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xd1n gate1 nb1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xd1p gate1 nb1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xd2n gate2 nb2 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-Xd2p gate2 nb2 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xd1n gate1 nb1 gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+Xd1p gate1 nb1 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xd2n gate2 nb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xd2p gate2 nb2 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* Lift rail
+* 25 kohm over 5 kohm from vddd gives 0.2 V, stiff against the 14 bottom legs
+Xrlifttop vddd lift gnd rhigh w=0.5u l=9.19u b=0
+Xrliftbottom lift gnd gnd rhigh w=0.5u l=1.415u b=0
+Xclift lift gnd cap_cmim w=20u l=20u
 
 * Units
-Xu0_0 tankp tankn gate0 nb0 gnd vco_bank_unit
-Xu1_0 tankp tankn gate1 nb1 gnd vco_bank_unit
-Xu1_1 tankp tankn gate1 nb1 gnd vco_bank_unit
-Xu2_0 tankp tankn gate2 nb2 gnd vco_bank_unit
-Xu2_1 tankp tankn gate2 nb2 gnd vco_bank_unit
-Xu2_2 tankp tankn gate2 nb2 gnd vco_bank_unit
-Xu2_3 tankp tankn gate2 nb2 gnd vco_bank_unit
+Xu0_0 tankp tankn gate0 nb0 lift gnd vco_bank_unit
+Xu1_0 tankp tankn gate1 nb1 lift gnd vco_bank_unit
+Xu1_1 tankp tankn gate1 nb1 lift gnd vco_bank_unit
+Xu2_0 tankp tankn gate2 nb2 lift gnd vco_bank_unit
+Xu2_1 tankp tankn gate2 nb2 lift gnd vco_bank_unit
+Xu2_2 tankp tankn gate2 nb2 lift gnd vco_bank_unit
+Xu2_3 tankp tankn gate2 nb2 lift gnd vco_bank_unit
 
 * Wire loads
 Xwnb0 nb0 gnd cparasitic c=1f

@@ -16,7 +16,7 @@ Xcbn basen gnd cap_cmim w=36u l=36u
 * Colpitts divider
 * C1 1.36 pF and C2 0.67 pF in the upper bands. The negative conductance is capped at
 * w Cs / 2 with Cs the divider's series capacitance, so the divider grows with the tank:
-* band3 switches C2 up to 2.1 pF, which moves Cs from 0.45 to 0.82 pF and takes the
+* band3 switches C2 up to 2.0 pF, which moves Cs from 0.45 to 0.81 pF and takes the
 * place of eight bank units. The lowest bands then see Cs/Ctot near 0.5.
 Xc1p tankp emitp cap_cmim w=30u l=30u
 Xc1n tankn emitn cap_cmim w=30u l=30u
@@ -24,15 +24,16 @@ Xc2p emitp gnd cap_cmim w=21u l=21u
 Xc2n emitn gnd cap_cmim w=21u l=21u
 
 * Switched C2 section
-Xc2bp emitp switchp cap_cmim w=31.5u l=31.5u
-Xc2bn emitn switchn cap_cmim w=31.5u l=31.5u
+Xc2bp emitp switchp cap_cmim w=29.5u l=29.5u
+Xc2bn emitn switchn cap_cmim w=29.5u l=29.5u
 * One switch across both sides, so each side sees half of its 6 ohm
 Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=16 as=30.4p ad=30.4p ps=340u pd=340u
-* 200 kohm legs from band3_bar hold an open switch at vddd/2 and a closed one at 0 V
+* 200 kohm legs from band3_bar and from the emitter hold an open switch near 0.7 V and a
+* closed one near 0.15 V, so a closed switch's drains never dip below ground against its gate
 Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
-Xrc2bp switchp gnd gnd rhigh w=0.5u l=73.5u b=0
+Xrc2bp switchp emitp gnd rhigh w=0.5u l=73.5u b=0
 Xrc2tn band3_bar switchn gnd rhigh w=0.5u l=73.5u b=0
-Xrc2bn switchn gnd gnd rhigh w=0.5u l=73.5u b=0
+Xrc2bn switchn emitn gnd rhigh w=0.5u l=73.5u b=0
 
 * Tail resistors
 * 135 ohm with the 15 ohm switch loads the emitter with about 7 mS, against 30 mS of gm

@@ -19,12 +19,21 @@ def _oscillation(signoff, file, start, stop, what):
         return None
 
 
+def tank_amplitude(signoff, file, start, stop):
+    """Amplitude per side of the tank (V), a quarter of the differential peak-to-peak."""
+    trace = waveform.read_wrdata(signoff.folder / file)
+    return measure.late_swing(trace.time, trace["v(xvco.tankp)"] - trace["v(xvco.tankn)"], start * 1e-9, stop * 1e-9) / 4
+
+
 def amplitude_sweep(signoff, name, at_trim, band=8):
-    """Swing and vcc current at every amplitude code, band 8, mid tuning; None for a code that does not run."""
+    """Swing, vcc current and tank amplitude at every amplitude code, band 8, mid tuning.
+
+    The swing is None for a code that does not run.
+    """
     deck = sim.Deck(f"Viecol amplitude sweep {name}", params={"band": band}, lines=[sim.KICK])
     start, stop = sim.KICK_WINDOW_NS
     for code in AMPLITUDE_CODES:
-        deck.control += [f"alterparam amp={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt"),
+        deck.control += [f"alterparam amp={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt", tank=True),
                          f"meas tran icc_pin_{code} avg i(vmacro_vcc) from={start}n to={stop}n"]
     if at_trim:
         sim.trim_conditions(deck)
@@ -34,13 +43,14 @@ def amplitude_sweep(signoff, name, at_trim, band=8):
     for code in AMPLITUDE_CODES:
         icc_ma = 1e3 * sim.measured(log, f"icc_pin_{code}") + REFERENCE_MA
         found = _oscillation(signoff, f"{name}_{code}.txt", start, stop, f"amplitude code {code} ({name})")
-        results[code] = (found.swing if found else None, icc_ma)
+        tank = tank_amplitude(signoff, f"{name}_{code}.txt", start, stop)
+        results[code] = (found.swing if found else None, icc_ma, tank)
     return results
 
 
 def amplitude_trim(readings):
     """The tester reads no swing from a code that does not oscillate."""
-    return trim.amplitude_code({code: 1e3 * (swing or 0.0) for code, (swing, _) in readings.items()})
+    return trim.amplitude_code({code: 1e3 * (reading[0] or 0.0) for code, reading in readings.items()})
 
 
 def band_sweep(signoff, name, amp, codes=BAND_CODES):

@@ -102,9 +102,10 @@ def trim_conditions(deck: Deck) -> Deck:
     return deck
 
 
-def kick_transient(output: str, stop_ns: float = KICK_STOP_NS) -> list:
+def kick_transient(output: str, stop_ns: float = KICK_STOP_NS, tank: bool = False) -> list:
     """Control lines for one transient from the tank kick, written to output."""
-    return [f"tran 2p {stop_ns:g}n 0 2p", f"wrdata {output} v(outp) v(outn)"]
+    nodes = "v(outp) v(outn) v(xvco.tankp) v(xvco.tankn)" if tank else "v(outp) v(outn)"
+    return [f"tran 2p {stop_ns:g}n 0 2p", f"wrdata {output} {nodes}"]
 
 
 def run(deck: Deck, signoff: Signoff, name: str) -> str:
