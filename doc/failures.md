@@ -38,17 +38,41 @@ One rppd per trim bit gave step errors of 5 to 8 % at the corners, because the c
 
 The buffer's resistive emitter loads rectify, so the 0.58 mA operating point became 0.76 mA per side with the tank running. The loads are sized from the transient average, not from the operating point.
 
-## No start-up at slow_hot in band 15
+## No start-up at the hot corners in band 15
 
-At slow_hot the small-signal tank impedance in band 15 keeps a positive real part at every amplitude code, so the core does not start from noise there. With the core off, the tank reads 175 ohm per side at 4.05 GHz (the coil's loss grows 27 % at 105 C and its Q falls with frequency). The core's negative conductance cannot exceed about w C1 C2 / 2 (C1 + C2), which is 5.9 mS for the 0.46 pF of series divider capacitance that the top band leaves room for, against 5.7 mS of tank loss and 0.6 mS of tail loading. These attempts were simulated with the small-signal tank impedance at slow_hot, band 15, amplitude codes 4, 6 and 7:
+In the first circuit band 15 did not start at 105 C. The loop gain there fell from 1.56 at slow_cold to 0.81 at slow_hot, and from 1.76 to 0.97 at the fast corners. Four causes added up. The tail current was flat in temperature, so gm = I/Vt fell by 233/378 from -40 to 105 C while the coil's loss grew 27 % from 27 to 105 C. The rppd tail cost about a fifth of the negative conductance (the same core with its tails AC-isolated read 1.01 instead of 0.81). Code 6 was not the optimum current either (code 7 read 0.85). Most of all, the divider was only 0.29 of the tank's capacitance in band 15 against 0.55 in band 0, and the core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance. At slow_hot the collector's DC level also sat 51 mV below vb (0.883 against 0.934 V), because the 150 ohm Rct that placed the knee at 1.5 V left no headroom at 1.35 V.
 
-| attempt | C1, C2 | tail | real part at code 7 (differential) |
+We read the loop gain as 1 - Re(Y_on)/Re(Y_off) of the differential tank admittance, both at the frequency where the enabled tank's susceptance crosses zero, in small-signal runs of the whole schematic at slow_hot, band 15, vtune 0. The attempts:
+
+| attempt | change | loop gain, code 4 | loop gain, code 6 |
 |---|---|---|---|
-| 1 | 0.35, 0.65 pF | 105 ohm | not started at codes 0 to 4 in a 20 ns kicked run |
-| 2 | 0.7, 1.3 pF | 105 ohm, then 150 ohm | +1560 ohm at code 6 |
-| 3 | 0.8, 1.5 pF and 0.86, 1.6 pF | 84 ohm | +2170 ohm and +3080 ohm |
+| first circuit | C1 0.7 pF, C2 1.3 pF, 120 ohm tail, 150 ohm Rct | 0.68 | 0.78 |
+| 1 | one switch across both sides in each bank unit, at equal Q | | 0.78 |
+| 2 | attempt 1 with C1 up to 1.0 pF and C2 up to 1.9 pF | | 0.76 to 0.83 |
+| 3 | C2 section switched by band3 in place of the eight top-bit bank units (C1 1.36 pF, C2 0.87 or 2.2 pF) | 0.92 | 1.09 |
+| 4 | attempt 3 with an rsil segment of about 2.5 kohm in the replica's trim string, a 135 ohm tail and a 45 ohm Rct | 1.44 | |
 
-More current moves the real part towards zero but not past it, because the optimum gm of w (C1 + C2) is already reached near code 6. Meeting the start-up row there needs more series divider capacitance, which the top band's 0.87 pF per side does not leave, or a tank with less loss at 105 C. The row stays open with these figures.
+Attempt 1 left band 15 alone, because all of its units are on there, but it raised the top band from 5.80 to 6.01 GHz at typical and so freed about 85 fF of fixed capacitance. Attempt 2 showed why a fixed divider cannot help: Ctot grows with Cs, the frequency falls and the tank's Q falls with it. Attempt 3 raises Cs only where the tank is large. Attempt 4 gives the tail a PTAT share, since rsil has +3100 ppm/K, so gm holds at 105 C. With the smaller switched section that the band overlap later needed, the loop gain in band 15 at vtune 0 reads 1.34 at code 2 and 1.44 at code 4 at slow_hot, and 1.75 and 1.91 at fast_hot. V(ct) then sits 50 to 130 mV above vb at slow_hot over codes 1 to 4.
+
+## Bands 0 to 7 swing less than bands 8 to 15
+
+With C2 switched and C1 fixed, the feedback ratio n = C1/(C1 + C2) is 0.67 in bands 0 to 7 and 0.40 in bands 8 to 15. A Colpitts tank swings about 2 I Rp (1 - n), so the upper bands swing about half as much. At slow_hot band 7 swings 0.16 V per side and about 380 mVpp at the buffer in a kicked run at code 4. It passes the 300 mVpp measure, but with little margin. Switching C1 as well would hold n, but a switch in series with C1 sits in the feedback path. This stays open.
+
+## Buffer follower Vce at the fast corners
+
+In the first circuit the 55 fF coupling passed most of a 1 V tank swing to the follower base, the base rose above vcc and the follower's Vce reached 1.65 V at fast_cold. A capacitive divider at the base halved the buffer swing, which then failed the band 7 swing at slow_hot. A follower that cuts off at the bottom of each cycle lets its emitter fall to ground, so its Vce reaches the collector's voltage whatever the base does. The followers now share a 100 ohm collector resistor with 1.9 pF of decoupling. The sum of both currents flows there even while one side is off, so Vce stays near vcc - 0.2 V. The followers read 1.47 V at most at fast_cold in kicked runs.
+
+## Bank switch drains below ground
+
+With one switch across both sides of a unit, a closed switch's drains are no longer tied to its source at ground. They float on the bias legs and swing about 0.1 V below ground at fast_cold, band 15, code 7, against a gate at 1.26 V. The stress bench read 1.36 V. A lift rail at 0.16 V now ends each unit's bottom leg, with 200 kohm to the inverted gate and 120 kohm to the rail, so a closed switch's drains sit near 0.1 V and an open one's near 0.55 V. The core's switched C2 section takes its bottom legs from the emitters, for the same reason. The stress bench then read 1.288 V at fast_cold, at the core's C2 switch.
+
+## Top-bit step larger in the transient than in small signal
+
+The band3 step of the divider was sized from the small-signal resonance with the core off, which gave 88 MHz of overlap between bands 7 and 8 at typical. In kicked transients at slow_hot the overlap was -11 MHz, because the conducting emitter changes how much of C1 the tank sees. The switched section was cut from 31.5 to 29.5 um square, and the coverage bench then read 11.7 MHz of smallest overlap at slow_hot.
+
+## Larger time steps move the frequency
+
+To save CPU time we compared kicked transients with a 2, 4 and 6 ps maximum step at four corners and bands. Going from 2 to 4 ps moved the frequency by 0.25 to 0.4 %, far more than a tenth of the overlap margin. The benches keep 2 ps.
 
 ## Varactor gate stress at fast_cold
 
