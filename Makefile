@@ -1,18 +1,34 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIG = signoff/viecol.toml
 CORNER ?= tt
 
-.PHONY: all function blocks test signoff clean
+# Drawn blocks, one KLayout script each, writing build/gds/CELL.gds
+LAYOUTS = vco_bank
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all layout pictures function blocks test signoff clean
 
 all: test
 
+layout:
+	for cell in $(LAYOUTS); do \
+		$(KLAYOUT) -zz -r layout/$$cell.py || exit 1; \
+	done
+
+# Layout pictures in doc/, committed
+pictures: layout
+	for cell in $(LAYOUTS); do \
+		$(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py || exit 1; \
+	done
+
 # Whole circuit at one corner: frequency and swing
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 # Block benches while designing
-blocks:
+blocks: layout
 	for bench in bank_block var_block bias_block buf_block; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -20,7 +36,7 @@ blocks:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || exit 1; \

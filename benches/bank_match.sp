@@ -1,5 +1,11 @@
 Viecol tank resonance per band code at the tuning extremes
 .param band=0 amp=4 vtune=0 en_start=0 ten=1u
+* The other blocks, for a configuration that supplies the bank alone
+.include ../spice/vco_core.spice
+.include ../spice/vco_ind.spice
+.include ../spice/vco_var.spice
+.include ../spice/vco_bias.spice
+.include ../spice/vco_buf.spice
 .include ../spice/vco.spice
 .include fixture.spice
 

@@ -15,8 +15,6 @@ Xrtopp gate_bar drainp gnd rhigh w=0.5u l=73.5u b=0
 Xrbottomp drainp gnd gnd rhigh w=0.5u l=73.5u b=0
 Xrtopn gate_bar drainn gnd rhigh w=0.5u l=73.5u b=0
 Xrbottomn drainn gnd gnd rhigh w=0.5u l=73.5u b=0
-Xwdrainp drainp gnd cparasitic c=0.5f
-Xwdrainn drainn gnd cparasitic c=0.5f
 .ends vco_bank_unit
 
 * The band's top bit switches the core's divider section, so the bank holds bits 0 to 2
@@ -47,13 +45,4 @@ Xu2_1 tankp tankn gate2 nb2 gnd vco_bank_unit
 Xu2_2 tankp tankn gate2 nb2 gnd vco_bank_unit
 Xu2_3 tankp tankn gate2 nb2 gnd vco_bank_unit
 
-* Wire loads
-Xwnb0 nb0 gnd cparasitic c=1f
-Xwgate0 gate0 gnd cparasitic c=2f
-Xwnb1 nb1 gnd cparasitic c=2f
-Xwgate1 gate1 gnd cparasitic c=3f
-Xwnb2 nb2 gnd cparasitic c=3f
-Xwgate2 gate2 gnd cparasitic c=5f
-Xwtankp tankp gnd cparasitic c=4f
-Xwtankn tankn gnd cparasitic c=4f
 .ends vco_bank

@@ -1,190 +1,162 @@
-Viecol band bank alone, per-side capacitance, Q and device stress
+Viecol band bank alone, per-side capacitance and Q per code, binary error and device stress
 
-Xbank tankp tankn band3 band2 band1 band0 vddd 0 vco_bank
+Xbank tankp tankn band2 band1 band0 vddd 0 vco_bank
 
-.param c0=0 c1=0 c2=0 c3=0 tamp=0
-Vtp tankp 0 dc 1.3 ac 1 sin(1.3 {tamp} 5g)
-Vtn tankn 0 dc 1.3 ac 1 180 sin(1.3 {-tamp} 5g)
+* The capacitors block the tank's DC level, so its value only sets the reference
+.param code=0 amplitude=0
+.param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+Vtankp tankp 0 dc 1.3 ac 1 sin(1.3 {amplitude} 5g)
+Vtankn tankn 0 dc 1.3 ac 1 180 sin(1.3 {-amplitude} 5g)
 
-Vdd vddd 0 {vddd}
-Vb0 b0s 0 {c0*vddd}
-Vb1 b1s 0 {c1*vddd}
-Vb2 b2s 0 {c2*vddd}
-Vb3 b3s 0 {c3*vddd}
-Rb0 b0s band0 1k
-Rb1 b1s band1 1k
-Rb2 b2s band2 1k
-Rb3 b3s band3 1k
+Vsupply vddd 0 {vddd}
+Vband2 band2_drive 0 {bit2*vddd}
+Vband1 band1_drive 0 {bit1*vddd}
+Vband0 band0_drive 0 {bit0*vddd}
+Rband2 band2_drive band2 1k
+Rband1 band1_drive band1 1k
+Rband0 band0_drive band0 1k
 
 .control
 set num_threads=1
 
-* Small signal, per side, codes 0 1 2 4 7 8 15
-foreach code 0 1 2 4 7 8 15
-  let k = $code
-  let b3 = floor(k/8)
-  let b2 = floor((k - 8*b3)/4)
-  let b1 = floor((k - 8*b3 - 4*b2)/2)
-  let b0 = k - 8*b3 - 4*b2 - 2*b1
-  set sb0 = $&b0
-  set sb1 = $&b1
-  set sb2 = $&b2
-  set sb3 = $&b3
-  alterparam c0=$sb0
-  alterparam c1=$sb1
-  alterparam c2=$sb2
-  alterparam c3=$sb3
+* Small signal per side at 5 GHz, every code
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code=$code
   reset
-* 13 points, 0.1 GHz apart: index 0 is 4.4 GHz, index 6 is 5 GHz
-  ac lin 13 4.4g 5.6g
-  let yp = -i(vtp)/v(tankp)
-  let yn = -i(vtn)/v(tankn)
-  let cp = imag(yp)/(2*pi*frequency)*1e15
-  let cn = imag(yn)/(2*pi*frequency)*1e15
-  let qp = imag(yp)/real(yp)
-  let cp5 = cp[6]
-  let cn5 = cn[6]
-  let qp5 = qp[6]
-  let qp44 = qp[0]
-  set c_{$code} = $&cp5
-  set cn_{$code} = $&cn5
-  set q_{$code} = $&qp5
-  set q44_{$code} = $&qp44
-  echo "c_code{$code}_ff = $&cp5"
-  echo "cn_code{$code}_ff = $&cn5"
-  echo "q_code{$code} = $&qp5"
+* Three points: index 1 is 5 GHz
+  ac lin 3 4.9g 5.1g
+  let admittance_p = -i(vtankp)/v(tankp)
+  let admittance_n = -i(vtankn)/v(tankn)
+  let capacitance_p = imag(admittance_p)/(2*pi*frequency)*1e15
+  let capacitance_n = imag(admittance_n)/(2*pi*frequency)*1e15
+  let quality_p = imag(admittance_p)/real(admittance_p)
+  let quality_n = imag(admittance_n)/real(admittance_n)
+  let side_p = capacitance_p[1]
+  let side_n = capacitance_n[1]
+  let q_p = quality_p[1]
+  let q_n = quality_n[1]
+  set c_p_{$code} = $&side_p
+  set c_n_{$code} = $&side_n
+  echo "c_p_code{$code}_ff = $&side_p"
+  echo "c_n_code{$code}_ff = $&side_n"
+  echo "q_p_code{$code} = $&q_p"
+  echo "q_n_code{$code} = $&q_n"
 end
-echo "q44_code15 = $q44_15"
 
-* Steps and binary weights (per side, tankp)
-let c0f = $c_0
-let lsb = ($c_15 - c0f)/15
-let span = $c_15 - c0f
-let s1 = $c_1 - c0f
-let s2 = ($c_2 - c0f)/2
-let s4 = ($c_4 - c0f)/4
-let s8 = ($c_8 - c0f)/8
-let s78 = $c_8 - $c_7
-let e1 = abs(s1/lsb - 1)
-let e2 = abs(s2/lsb - 1)
-let e4 = abs(s4/lsb - 1)
-let e8 = abs(s8/lsb - 1)
-let ebin = e1
-if e2 gt ebin
-  let ebin = e2
-end
-if e4 gt ebin
-  let ebin = e4
-end
-if e8 gt ebin
-  let ebin = e8
-end
-let ebin = 100*ebin
-let sided = abs($c_0 - $cn_0)
-if abs($c_15 - $cn_15) gt sided
-  let sided = abs($c_15 - $cn_15)
-end
-echo "lsb_ff = $&lsb"
+* Steps on the tankp side against the average step
+let span = $c_p_7 - $c_p_0
+let average_step = span/7
+let step_bit0 = $c_p_1 - $c_p_0
+let step_bit1 = ($c_p_2 - $c_p_0)/2
+let step_bit2 = ($c_p_4 - $c_p_0)/4
+let step_3_4 = $c_p_4 - $c_p_3
+let binary_error = abs(step_bit0/average_step - 1)
+let error = abs(step_bit1/average_step - 1)
+let binary_error = error gt binary_error ? error : binary_error
+let error = abs(step_bit2/average_step - 1)
+let binary_error = error gt binary_error ? error : binary_error
+let binary_error = 100*binary_error
+let side_difference = abs($c_p_0 - $c_n_0)
+let difference = abs($c_p_7 - $c_n_7)
+let side_difference = difference gt side_difference ? difference : side_difference
 echo "span_ff = $&span"
-echo "step_b0_ff = $&s1"
-echo "step_b1_ff = $&s2"
-echo "step_b2_ff = $&s4"
-echo "step_b3_ff = $&s8"
-echo "step_7_8_ff = $&s78"
-echo "binary_error_pct = $&ebin"
-echo "side_mismatch_ff = $&sided"
+echo "lsb_ff = $&average_step"
+echo "step_bit0_ff = $&step_bit0"
+echo "step_bit1_ff = $&step_bit1"
+echo "step_bit2_ff = $&step_bit2"
+echo "step_3_4_ff = $&step_3_4"
+echo "binary_error_pct = $&binary_error"
+echo "side_difference_ff = $&side_difference"
 
-* Stress: 0.8 V peak per side, antiphase, 5 GHz, at code 0 and code 15
-alterparam tamp=0.8
-foreach code 0 15
-  if $code = 0
-    alterparam c0=0
-    alterparam c1=0
-    alterparam c2=0
-    alterparam c3=0
-  else
-    alterparam c0=1
-    alterparam c1=1
-    alterparam c2=1
-    alterparam c3=1
-  end
+* Large signal, 0.8 V peak per side in antiphase at 5 GHz, codes 0 and 7
+alterparam amplitude=0.8
+foreach code 0 7
+  alterparam code=$code
   reset
   tran 1p 3n
-  let pk = 0
-  let sw = 0
-* Gate drivers: inverter 1 (band -> nb) and inverter 2 (nb -> gate), each on vddd and gnd
-  foreach b 0 1 2 3
-    let vin = v(band{$b})
-    let vmd = v(xbank.nb{$b})
-    let vgt = v(xbank.gate{$b})
-    let vs = v(vddd)
-    let a = vecmax(abs(vs))
-    let a = vecmax(abs(vin-vmd)) gt a ? vecmax(abs(vin-vmd)) : a
-    let a = vecmax(abs(vin-vs)) gt a ? vecmax(abs(vin-vs)) : a
-    let a = vecmax(abs(vin)) gt a ? vecmax(abs(vin)) : a
-    let a = vecmax(abs(vmd-vs)) gt a ? vecmax(abs(vmd-vs)) : a
-    let a = vecmax(abs(vmd)) gt a ? vecmax(abs(vmd)) : a
-    let a = vecmax(abs(vmd-vgt)) gt a ? vecmax(abs(vmd-vgt)) : a
-    let a = vecmax(abs(vgt-vs)) gt a ? vecmax(abs(vgt-vs)) : a
-    let a = vecmax(abs(vgt)) gt a ? vecmax(abs(vgt)) : a
-    if a gt pk
-      let pk = a
+  let peak = 0
+  let swing = 0
+  let supply = v(vddd)
+* Drains by their literal names, which signoff maps onto the extracted nets
+  let drainp_0_0 = v(xbank.xu0_0.drainp)
+  let drainn_0_0 = v(xbank.xu0_0.drainn)
+  let drainp_1_0 = v(xbank.xu1_0.drainp)
+  let drainn_1_0 = v(xbank.xu1_0.drainn)
+  let drainp_1_1 = v(xbank.xu1_1.drainp)
+  let drainn_1_1 = v(xbank.xu1_1.drainn)
+  let drainp_2_0 = v(xbank.xu2_0.drainp)
+  let drainn_2_0 = v(xbank.xu2_0.drainn)
+  let drainp_2_1 = v(xbank.xu2_1.drainp)
+  let drainn_2_1 = v(xbank.xu2_1.drainn)
+  let drainp_2_2 = v(xbank.xu2_2.drainp)
+  let drainn_2_2 = v(xbank.xu2_2.drainn)
+  let drainp_2_3 = v(xbank.xu2_3.drainp)
+  let drainn_2_3 = v(xbank.xu2_3.drainn)
+
+* Input inverter and gate driver of each bit, both on vddd and gnd
+  foreach bit 0 1 2
+    let input = v(band{$bit})
+    let middle = v(xbank.nb{$bit})
+    let gate = v(xbank.gate{$bit})
+    let across = vecmax(abs(supply))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(input))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(input - middle))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(input - supply))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(middle))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(middle - supply))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(middle - gate))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(gate))
+    let peak = across gt peak ? across : peak
+    let across = vecmax(abs(gate - supply))
+    let peak = across gt peak ? across : peak
+
+* Switches: drainp, drainn, gate, and bulk on gnd
+    let copies = 2^$bit
+    foreach copy 0 1 2 3
+      if $copy lt copies
+        let drainp = drainp_{$bit}_{$copy}
+        let drainn = drainn_{$bit}_{$copy}
+        let across = vecmax(abs(drainp - drainn))
+        let peak = across gt peak ? across : peak
+        let across = vecmax(abs(drainp - gate))
+        let peak = across gt peak ? across : peak
+        let across = vecmax(abs(drainn - gate))
+        let peak = across gt peak ? across : peak
+        let across = vecmax(abs(drainp))
+        let peak = across gt peak ? across : peak
+        let across = vecmax(abs(drainn))
+        let peak = across gt peak ? across : peak
+        let half_swing = (vecmax(drainp) - vecmin(drainp))/2
+        let swing = half_swing gt swing ? half_swing : swing
+        let half_swing = (vecmax(drainn) - vecmin(drainn))/2
+        let swing = half_swing gt swing ? half_swing : swing
+      end
     end
   end
-* Switches: drain, gate, and source and bulk on gnd
-  foreach u 0p0 0n0
-    let vd = v(xbank.xu{$u}.drain)
-    let vg = v(xbank.gate0)
-    let a = vecmax(abs(vd-vg)) gt vecmax(abs(vd)) ? vecmax(abs(vd-vg)) : vecmax(abs(vd))
-    let a = vecmax(abs(vg)) gt a ? vecmax(abs(vg)) : a
-    let pk = a gt pk ? a : pk
-    let h = (vecmax(vd) - vecmin(vd))/2
-    let sw = h gt sw ? h : sw
-  end
-  foreach u 1p0 1p1 1n0 1n1
-    let vd = v(xbank.xu{$u}.drain)
-    let vg = v(xbank.gate1)
-    let a = vecmax(abs(vd-vg)) gt vecmax(abs(vd)) ? vecmax(abs(vd-vg)) : vecmax(abs(vd))
-    let a = vecmax(abs(vg)) gt a ? vecmax(abs(vg)) : a
-    let pk = a gt pk ? a : pk
-    let h = (vecmax(vd) - vecmin(vd))/2
-    let sw = h gt sw ? h : sw
-  end
-  foreach u 2p0 2p1 2p2 2p3 2n0 2n1 2n2 2n3
-    let vd = v(xbank.xu{$u}.drain)
-    let vg = v(xbank.gate2)
-    let a = vecmax(abs(vd-vg)) gt vecmax(abs(vd)) ? vecmax(abs(vd-vg)) : vecmax(abs(vd))
-    let a = vecmax(abs(vg)) gt a ? vecmax(abs(vg)) : a
-    let pk = a gt pk ? a : pk
-    let h = (vecmax(vd) - vecmin(vd))/2
-    let sw = h gt sw ? h : sw
-  end
-  foreach u 3p0 3p1 3p2 3p3 3p4 3p5 3p6 3p7 3n0 3n1 3n2 3n3 3n4 3n5 3n6 3n7
-    let vd = v(xbank.xu{$u}.drain)
-    let vg = v(xbank.gate3)
-    let a = vecmax(abs(vd-vg)) gt vecmax(abs(vd)) ? vecmax(abs(vd-vg)) : vecmax(abs(vd))
-    let a = vecmax(abs(vg)) gt a ? vecmax(abs(vg)) : a
-    let pk = a gt pk ? a : pk
-    let h = (vecmax(vd) - vecmin(vd))/2
-    let sw = h gt sw ? h : sw
-  end
-  echo "mos_peak_code{$code}_v = $&pk"
-  echo "node_swing_code{$code}_v = $&sw"
-  set pk_{$code} = $&pk
-  set sw_{$code} = $&sw
+  echo "mos_peak_code{$code}_v = $&peak"
+  echo "drain_swing_code{$code}_v = $&swing"
+  set peak_{$code} = $&peak
+  set swing_{$code} = $&swing
+
 * Large-signal capacitance of the tankp side: the cosine part of its current at 5 GHz
 * over the last 10 periods (1 to 3 ns), on a 1 ps grid
-  linearize v(tankp) i(vtp)
-  let ip = -i(vtp)
-  let cw = cos(2*pi*5e9*time)
-  let prod = ip*cw
-  let b1 = 2*mean(prod[1000,2999])
-  let cls = b1/(2*pi*5e9*0.8)*1e15
-  echo "c_ls_code{$code}_ff = $&cls"
+  linearize v(tankp) i(vtankp)
+  let current = -i(vtankp)
+  let product = current*cos(2*pi*5e9*time)
+  let fundamental = 2*mean(product[1000,2999])
+  let large_signal_c = fundamental/(2*pi*5e9*0.8)*1e15
+  echo "large_signal_c_code{$code}_ff = $&large_signal_c"
 end
-let pk = $pk_0 gt $pk_15 ? $pk_0 : $pk_15
-let sw = $sw_0 gt $sw_15 ? $sw_0 : $sw_15
-echo "mos_peak_v = $&pk"
-echo "node_swing_v = $&sw"
+let peak = $peak_0 gt $peak_7 ? $peak_0 : $peak_7
+let swing = $swing_0 gt $swing_7 ? $swing_0 : $swing_7
+echo "mos_peak_v = $&peak"
+echo "drain_swing_v = $&swing"
 .endc
 .end

@@ -18,7 +18,7 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
  vco_bias  iref, amp2..0 --> replica npn13G2 with rppd trim, vmid divider, buffer bias
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The trim register (vco_trim), the Python model and the layouts are not built yet, and `signoff/pending` lists them.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The band bank is drawn (see Layout). The trim register (vco_trim), the Python model and the core's layout are not built yet, and `signoff/pending` lists them.
 
 ## Ports
 
@@ -36,7 +36,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 ## Results
 
-All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of this revision's circuits. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
+All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of the circuits before the bank was drawn. The models configuration now simulates the bank's extracted layout, and this table has not been rerun since. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +71,34 @@ Pass the tests:
     make test
 
 `make signoff` runs signoff on every configuration, and `.ci/run` installs what it needs, runs the tests and signoff, and prints `signoff/pending` and its own wall time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
+
+## Layout
+
+`layout/vco_bank.py` draws vco_bank from the kit's PCells, and `make layout` writes `build/gds/vco_bank.gds`. The seven units stand in a row in the common-centroid order 2 1 2 0 2 1 2. The tankp capacitors lie above the tank axis and the tankn capacitors below it, each under a 5.95 um TopMetal2 bus, and every unit is mirrored about that axis. Each switch sits on the axis between two substrate ties, and its 200 kohm bias legs run away from the axis to the gnd and inverted-gate rails at the top and bottom edges. The inverters and gate drivers stand at the west end. The drawn area is 12,977 um2 (74 by 175 um), most of it the 28 bias legs of 73.5 um. `doc/vco_bank.png` is written from the GDS by `make pictures`.
+
+![vco_bank layout](doc/vco_bank.png)
+
+| port | layer | place |
+|---|---|---|
+| tankp, tankn | TopMetal2 | buses along the row, labelled at the west end |
+| band2, band1, band0 | Metal2 | bottom of the driver block |
+| vddd, gnd | Metal1 | driver block rails, west end |
+
+The drain nets carry text labels with their schematic names (xu2_0/drainp and so on), so that benches can probe them on the extracted netlist. `signoff/vco_bank.toml` holds the bank's DRC, LVS and the coverage_mismatch row on its extraction, with a planted layout fault.
+
+The bank block bench at typical, schematic against extracted layout:
+
+| figure | schematic | extracted |
+|---|---|---|
+| capacitance per side, code 0 (tankp, tankn) | 83.3, 83.3 fF | 116.7, 122.9 fF |
+| capacitance per side, code 7 | 377.6, 377.6 fF | 392.6, 392.6 fF |
+| average step | 42.05 fF | 39.41 fF |
+| binary error | 0.02 % | 1.49 % |
+| Q per side, code 0 | 49.7, 49.7 | 96.5, 75.8 |
+| Q per side, code 7 | 24.9, 24.9 | 25.0, 25.6 |
+| largest sg13_lv voltage, 0.8 V per side | 1.25 V | 1.23 V |
+
+The extraction adds about 1.7 fF from each drain to gnd, 1.5 fF between the two drains of a switch and 0.4 fF to the gate rails, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 33 to 40 fF per side. In the bank_match bench at typical this lowers the highest resonance from 5.677 to 5.563 GHz and the lowest from 4.267 to 4.248 GHz. The even finger count of the switch (ng=4) gives drainn three diffusion strips and drainp two, which makes the 6 fF difference between the sides at code 0. Neither figure shows the loss of the bias legs as RC lines at 5 GHz, which the design failure notes give under "Bias legs as RC lines".
 
 ## Benches
 

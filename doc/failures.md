@@ -53,3 +53,7 @@ More current moves the real part towards zero but not past it, because the optim
 ## Varactor gate stress at fast_cold
 
 The stress bench read 1.49 V between a varactor's gate and its source and drain at fast_cold, band 0, vtune 1.2 V. A transient there showed the tank swinging 0.93 V per side, well past the 0.8 V that the plan expected, because the base-collector knee is soft: the collector falls to 0.1 V before the amplitude stops growing. It also showed the varactor gate's mean at 0.44 V instead of vmid (0.63 V), because a few uA of gate leakage flowed through the 106 kohm gate bias and the 100 kohm vmid divider, and the gate's lowest point reached -0.16 V. With a 10 kohm gate bias and 10 kohm divider legs, the gate's mean is 0.56 V and its lowest point -0.04 V, 1.26 V from vtune. A firmer amplitude limit at the fast corners is still open.
+
+## Bias legs as RC lines
+
+This one is open. Each 200 kohm rhigh bias leg is 73.5 um of poly with about 7 fF to the substrate, so at 5 GHz it is an RC line many times longer than its decay length (w R C is about 48). Its input admittance is then about 24 uS in phase and as much again in quadrature, where the kit's rhigh model, with its capacitance lumped at the two ends, gives 6 uS and 3.5 fF. We split each leg of the schematic bank into 20 rhigh segments of 3.675 um at tt: at code 0 the per-side Q at 5 GHz falls from 49.7 to 7.6, the per-side loss grows from 53 to 238 uS and the capacitance falls from 83 to 58 fF. Code 7 does not change, since the closed switches hold the drains. The extracted layout does not show it either, because Magic puts each leg's body capacitance on a node of its own. The added 185 uS per side is about 8 % of the tank's loss at 27 C in bands 0 and 8, less in the other bands and nothing in bands 7 and 15. No fix is chosen yet. The loss does not depend on the leg's length while w R C stays well above 1, so a shorter leg of the same width does not help.
