@@ -16,8 +16,6 @@ Xrtopp gate_bar drainp gnd rhigh w=0.5u l=73.5u b=0
 Xrbottomp drainp lift gnd rhigh w=0.5u l=44.1u b=0
 Xrtopn gate_bar drainn gnd rhigh w=0.5u l=73.5u b=0
 Xrbottomn drainn lift gnd rhigh w=0.5u l=44.1u b=0
-Xwdrainp drainp gnd cparasitic c=0.5f
-Xwdrainn drainn gnd cparasitic c=0.5f
 .ends vco_bank_unit
 
 * The band's top bit switches the core's divider section, so the bank holds bits 0 to 2
@@ -40,7 +38,7 @@ Xd2n gate2 nb2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 Xd2p gate2 nb2 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * Lift rail
-* 25 kohm over 5 kohm from vddd gives 0.2 V, stiff against the 14 bottom legs
+* 25 kohm over 3.85 kohm from vddd gives 0.16 V, stiff against the 14 bottom legs
 Xrlifttop vddd lift gnd rhigh w=0.5u l=9.19u b=0
 Xrliftbottom lift gnd gnd rhigh w=0.5u l=1.415u b=0
 Xclift lift gnd cap_cmim w=20u l=20u
@@ -54,13 +52,4 @@ Xu2_1 tankp tankn gate2 nb2 lift gnd vco_bank_unit
 Xu2_2 tankp tankn gate2 nb2 lift gnd vco_bank_unit
 Xu2_3 tankp tankn gate2 nb2 lift gnd vco_bank_unit
 
-* Wire loads
-Xwnb0 nb0 gnd cparasitic c=1f
-Xwgate0 gate0 gnd cparasitic c=2f
-Xwnb1 nb1 gnd cparasitic c=2f
-Xwgate1 gate1 gnd cparasitic c=3f
-Xwnb2 nb2 gnd cparasitic c=3f
-Xwgate2 gate2 gnd cparasitic c=5f
-Xwtankp tankp gnd cparasitic c=4f
-Xwtankn tankn gnd cparasitic c=4f
 .ends vco_bank
