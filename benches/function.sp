@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p 25n 0 2p
+tran 2p 14n 0 2p
 wrdata function.txt v(outp) v(outn)
 .endc
 .end

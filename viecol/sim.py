@@ -17,8 +17,8 @@ TRIM_VCC = 1.5
 TRIM_VDDD = 1.2
 
 # Late window of an oscillator transient started from initial conditions
-KICK_STOP_NS = 20.0
-KICK_WINDOW_NS = (12.0, 20.0)
+KICK_STOP_NS = 14.0
+KICK_WINDOW_NS = (8.0, 14.0)
 # A .ic across the tank would start the inductor with a large DC current, so we kick it with charge
 KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)"
 
