@@ -4,22 +4,24 @@ Viecol tank resonance per band code at the tuning extremes
 .include fixture.spice
 
 * Core held off, so the tank is only loaded by the disabled pair
-Iprobe xvco.tankp xvco.tankn dc 0 ac 1
+* The probe pushes its current into tankp and out of tankn, so v(tankp) - v(tankn) is the tank impedance
+Iprobe xvco.tankn xvco.tankp dc 0 ac 1
 
 .control
 set num_threads=1
+* Resonance where the susceptance rises through zero; a falling sign change would be a pole
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam band=$code
   alterparam vtune=0
   reset
   ac lin 801 3g 7g
-  let phase = ph(v(xvco.tankp) - v(xvco.tankn))
-  meas ac f_{$code}_lo_hz when phase=0
+  let susceptance = imag(1 / (v(xvco.tankp) - v(xvco.tankn)))
+  meas ac f_{$code}_lo_hz when susceptance=0 rise=1
   alterparam vtune=1.2
   reset
   ac lin 801 3g 7g
-  let phase = ph(v(xvco.tankp) - v(xvco.tankn))
-  meas ac f_{$code}_hi_hz when phase=0
+  let susceptance = imag(1 / (v(xvco.tankp) - v(xvco.tankn)))
+  meas ac f_{$code}_hi_hz when susceptance=0 rise=1
 end
 .endc
 .end

@@ -1,13 +1,18 @@
 """Trim at 27 C and 1.5 V, then the mid-tuning frequency at the supply and temperature extremes."""
 
+import itertools
+import sys
 
 from viecol import measure, procedure, sim, trim, waveform
 
 TARGET_GHZ = 5.15
 
-# Both supplies sit low together or high together
-EXTREMES = [("low_cold", 1.35, 1.14, -40.0), ("low_hot", 1.35, 1.14, 105.0),
-            ("high_cold", 1.65, 1.26, -40.0), ("high_hot", 1.65, 1.26, 105.0)]
+# vmid follows vddd and biases the varactors, so the two supplies move apart
+VCC = [("vcc_low", 1.35), ("vcc_high", 1.65)]
+VDDD = [("vddd_low", 1.14), ("vddd_high", 1.26)]
+TEMPS = [("cold", -40.0), ("hot", 105.0)]
+EXTREMES = [(f"{vcc_label}_{vddd_label}_{temp_label}", vcc, vddd, temp)
+            for (vcc_label, vcc), (vddd_label, vddd), (temp_label, temp) in itertools.product(VCC, VDDD, TEMPS)]
 
 
 def frequency_at(signoff, label, amp, band, vcc, vddd, temp):
@@ -30,6 +35,8 @@ def main():
     shifts = {label: frequency_at(signoff, label, amp, band, vcc, vddd, temp)
               for label, vcc, vddd, temp in EXTREMES}
     error_pct, half_step_pct, mapping_pct, worst_shift = procedure.drift_error(frequencies, band, shifts, TARGET_GHZ)
+    worst, _ = measure.largest_magnitude({label: value - trimmed for label, value in shifts.items()})
+    print(f"largest shift at {worst}", file=sys.stderr)
     _, measured_pct = measure.largest_magnitude({label: 100 * (value - TARGET_GHZ) / TARGET_GHZ for label, value in shifts.items()})
 
     sim.emit("error_pct", error_pct)

@@ -17,43 +17,55 @@ FINAL_WINDOW_NS = (65.0, 75.0)
 NOISE_SWEEP = "noise v(xvco.tankp, xvco.tankn) iseed_probe dec 20 1g 10g"
 NOISE_INDEX = 14
 
+# Band 15 at vtune 0 has the least loop gain; a loop filter is discharged at enable
+TANKS = [(0, 0.6), (15, 0.6), (15, 0.0)]
+
 # Runs seeded mainly in common mode get a differential seed 20 dB below the common one
 COMMON_MODE_SHARE = 0.1
-CASES = [("b0", 0, "differential"), ("b15", 15, "differential"), ("b0_cm", 0, "common"), ("b15_cm", 15, "common")]
+MODES = ["differential", "common"]
+CASES = [(band, vtune, mode) for band, vtune in TANKS for mode in MODES]
 
 
-def noise_density(signoff, amp, band):
+def tank_label(band, vtune):
+    return f"b{band}_t{round(vtune * 1000)}"
+
+
+def case_label(band, vtune, mode):
+    return tank_label(band, vtune) + ("_cm" if mode == "common" else "")
+
+
+def noise_density(signoff, amp, band, vtune):
     """Input-referred current noise across the tank at 5 GHz, with the core enabled."""
-    deck = sim.Deck("Viecol noise at the tank", params={"amp": amp, "band": band},
+    label = tank_label(band, vtune)
+    deck = sim.Deck("Viecol noise at the tank", params={"amp": amp, "band": band, "vtune": vtune},
                     lines=["Iseed_probe xvco.tankp xvco.tankn dc 0 ac 1"],
                     control=[NOISE_SWEEP, "setplot noise1", f"let density = inoise_spectrum[{NOISE_INDEX}]",
                              'echo "inoise_density = $&density"'])
-    log = sim.run(deck, signoff, f"noise_{band}")
+    log = sim.run(deck, signoff, f"noise_{label}")
     density = sim.measured(log, "inoise_density")
     if not np.isfinite(density) or density <= 0:
         raise sim.SimulationError(f"noise density {density} A/rtHz is not usable")
     return density
 
 
-def loop_gain(signoff, amp, band):
-    """Small-signal loop gain at the tank's resonance, from its impedance with the core off and on.
-
-    With the core off the real part at resonance is the tank loss alone; with it on, the loss less the
-    core's negative conductance. Their ratio gives the loop gain, which is above 1 where the on
-    impedance turns negative.
-    """
+def loop_gain(signoff, amp, band, vtune):
+    """Small-signal loop gain from the tank's admittance with the core off and on."""
+    label = tank_label(band, vtune)
     control = []
     for state in (0, 1):
         control += [f"alterparam en_start={state}", "reset", "ac lin 1201 3g 7g",
-                    "let z = v(xvco.tankp) - v(xvco.tankn)", "let phase = ph(z)", "let resistance = real(z)",
-                    f"meas ac f_{state} when phase=0", f"meas ac r_{state} find resistance when phase=0"]
-    deck = sim.Deck("Viecol loop gain at the tank", params={"amp": amp, "band": band, "en_start": 0},
+                    "let admittance = 1 / (v(xvco.tankp) - v(xvco.tankn))",
+                    "let conductance = real(admittance)", "let susceptance = imag(admittance)",
+                    f"wrdata loop_gain_{label}_{state}.txt conductance susceptance"]
+    deck = sim.Deck("Viecol loop gain at the tank", params={"amp": amp, "band": band, "vtune": vtune, "en_start": 0},
                     lines=["Iprobe xvco.tankn xvco.tankp dc 0 ac 1"], control=control)
-    log = sim.run(deck, signoff, f"loop_gain_{band}")
-    off, on = sim.measured(log, "r_0"), sim.measured(log, "r_1")
-    if off <= 0:
-        raise sim.SimulationError(f"the disabled tank reads {off} ohm at resonance")
-    return 1 - off / on
+    sim.run(deck, signoff, f"loop_gain_{label}")
+    off, on = (waveform.read_wrdata(signoff.folder / f"loop_gain_{label}_{state}.txt", scale="frequency")
+               for state in (0, 1))
+    if not np.array_equal(off["frequency"], on["frequency"]):
+        raise waveform.MeasureError(f"loop gain {label}: the two sweeps have different frequencies")
+    return measure.loop_gain(off["frequency"], off["conductance"] + 1j * off["susceptance"],
+                             on["conductance"] + 1j * on["susceptance"])
 
 
 def pwl(values):
@@ -81,14 +93,21 @@ def main():
     generator = np.random.default_rng(STARTUP_NOISE_SEED)
     bandwidth = 1.0 / (2 * NOISE_STEP_PS * 1e-12)
 
-    densities = {band: noise_density(signoff, code, band) for band in sorted({band for _, band, _ in CASES})}
-    gains = {band: loop_gain(signoff, code, band) for band in densities}
+    densities = {tank: noise_density(signoff, code, *tank) for tank in TANKS}
 
-    # Every case runs, so that the log holds the figures of those that start
-    times, emitters, failures = {}, {}, []
-    for label, band, mode in CASES:
-        rms = densities[band] * np.sqrt(bandwidth)
-        deck = sim.Deck(f"Viecol start-up {label}", params={"amp": code, "band": band, "en_start": 0, "ten": f"{ENABLE_NS:g}n"},
+    # Every loop gain and case runs, so that the log holds the figures of those that can be read
+    gains, times, emitters, failures = {}, {}, {}, []
+    for tank in TANKS:
+        try:
+            gains[tank] = loop_gain(signoff, code, *tank)
+        except waveform.MeasureError as error:
+            failures.append(f"loop gain {tank_label(*tank)}: {error}")
+
+    for band, vtune, mode in CASES:
+        label = case_label(band, vtune, mode)
+        rms = densities[band, vtune] * np.sqrt(bandwidth)
+        deck = sim.Deck(f"Viecol start-up {label}", params={"amp": code, "band": band, "vtune": vtune, "en_start": 0,
+                                                             "ten": f"{ENABLE_NS:g}n"},
                         lines=seed_lines(mode, rms, generator),
                         control=[f"tran 2p {STOP_NS:g}n 0 2p", f"wrdata startup_{label}.txt v(outp) v(outn)",
                                  f"meas tran emitter_off find v(xvco.xcore.emitp) at={ENABLE_NS / 2:g}n"])
@@ -104,9 +123,12 @@ def main():
 
     sim.emit("trim_code", code)
     sim.emit("emitter_disabled_mv", 1e3 * min(emitters.values()))
-    for band, density in densities.items():
-        sim.emit(f"seed_b{band}_pa_rthz", density * 1e12)
-        sim.emit(f"loop_gain_b{band}", gains[band])
+    for tank in TANKS:
+        label = tank_label(*tank)
+        sim.emit(f"seed_{label}_pa_rthz", densities[tank] * 1e12)
+        if tank in gains:
+            sim.emit(f"loop_gain_{label}", gains[tank].gain)
+            sim.emit(f"resonance_{label}_ghz", gains[tank].frequency / 1e9)
     for label, value in times.items():
         sim.emit(f"t90_{label}_ns", value)
     if failures:

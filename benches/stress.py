@@ -1,4 +1,4 @@
-"""Peak Vce of the core pair and the largest voltage across any sg13_lv device."""
+"""Peak Vce of every npn13G2 that is not diode-connected and the largest voltage across any sg13_lv device."""
 
 import itertools
 import sys
@@ -8,18 +8,32 @@ from viecol import measure, netlist, sim
 CASES = [(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
 STOP_NS = 20.0
 
+# Core pair and buffer followers today
+MIN_TRANSISTORS = 4
+GROUPS = {"xcore": "core", "xbuf": "buffer"}
+
 
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
+
+
+def group(device):
+    block = netlist.block(device)
+    return GROUPS.get(block, block.removeprefix("x"))
 
 
 def main():
     signoff = sim.Signoff.from_environment()
     found = netlist.devices([signoff.netlist, sim.TOP], ports=sim.fixture_ports())
     mos = [device for device in found if netlist.MOS.match(device.model) and device.model.startswith("sg13_lv")]
-    core = [device for device in found if netlist.HBT.match(device.model) and ".xcore." in device.path]
-    if not mos or len(core) != 2:
-        raise netlist.NetlistError(f"found {len(mos)} sg13_lv devices and {len(core)} core HBTs")
+    # A diode-connected HBT (replica, buffer bias) holds its Vce at one Vbe
+    hbts = netlist.not_diode_connected(found)
+    if not mos:
+        raise netlist.NetlistError("found no sg13_lv device below the vco")
+    if len(hbts) < MIN_TRANSISTORS:
+        paths = ", ".join(device.path for device in hbts) or "none"
+        raise netlist.NetlistError(f"found {len(hbts)} npn13G2 that are not diode-connected ({paths}), "
+                                   f"at least {MIN_TRANSISTORS} expected (core pair and buffer followers)")
 
     # One vecmax per terminal pair and case
     deck = sim.Deck("Viecol stress", lines=[sim.KICK])
@@ -35,7 +49,7 @@ def main():
                 name = f"mos_{case}_{index}_{first}{second}"
                 names[name] = (case, device.path)
                 deck.control += [f"let {name} = vecmax(abs({voltage(a)} - {voltage(b)}))", f'echo "{name} = $&{name}"']
-        for index, device in enumerate(core):
+        for index, device in enumerate(hbts):
             collector, _, emitter = device.nodes[:3]
             name = f"vce_{case}_{index}"
             names[name] = (case, device.path)
@@ -51,6 +65,9 @@ def main():
         print(f"{label} peak at {path}, amplitude code {amp}, band {band}, vtune {vtune}", file=sys.stderr)
     sim.emit("vce_peak_v", vce_peak)
     sim.emit("mos_peak_v", mos_peak)
+    for label in sorted({group(device) for device in hbts}):
+        paths = {device.path for device in hbts if group(device) == label}
+        sim.emit(f"vce_{label}_v", max(value for name, value in values.items() if name.startswith("vce_") and names[name][1] in paths))
     for case, (amp, band, vtune) in enumerate(CASES):
         sim.emit(f"vce_a{amp}_b{band}_t{round(vtune * 1000)}_v", max(value for name, value in values.items() if name.startswith(f"vce_{case}_")))
         sim.emit(f"mos_a{amp}_b{band}_t{round(vtune * 1000)}_v", max(value for name, value in values.items() if name.startswith(f"mos_{case}_")))

@@ -83,6 +83,15 @@ def test_devices_are_named_as_ngspice_names_them():
     assert "xvco.xcore.xr" not in by_path
 
 
+def test_diode_connected_hbt_is_left_out():
+    found = netlist.devices([CASES / "two_level.spice"], ports=PORTS)
+    diode = {device.path: device for device in found}["xvco.xbias.xdiode"]
+    assert diode.nodes[:2] == ("iref", "iref")
+    kept = netlist.not_diode_connected(found)
+    assert [device.path for device in kept] == ["xvco.xcore.xq"]
+    assert netlist.block(kept[0]) == "xcore"
+
+
 def test_devices_fail_on_wrong_node_count(tmp_path):
     text = (CASES / "two_level.spice").read_text().replace("Xcore tankp en 0 core", "Xcore tankp en core")
     path = tmp_path / "broken.spice"

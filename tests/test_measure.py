@@ -10,6 +10,7 @@ from viecol.measure import (
     find_cycles,
     largest,
     largest_magnitude,
+    loop_gain,
     oscillation,
     smallest,
     startup_time,
@@ -271,6 +272,76 @@ def test_startup_enable_inside_final_window_fails():
     signal = logistic_startup(time, 2 * NS, 1 * NS, 0.8, 5 * GHZ)
     with pytest.raises(MeasureError, match="before the final window"):
         startup_time(time, signal, 38 * NS, (35 * NS, 45 * NS))
+
+
+# loop gain
+
+def tank(frequency, conductance, capacitance, inductance=1.8e-9):
+    omega = 2 * np.pi * frequency
+    return conductance + 1j * (omega * capacitance - 1 / (omega * inductance))
+
+
+def resonance(capacitance, inductance=1.8e-9):
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+def test_loop_gain_reads_both_tanks_at_the_enabled_resonance():
+    # The loss grows with frequency and the core adds capacitance, so the off resonance would read low
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 1201)
+    loss = 1e-3 * (frequency / (5 * GHZ)) ** 2
+    off = tank(frequency, loss, 0.50e-12)
+    on = tank(frequency, loss - 1.5e-3, 0.56e-12)
+    result = loop_gain(frequency, off, on)
+    expected_frequency = resonance(0.56e-12)
+    expected_loss = 1e-3 * (expected_frequency / (5 * GHZ)) ** 2
+    assert result.frequency == pytest.approx(expected_frequency, rel=1e-5)
+    assert result.gain == pytest.approx(1.5e-3 / expected_loss, rel=1e-4)
+
+
+def test_loop_gain_below_one_for_a_weak_core():
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 1201)
+    off = tank(frequency, 1e-3, 0.5e-12)
+    result = loop_gain(frequency, off, tank(frequency, 0.2e-3, 0.5e-12))
+    assert result.gain == pytest.approx(0.8, rel=1e-6)
+
+
+def test_loop_gain_without_a_crossing_fails():
+    frequency = np.linspace(3 * GHZ, 4 * GHZ, 301)
+    off = tank(frequency, 1e-3, 0.5e-12)
+    with pytest.raises(MeasureError, match="does not rise through zero"):
+        loop_gain(frequency, off, off - 0.5e-3)
+
+
+def test_loop_gain_ignores_a_pole():
+    # A falling sign change of the susceptance is a pole, which gives no resonance
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 401)
+    on = 1e-3 + 1j * np.where(frequency < 5 * GHZ, 1e-2, -1e-2)
+    with pytest.raises(MeasureError, match="does not rise through zero"):
+        loop_gain(frequency, np.full(len(frequency), 1e-3 + 0j), on)
+
+
+def test_loop_gain_with_two_resonances_fails():
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 401)
+    on = 1e-3 + 1j * np.sin(2 * np.pi * (frequency - 3.5 * GHZ) / (2 * GHZ))
+    with pytest.raises(MeasureError, match="rises through zero 2 times"):
+        loop_gain(frequency, np.full(len(frequency), 1e-3 + 0j), on)
+
+
+def test_loop_gain_with_a_lossless_disabled_tank_fails():
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 401)
+    with pytest.raises(MeasureError, match="disabled tank's conductance"):
+        loop_gain(frequency, tank(frequency, 0.0, 0.5e-12), tank(frequency, -1e-4, 0.5e-12))
+
+
+def test_loop_gain_reads_an_ngspice_frequency_table(tmp_path):
+    frequency = np.linspace(3 * GHZ, 7 * GHZ, 401)
+    admittance = tank(frequency, 1e-3, 0.5e-12)
+    path = write_wrdata(tmp_path / "ac.txt", {"frequency": frequency, "conductance": admittance.real,
+                                              "susceptance": admittance.imag})
+    table = read_wrdata(path, scale="frequency")
+    assert table["susceptance"] == pytest.approx(admittance.imag, rel=1e-7, abs=1e-12)
+    with pytest.raises(MeasureError, match="not time"):
+        read_wrdata(path)
 
 
 # band overlap

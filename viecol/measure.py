@@ -47,6 +47,12 @@ class Oscillation:
 
 
 @dataclass(frozen=True)
+class LoopGain:
+    gain: float
+    frequency: float
+
+
+@dataclass(frozen=True)
 class Coverage:
     f_low: float
     f_high: float
@@ -256,6 +262,45 @@ def band_overlap(frequencies: Mapping[int, Sequence[float]]) -> Coverage:
     }
     worst_pair = min(overlaps, key=lambda pair: (overlaps[pair], pair))
     return Coverage(min(lower.values()), max(upper.values()), overlaps[worst_pair], worst_pair)
+
+
+# small signal
+
+def loop_gain(frequency, admittance_off, admittance_on) -> LoopGain:
+    """Small-signal loop gain of the tank with the core on, from its admittance with the core off and on.
+
+    Both are read where the enabled tank's susceptance rises through zero: there the disabled
+    conductance is the tank's loss alone, the enabled one that loss less the core's negative
+    conductance, and 1 - G_on / G_off is the loop gain.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    off = np.asarray(admittance_off, dtype=complex)
+    on = np.asarray(admittance_on, dtype=complex)
+    if frequency.ndim != 1 or off.shape != frequency.shape or on.shape != frequency.shape:
+        raise MeasureError(f"frequency {frequency.shape} and admittances {off.shape}, {on.shape} do not match")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency axis does not increase")
+    if not (np.all(np.isfinite(off)) and np.all(np.isfinite(on))):
+        raise MeasureError("non-finite admittance")
+
+    # A falling sign change is a pole of the admittance, not a resonance
+    susceptance = on.imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    span = f"{frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz"
+    if len(rising) == 0:
+        raise MeasureError(f"the enabled tank's susceptance does not rise through zero in {span}")
+    if len(rising) > 1:
+        found = ", ".join(f"{frequency[index] / 1e9:.3f}" for index in rising)
+        raise MeasureError(f"the enabled tank's susceptance rises through zero {len(rising)} times in {span} (near {found} GHz)")
+
+    index = int(rising[0])
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    crossing = frequency[index] + fraction * (frequency[index + 1] - frequency[index])
+    conductance_off = np.interp(crossing, frequency, off.real)
+    conductance_on = np.interp(crossing, frequency, on.real)
+    if conductance_off <= 0:
+        raise MeasureError(f"the disabled tank's conductance is {conductance_off:.4g} S at {crossing / 1e9:.4f} GHz")
+    return LoopGain(float(1 - conductance_on / conductance_off), float(crossing))
 
 
 # worst over runs

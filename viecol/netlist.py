@@ -80,3 +80,13 @@ def devices(paths, top="vco", instance="xvco", ports=None):
 
     walk(top.lower(), instance, {port.lower(): node.lower() for port, node in outer.items()})
     return result
+
+
+def not_diode_connected(found):
+    """The HBTs whose collector and base are on different nets."""
+    return [device for device in found if HBT.match(device.model) and device.nodes[0] != device.nodes[1]]
+
+
+def block(device):
+    """The instance directly below the top level that holds the device."""
+    return device.path.split(".")[1]

@@ -46,8 +46,8 @@ def _is_number(field: str) -> bool:
     return True
 
 
-def read_wrdata(path: str | Path) -> Waveform:
-    """Read a table written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path: str | Path, scale: str = "time") -> Waveform:
+    """Read a table written with wr_singlescale and wr_vecnames, its first column the scale."""
     path = Path(path)
     try:
         text = path.read_text(encoding="ascii")
@@ -73,8 +73,8 @@ def read_wrdata(path: str | Path) -> Waveform:
     lowered = [name.lower() for name in names]
     if len(set(lowered)) != len(lowered):
         raise MeasureError(f"{path}: repeated column names {names} (set wr_singlescale)")
-    if lowered[0] != "time":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if lowered[0] != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale}")
 
     # rows
     rows = []
@@ -99,7 +99,7 @@ def read_wrdata(path: str | Path) -> Waveform:
     if np.any(steps < 0):
         first_bad = int(np.flatnonzero(steps < 0)[0]) + 1
         number = lines[1 + first_bad][0]
-        raise MeasureError(f"{path}:{number}: time {time[first_bad]:.9e} s goes back")
+        raise MeasureError(f"{path}:{number}: {scale} {time[first_bad]:.9e} goes back")
 
     # ngspice writes a time point twice at some breakpoints, so we keep the later of the two
     table = table[np.append(steps > 0, True)]

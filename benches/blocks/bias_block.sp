@@ -28,55 +28,55 @@ Xdut iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias
 
 .control
 set num_threads=1
-let vlaw = vector(8)
+let trim_law = vector(8)
 let code = 0
 while code < 8
-  let b2 = floor(code/4)
-  let b1 = floor((code - 4*b2)/2)
-  let b0 = code - 4*b2 - 2*b1
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
+  let high_bit = floor(code/4)
+  let middle_bit = floor((code - 4*high_bit)/2)
+  let low_bit = code - 4*high_bit - 2*middle_bit
+  alterparam bit0 = $&low_bit
+  alterparam bit1 = $&middle_bit
+  alterparam bit2 = $&high_bit
   reset
   op
   let vb_now = v(vb)
-  let vtrim_now = v(xdut.emitter)
-  let vlaw[code] = vtrim_now*100u/i(viref_sense)
-  echo "vb_c$&code = $&vb_now"
-  echo "vtrim_c$&code = $&vtrim_now"
+  let trim_voltage_now = v(xdut.emitter)
+  let trim_law[code] = trim_voltage_now*100u/i(viref_sense)
+  echo "vb_code$&code = $&vb_now"
+  echo "trim_voltage_code$&code = $&trim_voltage_now"
   let code = code + 1
 end
 
 * Law and steps
 * The law is iref x Rtrim with iref at its nominal 100 uA, so the bench mirror's own
 * error is divided out of the steps and the offset.
-let step = vlaw[1,7] - vlaw[0,6]
+let step = trim_law[1,7] - trim_law[0,6]
 let step_error = abs(step - 0.025)/0.025*100
 let step_error_pct = vecmax(step_error)
-let step_min_mv = vecmin(step)*1000
+let smallest_step_mv = vecmin(step)*1000
 let step_mean = mean(step)
 let step_dnl = abs(step - step_mean)/step_mean*100
 let step_dnl_pct = vecmax(step_dnl)
-let offset_mv = vlaw[0]*1000
+let offset_mv = trim_law[0]*1000
 echo "step_error_pct = $&step_error_pct"
 echo "step_dnl_pct = $&step_dnl_pct"
-echo "step_min_mv = $&step_min_mv"
+echo "smallest_step_mv = $&smallest_step_mv"
 echo "offset_mv = $&offset_mv"
 
 * Code 7, mirror compliance and the core base load
-let iref_c7_ua = i(viref_sense)*1e6
-let compliance_c7_mv = (v(vcc) - 0.25 - v(iref))*1000
-echo "iref_c7_ua = $&iref_c7_ua"
-echo "compliance_c7_mv = $&compliance_c7_mv"
+let iref_code7_ua = i(viref_sense)*1e6
+let compliance_code7_mv = (v(vcc) - 0.25 - v(iref))*1000
+echo "iref_code7_ua = $&iref_code7_ua"
+echo "compliance_code7_mv = $&compliance_code7_mv"
 set vb_free = $&v(vb)
-set vtrim_free = $&v(xdut.emitter)
+set trim_voltage_free = $&v(xdut.emitter)
 alterparam vb_load = 15u
 reset
 op
-let vb_shift_c7_mv = (v(vb) - $vb_free)*1000
-let vtrim_shift_c7_mv = (v(xdut.emitter) - $vtrim_free)*1000
-echo "vb_shift_c7_mv = $&vb_shift_c7_mv"
-echo "vtrim_shift_c7_mv = $&vtrim_shift_c7_mv"
+let vb_shift_code7_mv = (v(vb) - $vb_free)*1000
+let trim_voltage_shift_code7_mv = (v(xdut.emitter) - $trim_voltage_free)*1000
+echo "vb_shift_code7_mv = $&vb_shift_code7_mv"
+echo "trim_voltage_shift_code7_mv = $&trim_voltage_shift_code7_mv"
 
 * Code 4, rails and the core base load
 alterparam bit0 = 0
@@ -86,7 +86,7 @@ alterparam vb_load = 0
 reset
 op
 set vb_free = $&v(vb)
-set vtrim_free = $&v(xdut.emitter)
+set trim_voltage_free = $&v(xdut.emitter)
 set vmid_free = $&v(vmid)
 let vmid_now = v(vmid)
 let vbuf_now = v(vbuf)
@@ -96,11 +96,11 @@ alterparam vb_load = 15u
 alterparam vmid_load = 1u
 reset
 op
-let vb_shift_c4_mv = (v(vb) - $vb_free)*1000
-let vtrim_shift_c4_mv = (v(xdut.emitter) - $vtrim_free)*1000
+let vb_shift_code4_mv = (v(vb) - $vb_free)*1000
+let trim_voltage_shift_code4_mv = (v(xdut.emitter) - $trim_voltage_free)*1000
 let vmid_shift_mv = (v(vmid) - $vmid_free)*1000
-echo "vb_shift_c4_mv = $&vb_shift_c4_mv"
-echo "vtrim_shift_c4_mv = $&vtrim_shift_c4_mv"
+echo "vb_shift_code4_mv = $&vb_shift_code4_mv"
+echo "trim_voltage_shift_code4_mv = $&trim_voltage_shift_code4_mv"
 echo "vmid_shift_mv = $&vmid_shift_mv"
 .endc
 .end

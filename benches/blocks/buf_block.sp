@@ -45,43 +45,43 @@ set num_threads=1
 op
 ac lin 3 4.9g 5.1g
 let admittance = i(vsensep)/v(tankp)
-let cin = imag(admittance)/(2*pi*frequency)*1e15
-let rin = 1/real(admittance)/1e3
-meas ac cin_ff find cin at=5g
-meas ac rin_kohm find rin at=5g
+let input_capacitance = imag(admittance)/(2*pi*frequency)*1e15
+let input_resistance = 1/real(admittance)/1e3
+meas ac input_capacitance_ff find input_capacitance at=5g
+meas ac input_resistance_kohm find input_resistance at=5g
 
 * Swing and current at 0.4 V per side
 tran 2p 10n 0 2p
-let out_diff = v(outp) - v(outn)
-meas tran out_max max out_diff from=8n to=10n
-meas tran out_min min out_diff from=8n to=10n
-let out_mvpp = (out_max - out_min)*1000
-echo "out_mvpp = $&out_mvpp"
-meas tran icc_avg avg i(vcc_buffer) from=8n to=10n
-let icc_ma = -icc_avg*1000
+let output_difference = v(outp) - v(outn)
+meas tran output_max max output_difference from=8n to=10n
+meas tran output_min min output_difference from=8n to=10n
+let output_mvpp = (output_max - output_min)*1000
+echo "output_mvpp = $&output_mvpp"
+meas tran icc_mean avg i(vcc_buffer) from=8n to=10n
+let icc_ma = -icc_mean*1000
 echo "icc_ma = $&icc_ma"
 * Large-signal input resistance from the power taken at the fundamental
 let tank_power = (v(tankp) - 1.35)*i(vsensep)
 meas tran input_power avg tank_power from=8n to=10n
-let rin_large_kohm = 0.4*0.4/2/input_power/1e3
-echo "rin_large_kohm = $&rin_large_kohm"
+let input_resistance_large_kohm = 0.4*0.4/2/input_power/1e3
+echo "input_resistance_large_kohm = $&input_resistance_large_kohm"
 
 * Swing, current and follower stress at 0.8 V per side
 alterparam tank_peak = 0.8
 reset
 tran 2p 10n 0 2p
-let out_diff = v(outp) - v(outn)
-meas tran out_max_large max out_diff from=8n to=10n
-meas tran out_min_large min out_diff from=8n to=10n
-let out_large_mvpp = (out_max_large - out_min_large)*1000
-echo "out_large_mvpp = $&out_large_mvpp"
-meas tran icc_avg_large avg i(vcc_buffer) from=8n to=10n
-let icc_large_ma = -icc_avg_large*1000
+let output_difference = v(outp) - v(outn)
+meas tran output_max_large max output_difference from=8n to=10n
+meas tran output_min_large min output_difference from=8n to=10n
+let output_large_mvpp = (output_max_large - output_min_large)*1000
+echo "output_large_mvpp = $&output_large_mvpp"
+meas tran icc_mean_large avg i(vcc_buffer) from=8n to=10n
+let icc_large_ma = -icc_mean_large*1000
 echo "icc_large_ma = $&icc_large_ma"
 let tank_power = (v(tankp) - 1.35)*i(vsensep)
 meas tran input_power_large avg tank_power from=8n to=10n
-let rin_large_08_kohm = 0.8*0.8/2/input_power_large/1e3
-echo "rin_large_08_kohm = $&rin_large_08_kohm"
+let input_resistance_large_0p8_kohm = 0.8*0.8/2/input_power_large/1e3
+echo "input_resistance_large_0p8_kohm = $&input_resistance_large_0p8_kohm"
 let vce = v(vcc_buffer) - v(outp)
 meas tran vce_peak_v max vce from=8n to=10n
 let vbc = v(xdut.basep) - v(vcc_buffer)
@@ -92,8 +92,8 @@ alterparam tank_peak = 0.4
 alterparam enable = 0
 reset
 tran 2p 10n 0 2p
-meas tran icc_off_avg avg i(vcc_buffer) from=8n to=10n
-let icc_off_ua = -icc_off_avg*1e6
+meas tran icc_off_mean avg i(vcc_buffer) from=8n to=10n
+let icc_off_ua = -icc_off_mean*1e6
 echo "icc_off_ua = $&icc_off_ua"
 .endc
 .end

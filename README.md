@@ -56,7 +56,7 @@ All figures come from the schematic (every block as transistors, estimated wire 
 
 The trim picks amplitude code 6 at every process, because the knee is soft and no code below 6 comes within 1 dB of code 7. "No start" means that band 15 never leaves the noise level: its small-signal loop gain at the trimmed code is 0.81 at slow_hot and 0.97 at fast_hot, while band 0 starts in 8.2 and 7.5 ns. At 105 C the kicked tank also dies in the upper bands, so the coverage measure fails there. The design failure notes give the analysis under "No start-up at slow_hot in band 15": the divider's series capacitance, which the top band's capacitance budget caps, limits the core's negative conductance below the hot tank's loss.
 
-That CI run took 1219 s of wall time on 8 cores, 1186 s of it in signoff (`.ci/run` prints its own wall time).
+That CI run took 1219 s of wall time on 8 cores, 1186 s of it in signoff (`.ci/run` prints its own wall and CPU time).
 
 ## Use
 
@@ -70,19 +70,19 @@ Pass the tests:
 
     make test
 
-`make signoff` runs signoff on every configuration, and `.ci/run` installs what it needs, runs the tests and signoff, and prints `signoff/pending` and its own wall time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
+`make signoff` runs signoff on every configuration, and `.ci/run` installs what it needs, runs the tests and signoff, and prints `signoff/pending` and its own wall and CPU time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
 
 ## Benches
 
 | bench | kind | what it does |
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing in 15 to 25 ns |
-| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise; bands 0 and 15, seeded differentially and mainly in common mode |
+| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each tank at its enabled resonance |
 | coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6 |
-| bank_match | deck | small-signal tank resonance per code at the tuning extremes, 16 mismatch samples |
-| stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V; peak Vce of the pair and the largest voltage across any sg13_lv device |
+| bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
+| stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V; peak Vce of every npn13G2 that is not diode-connected, also per block, and the largest voltage across any sg13_lv device |
 | amplitude | command | amplitude trim at 27 C and 1.5 V, then swing and vcc current at the corner at all 8 codes |
-| drift | command | amplitude and band trim at 27 C and 1.5 V, then the mid-tuning frequency at 1.35 V with 1.14 V, 1.65 V with 1.26 V, -40 and 105 C |
+| drift | command | amplitude and band trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V, vddd at 1.14 and 1.26 V, at -40 and 105 C (8 extremes) |
 
 A frequency, swing or start-up time counts only where a late window holds at least 300 mVpp at the buffer with an envelope steady within 2 %. Otherwise the measure fails, so a tank that rings down from its kick or a start-up stuck at the noise level cannot pass. The drift figure is half the local band step, plus any part of the trim residual beyond it, plus the largest shift from the 27 C, 1.5 V frequency, so it holds for any die, not only for the residual that this one happens to have.
 
