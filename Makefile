@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/viecol.toml
 CORNER ?= tt
 
-.PHONY: all function blocks test signoff rules clean
+.PHONY: all function blocks test layout pictures signoff rules clean
 
 all: test
 
@@ -19,6 +19,18 @@ blocks:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn blocks, one KLayout script each, into build/gds
+layout:
+	mkdir -p build/gds
+	for script in layout/*.py; do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $$script || exit 1; \
+	done
+
+# Layout pictures for the documents
+pictures: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/layout_png.py \
+		-rd gds=build/gds/vco_core.gds -rd png=doc/vco_core.png
 
 signoff:
 	for config in signoff/*.toml; do \

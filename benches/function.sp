@@ -1,6 +1,13 @@
 Viecol whole circuit at band 8, amplitude 4, mid tuning
 .param band=8 amp=4 vtune=0.6 en_start=1 ten=1n
+* Every block, so that a configuration which supplies only some of them still runs
 .include ../spice/vco.spice
+.include ../spice/vco_core.spice
+.include ../spice/vco_ind.spice
+.include ../spice/vco_bank.spice
+.include ../spice/vco_var.spice
+.include ../spice/vco_bias.spice
+.include ../spice/vco_buf.spice
 .include fixture.spice
 
 * Initial condition from a 100 ps current kick across the tank, about 0.4 V differential

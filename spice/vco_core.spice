@@ -64,22 +64,4 @@ Xrct vcc ct gnd rppd w=12u l=2u b=0
 * Rdamp in series with Cct keeps the common mode lossy, so the halves cannot lock in phase
 Xrdamp ct ct_decouple gnd rppd w=12u l=1.4u b=0
 Xcct ct_decouple gnd cap_cmim w=50u l=50u
-
-* Wire loads
-Xwire_tankp tankp gnd cparasitic c=8f
-Xwire_tankn tankn gnd cparasitic c=8f
-Xwire_emitp emitp gnd cparasitic c=4f
-Xwire_emitn emitn gnd cparasitic c=4f
-Xwire_basep basep gnd cparasitic c=3f
-Xwire_basen basen gnd cparasitic c=3f
-Xwire_tailp tailp gnd cparasitic c=3f
-Xwire_tailn tailn gnd cparasitic c=3f
-Xwire_ct ct gnd cparasitic c=6f
-Xwire_vb vb gnd cparasitic c=5f
-Xwire_en_bar en_bar gnd cparasitic c=1f
-Xwire_enable_gate enable_gate gnd cparasitic c=3f
-Xwire_switchp switchp gnd cparasitic c=3f
-Xwire_switchn switchn gnd cparasitic c=3f
-Xwire_band3_gate band3_gate gnd cparasitic c=4f
-Xwire_band3_bar band3_bar gnd cparasitic c=1f
 .ends vco_core

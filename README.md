@@ -18,7 +18,7 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
  vco_bias  iref, amp2..0 --> replica npn13G2 with rppd trim, vmid divider, buffer bias
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The trim register (vco_trim), the Python model and the layouts are not built yet, and `signoff/pending` lists them.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. The core is drawn (see Layout). The trim register (vco_trim), the Python model and the bank's layout are not built yet, and `signoff/pending` lists them.
 
 ## Ports
 
@@ -36,7 +36,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 ## Results
 
-All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the sign-off run that `.ci/run` made of this revision's circuits. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
+All figures come from the schematic (every block as transistors, estimated wire loads, no layout), in the last sign-off run that `.ci/run` made before the core was drawn. The next run simulates the extracted core in every bench. The phase-noise and model rows wait for the Python model. signoff's own table is written to `build/signoff/viecol/spec/table.md` by every run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ That CI run took 1219 s of wall time on 8 cores, 1186 s of it in signoff (`.ci/r
 
 ## Use
 
-The tools are the ones on the project's machines: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. signoff runs every bench at the five corners and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools are the ones on the project's machines: ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. signoff runs every bench at the five corners and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole circuit at typical (band 8, amplitude code 4, vtune 0.6 V), which prints frequency and swing:
 
@@ -70,7 +70,37 @@ Pass the tests:
 
     make test
 
-`make signoff` runs signoff on every configuration, and `.ci/run` installs what it needs, runs the tests and signoff, and prints `signoff/pending` and its own wall time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
+`make layout` draws every layout into `build/gds/`, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws the layouts and runs signoff, and prints `signoff/pending` and its own wall time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
+
+## Layout
+
+`layout/vco_core.py` draws the core from the kit's PCells and the fixed npn13G2 cell of its sg13g2_pr library, and wires them with plain rectangles and vias. The device sizes are named constants at its top and the placement is a table. `make layout` runs every script in `layout/` into `build/gds/`, `make pictures` draws `doc/vco_core.png` from the GDS with `doc/layout_png.py`, and `make rules` measures LU.b and the wide-line spaces with the project's own script.
+
+![vco_core layout](doc/vco_core.png)
+
+We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider, the base feed, the tail and the emitter bleed. The shared C2 switch, the center tap and the drivers sit on the axis. Each npn13G2 of Nx 8 is eight fixed Nx 1 cells in two rows of four, which signoff's LVS matches as one device of Nx 8. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings. The cell is 212 by 108 um, 22,854 um2.
+
+| port | layer | place |
+|---|---|---|
+| tankp, tankn | TopMetal2 | top edge, 10 um wide buses over C1 and the pair |
+| ct | TopMetal2 | top edge on the axis, 28 um wide |
+| vcc | Metal3 | below ct |
+| vb | Metal3 | track along the bottom |
+| en, band3 | Metal1 | driver inputs, bottom center |
+| vddd | Metal1 | driver rail |
+| gnd | Metal1 | rail along the bottom edge |
+
+`signoff/vco_core.toml` runs DRC and LVS on the core and hands the function bench its extracted netlist, with the other blocks as schematics. Its run finds no DRC error, matches the schematic and ends in SIGNOFF PASS, with these figures at band 8 and amplitude code 4:
+
+| corner | frequency, GHz | buffer swing, mVpp |
+|---|---|---|
+| tt | 4.883 | 1435 |
+| slow_cold | 4.690 | 1333 |
+| slow_hot | 4.702 | 884 |
+| fast_cold | 5.087 | 1974 |
+| fast_hot | 5.106 | 1391 |
+
+The core's schematic without wire loads gives 4.950 GHz and 1448 mVpp at tt, and 4.762 GHz and 897 mVpp at slow_hot, so the drawn wiring lowers band 8 by about 60 MHz. Magic extracts 32 fF on each tank node, 46 fF on each emitter node and 56 fF on each switch node, where the schematic had estimated 8, 4 and 3 fF.
 
 ## Benches
 
