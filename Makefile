@@ -5,7 +5,7 @@ CONFIG = signoff/viecol.toml
 CORNER ?= tt
 
 # Drawn blocks, one KLayout script each, writing build/gds/CELL.gds
-LAYOUTS = vco_bank
+LAYOUTS = vco_core vco_bank
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all layout pictures function blocks test signoff rules clean

@@ -5,8 +5,8 @@ import os
 
 import pya
 
-WIDTH = 480
-HEIGHT = 900
+WIDTH = 900
+HIDDEN = {(51, 0), (63, 0)}
 
 gds = f"build/gds/{cell}.gds"
 png = f"doc/{cell}.png"
@@ -15,10 +15,19 @@ properties = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(properties)
+
+# Device annotations and heat markers of the kit's cells
+layers = view.begin_layers()
+while not layers.at_end():
+    node = layers.current()
+    if (node.source_layer, node.source_datatype) in HIDDEN:
+        node.visible = False
+    layers.next()
+
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.max_hier()
-view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
-print(f"{png}: {WIDTH} by {HEIGHT} pixels from {gds}")
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+height = round(WIDTH * box.height() / box.width())
+view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+print(f"{png}: {WIDTH} by {height} pixels from {gds}")
