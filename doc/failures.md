@@ -84,4 +84,4 @@ This one is open. Each 200 kohm rhigh bias leg is 73.5 um of poly with about 7 f
 
 ## Shorter kicked transients
 
-To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12 to 20 ns) with 14 ns (read from 8 to 14 ns) on the schematic at eight cases over all five corners, bands 0, 7, 8, 14 and 15, both tuning ends and codes 2 and 6. The frequencies agreed within 0.5 MHz and the buffer swings within 4 mV, a tenth of the smallest overlap margin (11.7 MHz at slow_hot) and far inside the swing margin. The function, coverage, amplitude and drift benches now run 14 ns and read from 8 to 14 ns. The stress bench keeps 20 ns, since it takes the peak over the whole run.
+To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12 to 20 ns) with 14 ns (read from 8 to 14 ns) on the schematic at eight cases over all five corners, bands 0, 7, 8, 14 and 15, both tuning ends and codes 2 and 6. The frequencies agreed within 0.5 MHz and the buffer swings within 4 mV, a tenth of the smallest overlap margin (11.7 MHz at slow_hot) and far inside the swing margin. The function, coverage, amplitude and drift benches now run 14 ns and read from 8 to 14 ns. The stress bench takes its peaks over the whole run, so we compared it alone at fast_cold, where its margins are least. Its peaks read 1.50998 and 1.28759 V over 20 ns against 1.50979 and 1.28759 V over 14 ns, and it now runs 14 ns too.
