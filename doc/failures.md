@@ -85,3 +85,7 @@ This one is open. Each 200 kohm rhigh bias leg is 73.5 um of poly with about 7 f
 ## Shorter kicked transients
 
 To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12 to 20 ns) with 14 ns (read from 8 to 14 ns) on the schematic at eight cases over all five corners, bands 0, 7, 8, 14 and 15, both tuning ends and codes 2 and 6. The frequencies agreed within 0.5 MHz and the buffer swings within 4 mV, a tenth of the smallest overlap margin (11.7 MHz at slow_hot) and far inside the swing margin. The function, coverage, amplitude and drift benches now run 14 ns and read from 8 to 14 ns. The stress bench takes its peaks over the whole run, so we compared it alone at fast_cold, where its margins are least. Its peaks read 1.50998 and 1.28759 V over 20 ns against 1.50979 and 1.28759 V over 14 ns, and it now runs 14 ns too.
+
+## Shorter start-up runs
+
+The start-up bench ran each case for 75 ns and read the final amplitude from 65 to 75 ns. We compared that with 55 ns, read from 45 to 55 ns, on the schematic at slow_hot, where start-up is slowest. The six cases read 5.20, 5.78, 8.74, 11.99, 9.87 and 13.23 ns over 75 ns against 5.37, 5.83, 9.86, 11.84, 9.93 and 14.10 ns over 55 ns. The seed is drawn for the run's length, so the two runs see different noise. The largest difference, 1.1 ns, is under a tenth of the 36.8 ns margin, and the bench now runs 55 ns. A start-up slower than 45 ns would leave no steady window and fail, which errs on the safe side of the 50 ns limit.
