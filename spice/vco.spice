@@ -8,15 +8,15 @@ Xvar tankp tankn vtune vmid gnd vco_var
 Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
 Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf
 
-* Tank wiring between the blocks
-* About 150 um of top-metal bus per side from core to bank, varactor and buffer
-Xwtankp tankp gnd cparasitic c=12f
-Xwtankn tankn gnd cparasitic c=12f
-Xwct ct gnd cparasitic c=4f
+* Tank wiring between blocks
+* 150 um of bus per side
+Xwire_tankp tankp gnd cparasitic c=12f
+Xwire_tankn tankn gnd cparasitic c=12f
+Xwire_ct ct gnd cparasitic c=4f
 
 * Bias routing
-Xwvb vb gnd cparasitic c=6f
-Xwvbuf vbuf gnd cparasitic c=6f
-Xwvmid vmid gnd cparasitic c=8f
-Xwvtune vtune gnd cparasitic c=5f
+Xwire_vb vb gnd cparasitic c=6f
+Xwire_vbuf vbuf gnd cparasitic c=6f
+Xwire_vmid vmid gnd cparasitic c=8f
+Xwire_vtune vtune gnd cparasitic c=5f
 .ends vco
