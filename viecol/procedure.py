@@ -10,7 +10,7 @@ REFERENCE_MA = 0.1
 
 
 def _oscillation(signoff, file, start, stop, what):
-    """The oscillation in the late window, or None where the R6 guard refuses it."""
+    """The oscillation in the late window, or None where the late-window guard refuses it."""
     trace = waveform.read_wrdata(signoff.folder / file)
     try:
         return measure.oscillation(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9)
