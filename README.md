@@ -74,7 +74,7 @@ Pass the tests:
 
 ## Layout
 
-`layout/vco_bank.py` draws vco_bank from the kit's PCells, and `make layout` writes `build/gds/vco_bank.gds`. The seven units stand in a row in the common-centroid order 2 1 2 0 2 1 2. The tankp capacitors lie above the tank axis and the tankn capacitors below it, each under a 5.95 um TopMetal2 bus, and every unit is mirrored about that axis. Each switch sits on the axis between two substrate ties, and its 200 kohm bias legs run away from the axis to the gnd and inverted-gate rails at the top and bottom edges. The inverters and gate drivers stand at the west end. The drawn area is 12,977 um2 (74 by 175 um), most of it the 28 bias legs of 73.5 um. `doc/vco_bank.png` is written from the GDS by `make pictures`.
+`layout/vco_bank.py` draws vco_bank from the kit's PCells, and `make layout` writes `build/gds/vco_bank.gds`. The seven units stand in a row in the common-centroid order 2 1 2 0 2 1 2. The tankp capacitors lie above the tank axis and the tankn capacitors below it, each under a 5.95 um TopMetal2 bus, and every unit is mirrored about that axis. Each switch sits on the axis between two substrate ties. Its five fingers give drainp and drainn three diffusion strips each, and a half turn maps the switch and its drain wiring onto themselves with the two drains exchanged. The bias legs run away from the axis, the 73.5 um legs to the inverted-gate rails at the top and bottom edges and the 44.1 um legs to a lift rail on each side, about two thirds of the way out. The inverters and gate drivers stand at the west end. The lift divider and its 20 um capacitor stand above them on the tankp side, and a Metal3 spine past the drivers joins the two lift rails. The drawn area is 13,030 um2 (75 by 173 um), most of it the 28 bias legs. `doc/vco_bank.png` is written from the GDS by `make pictures`.
 
 ![vco_bank layout](doc/vco_bank.png)
 
@@ -84,21 +84,21 @@ Pass the tests:
 | band2, band1, band0 | Metal2 | bottom of the driver block |
 | vddd, gnd | Metal1 | driver block rails, west end |
 
-The drain nets carry text labels with their schematic names (xu2_0/drainp and so on), so that benches can probe them on the extracted netlist. `signoff/vco_bank.toml` holds the bank's DRC, LVS and the coverage_mismatch row on its extraction, with a planted layout fault.
+The drain nets and the lift rail carry text labels with their schematic names (xu2_0/drainp, lift and so on), so that benches can probe them on the extracted netlist. `signoff/vco_bank.toml` holds the bank's DRC, LVS and the coverage_mismatch row on its extraction, with a planted layout fault.
 
 The bank block bench at typical, schematic against extracted layout:
 
 | figure | schematic | extracted |
 |---|---|---|
-| capacitance per side, code 0 (tankp, tankn) | 83.3, 83.3 fF | 116.7, 122.9 fF |
-| capacitance per side, code 7 | 377.6, 377.6 fF | 392.6, 392.6 fF |
-| average step | 42.05 fF | 39.41 fF |
-| binary error | 0.02 % | 1.49 % |
-| Q per side, code 0 | 49.7, 49.7 | 96.5, 75.8 |
-| Q per side, code 7 | 24.9, 24.9 | 25.0, 25.6 |
-| largest sg13_lv voltage, 0.8 V per side | 1.25 V | 1.23 V |
+| capacitance per side, code 0 (tankp, tankn) | 77.8, 77.8 fF | 114.6, 114.6 fF |
+| capacitance per side, code 7 | 377.3, 377.3 fF | 392.3, 392.3 fF |
+| average step | 42.78 fF | 39.67 fF |
+| binary error | 0.08 % | 1.43 % |
+| Q per side, code 0 | 39.8, 39.8 | 69.6, 69.7 |
+| Q per side, code 7 | 21.2, 21.2 | 21.5, 21.5 |
+| largest sg13_lv voltage, 0.8 V per side | 1.28 V | 1.22 V |
 
-The extraction adds about 1.7 fF from each drain to gnd, 1.5 fF between the two drains of a switch and 0.4 fF to the gate rails, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 33 to 40 fF per side. In the bank_match bench at typical this lowers the highest resonance from 5.677 to 5.563 GHz and the lowest from 4.267 to 4.248 GHz. The even finger count of the switch (ng=4) gives drainn three diffusion strips and drainp two, which makes the 6 fF difference between the sides at code 0. Neither figure shows the loss of the bias legs as RC lines at 5 GHz, which the design failure notes give under "Bias legs as RC lines".
+The extraction adds about 2.0 fF from each drain to gnd, 1.5 fF between the two drains of a switch, 0.7 fF to the gate rails and 0.7 fF to the drain's own bus, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 37 fF per side. The two sides differ by 0.04 fF at code 0. In the bank_match bench at typical this lowers the highest resonance from 5.752 to 5.633 GHz and the lowest from 4.333 to 4.307 GHz. That bench finds each resonance where the tank's phase wraps through 180 degrees between two points of its 5 MHz grid, so its resonances and overlaps are only resolved to that grid. Neither figure shows the loss of the bias legs as RC lines at 5 GHz, which the design failure notes give under "Bias legs as RC lines".
 
 ## Benches
 
