@@ -80,7 +80,7 @@ The stress bench read 1.49 V between a varactor's gate and its source and drain 
 
 ## Bias legs as RC lines
 
-This one is open. Each 200 kohm rhigh bias leg is 73.5 um of poly with about 7 fF to the substrate, so at 5 GHz it is an RC line many times longer than its decay length (w R C is about 48). Its input admittance is then about 24 uS in phase and as much again in quadrature, where the kit's rhigh model, with its capacitance lumped at the two ends, gives 6 uS and 3.5 fF. We split each leg of the schematic bank into 20 rhigh segments of 3.675 um at tt: at code 0 the per-side Q at 5 GHz falls from 49.7 to 7.6, the per-side loss grows from 53 to 238 uS and the capacitance falls from 83 to 58 fF. Code 7 does not change, since the closed switches hold the drains. The extracted layout does not show it either, because Magic puts each leg's body capacitance on a node of its own. The added 185 uS per side is about 8 % of the tank's loss at 27 C in bands 0 and 8, less in the other bands and nothing in bands 7 and 15. No fix is chosen yet. The loss does not depend on the leg's length while w R C stays well above 1, so a shorter leg of the same width does not help.
+This one is open. Each rhigh bias leg of the bank and of the core's switched C2 section (73.5 um for 200 kohm, 44.1 um for 120 kohm) is poly with about 0.1 fF per um to the substrate, so at 5 GHz it is an RC line many times longer than its decay length (w R C is about 48). Its input admittance is then about 24 uS in phase and as much again in quadrature, where the kit's rhigh model, with its capacitance lumped at the two ends, gives 6 uS and 3.5 fF. We split each leg of the schematic bank into 20 rhigh segments of 3.675 um at tt: at code 0 the per-side Q at 5 GHz falls from 49.7 to 7.6, the per-side loss grows from 53 to 238 uS and the capacitance falls from 83 to 58 fF. Code 7 does not change, since the closed switches hold the drains. The extracted layout does not show it either, because Magic puts each leg's body capacitance on a node of its own. The added 185 uS per side is about 8 % of the tank's loss at 27 C in bands 0 and 8, less in the other bands and nothing in bands 7 and 15. No fix is chosen yet. The loss does not depend on the leg's length while w R C stays well above 1, so a shorter leg of the same width does not help.
 
 ## Shorter kicked transients
 
