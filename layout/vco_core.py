@@ -5,13 +5,14 @@ import pya
 # Device sizes, as in spice/vco_core.spice
 C1 = {"w": "30u", "l": "30u"}
 C2 = {"w": "21u", "l": "21u"}
-C2_SWITCHED = {"w": "31.5u", "l": "31.5u"}
+C2_SWITCHED = {"w": "29.5u", "l": "29.5u"}
 C_BASE = {"w": "36u", "l": "36u"}
 C_CENTER = {"w": "50u", "l": "50u"}
 R_BASE = {"w": "1u", "l": "3.85u", "b": "0"}
 R_TAIL = {"w": "4u", "l": "2u", "b": "0"}
 R_BLEED = {"w": "0.5u", "l": "96u", "b": "0"}
-R_LEG = {"w": "0.5u", "l": "73.5u", "b": "0"}
+R_LEG_BAND3 = {"w": "0.5u", "l": "73.5u", "b": "0"}
+R_LEG_EMITTER = {"w": "0.5u", "l": "44.1u", "b": "0"}
 R_CENTER = {"w": "12u", "l": "2u", "b": "0"}
 R_DAMP = {"w": "12u", "l": "1.4u", "b": "0"}
 SWITCH_C2 = {"w": "320u", "l": "0.13u", "ng": "16"}
@@ -28,14 +29,14 @@ INVERTERS = [
 HALF = {
     "c1": ("cmim", C1, (-59.0, 68.0)),
     "c2": ("cmim", C2, (-87.0, 25.0)),
-    "c2_switched": ("cmim", C2_SWITCHED, (-60.5, 11.0)),
+    "c2_switched": ("cmim", C2_SWITCHED, (-58.5, 13.0)),
     "c_base": ("cmim", C_BASE, (-102.0, 62.0)),
     "r_base": ("rppd", R_BASE, (-78.0, 48.0)),
     "r_tail": ("rppd", R_TAIL, (-75.0, 19.5)),
     "switch_tail": ("nmos", SWITCH_TAIL, (-76.0, 11.0)),
     "r_bleed": ("rppd", R_BLEED, (-63.25, 2.5)),
-    "leg_band3": ("rhigh", R_LEG, (-9.25, 24.0)),
-    "leg_gnd": ("rhigh", R_LEG, (-7.25, 24.0)),
+    "leg_band3": ("rhigh", R_LEG_BAND3, (-9.25, 24.0)),
+    "leg_emitter": ("rhigh", R_LEG_EMITTER, (-7.25, 24.0)),
     "tie_tail": ("ptap1", {"w": "1u", "l": "6u"}, (-70.6, 11.0)),
     "tie_pair_inner": ("ptap1", {"w": "0.8u", "l": "16u"}, (-28.2, 47.0)),
     "tie_pair_outer": ("ptap1", {"w": "0.8u", "l": "8u"}, (-55.6, 45.8)),
@@ -234,9 +235,10 @@ def draw_half(half):
     strips, gates, width = fingers(SWITCH_TAIL, at["switch_tail"])
     x0, y0 = at["switch_tail"]
     r_x, r_y = at["r_tail"]
+    r_end = r_y + float(R_TAIL["l"][:-1])
     half.box("Metal2", EMITTER_FEED[0], 44.0, SPINE[0], 44.6)
-    half.box("Metal2", EMITTER_FEED[0], r_y + 2.0, EMITTER_FEED[1], 44.6)
-    half.via(sum(EMITTER_FEED) / 2, r_y + 2.28)
+    half.box("Metal2", EMITTER_FEED[0], r_end, EMITTER_FEED[1], 44.6)
+    half.via(sum(EMITTER_FEED) / 2, r_end + 0.28)
     comb(half, strips[1::2], y0 + width - 0.6, strips[1] - 0.15, strips[-2] + 0.15)
     half.box("Metal1", r_x + 0.8, r_y - 0.7, r_x + 2.2, r_y - 0.13)
     half.box("Metal2", r_x + 0.8, y0 + width - 0.75, r_x + 2.2, r_y - 0.13)
@@ -273,19 +275,26 @@ def draw_half(half):
     half.via(at["tie_pair_outer"][0] + 0.4, 46.5)
     half.via(x + 0.4, 46.5)
 
-    # switchp: legs to the switched C2's bottom plate, far ends to band3_bar and to Cct's gnd plate
-    for name in ("leg_band3", "leg_gnd"):
+    # switchp: legs to the switched C2's bottom plate, far ends to band3_bar and to emitp
+    for name in ("leg_band3", "leg_emitter"):
         x, y = at[name]
         half.box("Metal1", x + 0.02, y - 0.7, x + 0.48, y - 0.15)
         half.via(x + 0.25, y - 0.42)
-    half.box("Metal2", -30.5, SWITCH_ROUTE[0], at["leg_gnd"][0] + 0.6, SWITCH_ROUTE[1])
+    half.box("Metal2", -30.5, SWITCH_ROUTE[0], at["leg_emitter"][0] + 0.6, SWITCH_ROUTE[1])
     half.stack(-30.5, 22.6, -28.6, 24.6, "Metal2", "Metal5")
-    x, y = at["leg_gnd"]
-    half.stack(x - 0.2, y + 73.6, x + 0.7, y + 74.4, "Metal1", "Metal5")
     x, y = at["leg_band3"]
-    half.stack(x - 0.1, y + 73.6, x + 0.6, y + 74.2, "Metal1", "Metal3")
-    half.box("Metal3", BAND3_BAR_RISER[0], y + 73.6, x + 0.6, y + 74.2)
-    half.box("Metal3", BAND3_BAR_RISER[0], BAND3_BAR_ROUTE[0], BAND3_BAR_RISER[1], y + 74.2)
+    length = float(R_LEG_BAND3["l"][:-1])
+    half.stack(x - 0.1, y + length + 0.1, x + 0.6, y + length + 0.7, "Metal1", "Metal3")
+    half.box("Metal3", BAND3_BAR_RISER[0], y + length + 0.1, x + 0.6, y + length + 0.7)
+    half.box("Metal3", BAND3_BAR_RISER[0], BAND3_BAR_ROUTE[0], BAND3_BAR_RISER[1], y + length + 0.7)
+
+    # emitp: leg to a stack below C1's bottom plate
+    x, y = at["leg_emitter"]
+    end = y + float(R_LEG_EMITTER["l"][:-1])
+    half.stack(x - 0.2, end + 0.1, x + 0.7, end + 0.9, "Metal1", "Metal2")
+    half.box("Metal2", c1_x + 28.0, end + 0.1, x + 0.7, end + 0.9)
+    half.box("Metal2", c1_x + 28.0, c1_y - 2.0, c1_x + 30.0, end + 0.9)
+    half.stack(c1_x + 28.0, c1_y - 2.0, c1_x + 30.0, c1_y - 0.4, "Metal2", "Metal5")
 
     # Ties beside the shared switch, up to Cct's gnd plate
     x, y = at["tie_switch"]

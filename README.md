@@ -105,7 +105,7 @@ The extraction adds about 1.7 fF from each drain to gnd, 1.5 fF between the two 
 
 ## Layout
 
-`layout/vco_core.py` draws the core from the kit's PCells and the fixed npn13G2 cell of its sg13g2_pr library, and wires them with plain rectangles and vias. The device sizes are named constants at its top and the placement is a table. `make layout` runs every script in `layout/` into `build/gds/`, `make pictures` draws `doc/vco_core.png` from the GDS with `doc/layout_png.py`, and `make rules` measures LU.b and the wide-line spaces with the project's own script.
+`layout/vco_core.py` draws the core from the kit's PCells and the fixed npn13G2 cell of its sg13g2_pr library, and wires them with plain rectangles and vias. The device sizes are named constants at its top and the placement is a table. `make layout` runs every script in `layout/` into `build/gds/`, `make pictures` draws `doc/vco_core.png` from the GDS with `layout/picture.py`, and `make rules` measures LU.b and the wide-line spaces with the project's own script.
 
 ![vco_core layout](doc/vco_core.png)
 
@@ -125,13 +125,13 @@ We draw the tankp half once and mirror it about the tank axis into the tankn hal
 
 | corner | frequency, GHz | buffer swing, mVpp |
 |---|---|---|
-| tt | 4.883 | 1435 |
-| slow_cold | 4.690 | 1333 |
-| slow_hot | 4.702 | 884 |
-| fast_cold | 5.087 | 1974 |
-| fast_hot | 5.106 | 1391 |
+| tt | 4.968 | 1377 |
+| slow_cold | 4.776 | 1245 |
+| slow_hot | 4.788 | 843 |
+| fast_cold | 5.175 | 1921 |
+| fast_hot | 5.194 | 1355 |
 
-The core's schematic without wire loads gives 4.950 GHz and 1448 mVpp at tt, and 4.762 GHz and 897 mVpp at slow_hot, so the drawn wiring lowers band 8 by about 60 MHz. Magic extracts 32 fF on each tank node, 46 fF on each emitter node and 56 fF on each switch node, where the schematic had estimated 8, 4 and 3 fF.
+The core's schematic without wire loads gives 5.042 GHz and 1386 mVpp at tt, and 4.853 GHz and 851 mVpp at slow_hot, so the drawn wiring lowers band 8 by about 70 MHz. Magic extracts 32 fF on each tank node, 50 fF on each emitter node and 55 fF on each switch node, where the schematic had estimated 8, 4 and 3 fF.
 
 ## Benches
 
