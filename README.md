@@ -101,6 +101,38 @@ The bank block bench at typical, schematic against extracted layout:
 | largest sg13_lv voltage, 0.8 V per side | 1.28 V | 1.22 V |
 
 The extraction adds about 2.0 fF from each drain to gnd, 1.5 fF between the two drains of a switch, 0.7 fF to the gate rails and 0.7 fF to the drain's own bus, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 37 fF per side. The two sides differ by 0.04 fF at code 0. In the bank_match bench at typical this lowers the highest resonance from 5.752 to 5.633 GHz and the lowest from 4.333 to 4.307 GHz. That bench finds each resonance where the tank's phase wraps through 180 degrees between two points of its 5 MHz grid, so its resonances and overlaps are only resolved to that grid. Neither figure shows the loss of the bias legs as RC lines at 5 GHz, which the design failure notes give under "Bias legs as RC lines".
+The extraction adds about 1.7 fF from each drain to gnd, 1.5 fF between the two drains of a switch and 0.4 fF to the gate rails, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 33 to 40 fF per side. In the bank_match bench at typical this lowers the highest resonance from 5.677 to 5.563 GHz and the lowest from 4.267 to 4.248 GHz. The even finger count of the switch (ng=4) gives drainn three diffusion strips and drainp two, which makes the 6 fF difference between the sides at code 0. Neither figure shows the loss of the bias legs as RC lines at 5 GHz, which the design failure notes give under "Bias legs as RC lines".
+`make layout` draws every layout into `build/gds/`, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws the layouts and runs signoff, and prints `signoff/pending` and its own wall time. `make blocks` runs the block benches at typical; `make function CORNER=slow_hot` runs another corner.
+
+## Layout
+
+`layout/vco_core.py` draws the core from the kit's PCells and the fixed npn13G2 cell of its sg13g2_pr library, and wires them with plain rectangles and vias. The device sizes are named constants at its top and the placement is a table. `make layout` runs every script in `layout/` into `build/gds/`, `make pictures` draws `doc/vco_core.png` from the GDS with `layout/picture.py`, and `make rules` measures LU.b and the wide-line spaces with the project's own script.
+
+![vco_core layout](doc/vco_core.png)
+
+We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider, the base feed, the tail and the emitter bleed. The shared C2 switch, the center tap and the drivers sit on the axis. Each npn13G2 of Nx 8 is eight fixed Nx 1 cells in two rows of four, which signoff's LVS matches as one device of Nx 8. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings. The cell is 212 by 108 um, 22,854 um2.
+
+| port | layer | place |
+|---|---|---|
+| tankp, tankn | TopMetal2 | top edge, 10 um wide buses over C1 and the pair |
+| ct | TopMetal2 | top edge on the axis, 28 um wide |
+| vcc | Metal3 | below ct |
+| vb | Metal3 | track along the bottom |
+| en, band3 | Metal1 | driver inputs, bottom center |
+| vddd | Metal1 | driver rail |
+| gnd | Metal1 | rail along the bottom edge |
+
+`signoff/vco_core.toml` runs DRC and LVS on the core and hands the function bench its extracted netlist, with the other blocks as schematics. Its run finds no DRC error, matches the schematic and ends in SIGNOFF PASS, with these figures at band 8 and amplitude code 4:
+
+| corner | frequency, GHz | buffer swing, mVpp |
+|---|---|---|
+| tt | 4.968 | 1377 |
+| slow_cold | 4.776 | 1245 |
+| slow_hot | 4.788 | 843 |
+| fast_cold | 5.175 | 1921 |
+| fast_hot | 5.194 | 1355 |
+
+The core's schematic without wire loads gives 5.042 GHz and 1386 mVpp at tt, and 4.853 GHz and 851 mVpp at slow_hot, so the drawn wiring lowers band 8 by about 70 MHz. Magic extracts 32 fF on each tank node, 50 fF on each emitter node and 55 fF on each switch node, where the schematic had estimated 8, 4 and 3 fF.
 
 ## Benches
 
