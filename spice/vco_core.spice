@@ -27,7 +27,7 @@ Xc2n emitn gnd cap_cmim w=21u l=21u
 Xc2bp emitp switchp cap_cmim w=29.5u l=29.5u
 Xc2bn emitn switchn cap_cmim w=29.5u l=29.5u
 * One switch across both sides, so each side sees half of its 6 ohm
-Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=4 as=30.4p ad=30.4p ps=340u pd=340u
+Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=5 as=30.4p ad=30.4p ps=340u pd=340u
 * 200 kohm legs from band3_bar and 120 kohm legs from the emitter hold an open switch near 0.6 V and a
 * closed one near 0.15 V, so its drains stay inside 1.3 V of the gate in both states
 Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
