@@ -8,10 +8,10 @@ from viecol import measure, procedure, sim, waveform
 
 # The seed noise is drawn once with this seed, so every run of the bench sees the same noise
 STARTUP_NOISE_SEED = 5150
-NOISE_STEP_PS = 10
+NOISE_STEP_PS = 20
 ENABLE_NS = 2.0
-STOP_NS = 55.0
-FINAL_WINDOW_NS = (45.0, 55.0)
+STOP_NS = 40.0
+FINAL_WINDOW_NS = (32.0, 40.0)
 
 # Index 14 of a 20-per-decade sweep from 1 GHz is 5.01 GHz
 NOISE_SWEEP = "noise v(xvco.tankp, xvco.tankn) iseed_probe dec 20 1g 10g"

@@ -88,4 +88,4 @@ To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12
 
 ## Shorter start-up runs
 
-The start-up bench ran each case for 75 ns and read the final amplitude from 65 to 75 ns. We compared that with 55 ns, read from 45 to 55 ns, on the schematic at slow_hot, where start-up is slowest. The six cases read 5.20, 5.78, 8.74, 11.99, 9.87 and 13.23 ns over 75 ns against 5.37, 5.83, 9.86, 11.84, 9.93 and 14.10 ns over 55 ns. The seed is drawn for the run's length, so the two runs see different noise. The largest difference, 1.1 ns, is under a tenth of the 36.8 ns margin, and the bench now runs 55 ns. A start-up slower than 45 ns would leave no steady window and fail, which errs on the safe side of the 50 ns limit.
+The start-up bench ran each case for 75 ns, read the final amplitude from 65 to 75 ns and drew its seed every 10 ps. We compared that with 55 ns read from 45 to 55 ns, on the schematic at slow_hot, where start-up is slowest. The six cases read 5.20, 5.78, 8.74, 11.99, 9.87 and 13.23 ns over 75 ns against 5.37, 5.83, 9.86, 11.84, 9.93 and 14.10 ns over 55 ns. A second comparison, after the core's bias legs had changed, set 55 ns with a 10 ps seed against 40 ns read from 32 to 40 ns with a 20 ps seed. It read 5.36, 5.89, 9.51, 11.35, 9.54 and 13.32 ns against 5.85, 6.35, 9.52, 12.78, 10.07 and 12.50 ns, in 229 s of CPU time against 354 s. The seed is drawn for the run's length and step, so the runs see different noise. Its density at 5 GHz is the same, because the rms is scaled with the bandwidth of the step. The largest difference, 1.4 ns, is under a tenth of the 36.7 ns margin, and the bench now runs 40 ns with a 20 ps seed. A start-up slower than 32 ns would leave no steady window and fail, which errs on the safe side of the 50 ns limit.
