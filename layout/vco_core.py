@@ -15,8 +15,9 @@ R_LEG_BAND3 = {"w": "0.5u", "l": "73.5u", "b": "0"}
 R_LEG_EMITTER = {"w": "0.5u", "l": "44.1u", "b": "0"}
 R_CENTER = {"w": "12u", "l": "2u", "b": "0"}
 R_DAMP = {"w": "12u", "l": "1.4u", "b": "0"}
-SWITCH_C2 = {"w": "320u", "l": "0.13u", "ng": "16"}
-SWITCH_TAIL = {"w": "48u", "l": "0.13u", "ng": "8"}
+SWITCH_TAIL = {"w": "48u", "l": "0.13u", "ng": "2"}
+# Odd finger count, so that switchp and switchn get three strips each
+SWITCH_C2 = {"w": "320u", "l": "0.13u", "ng": "5"}
 # drivers, left to right: input, output, nmos (w, ng), pmos (w, ng), left edge
 INVERTERS = [
     ("en", "en_bar", ("1u", 1), ("2u", 1), -8.0),
@@ -33,14 +34,14 @@ HALF = {
     "c_base": ("cmim", C_BASE, (-102.0, 62.0)),
     "r_base": ("rppd", R_BASE, (-78.0, 48.0)),
     "r_tail": ("rppd", R_TAIL, (-75.0, 19.5)),
-    "switch_tail": ("nmos", SWITCH_TAIL, (-76.0, 11.0)),
+    "switch_tail": ("nmos", SWITCH_TAIL, (-90.0, 11.0)),
     "r_bleed": ("rppd", R_BLEED, (-63.25, 2.5)),
     "leg_band3": ("rhigh", R_LEG_BAND3, (-9.25, 24.0)),
     "leg_emitter": ("rhigh", R_LEG_EMITTER, (-7.25, 24.0)),
-    "tie_tail": ("ptap1", {"w": "1u", "l": "6u"}, (-70.6, 11.0)),
+    "tie_tail": ("ptap1", {"w": "1u", "l": "24u"}, (-91.9, 11.0)),
     "tie_pair_inner": ("ptap1", {"w": "0.8u", "l": "16u"}, (-28.2, 47.0)),
     "tie_pair_outer": ("ptap1", {"w": "0.8u", "l": "8u"}, (-55.6, 45.8)),
-    "tie_switch": ("ptap1", {"w": "0.86u", "l": "18.5u"}, (-5.83, 25.5)),
+    "tie_switch": ("ptap1", {"w": "0.86u", "l": "62.5u"}, (-5.83, 25.5)),
 }
 # pair: eight fixed Nx 1 cells in two rows, rings shared; the lower row is mirrored so that the bases face
 NPN_COLUMNS = [-33.0, -38.8, -44.6, -50.4]
@@ -50,7 +51,7 @@ CENTER = {
     "c_center": ("cmim", C_CENTER, (-25.0, 48.0)),
     "r_center": ("rppd", R_CENTER, (-14.0, 101.5)),
     "r_damp": ("rppd", R_DAMP, (2.0, 101.5)),
-    "switch_c2": ("nmos", SWITCH_C2, (-4.23, 24.0)),
+    "switch_c2": ("nmos", SWITCH_C2, (-1.425, 24.0)),
     "tie_drivers": ("ptap1", {"w": "14u", "l": "0.8u"}, (-8.5, 8.7)),
     "well_drivers": ("ntap1", {"w": "14u", "l": "1u"}, (-8.5, 16.4)),
 }
@@ -231,20 +232,21 @@ def draw_half(half):
     half.stack(x - 0.3, VB_TRACK[0], x + 0.3, VB_TRACK[1], "Metal2", "Metal3")
     half.box("Metal3", x - 0.3, VB_TRACK[0], 0, VB_TRACK[1])
 
-    # Tail: spine to Rtail, Rtail to the switch's drains, sources to the tie
-    strips, gates, width = fingers(SWITCH_TAIL, at["switch_tail"])
+    # Tail: spine to Rtail, Rtail across vb's drop on Metal3 to the switch's drain strip, sources to the tie
+    strips, gates, _ = fingers(SWITCH_TAIL, at["switch_tail"])
     x0, y0 = at["switch_tail"]
     r_x, r_y = at["r_tail"]
     r_end = r_y + float(R_TAIL["l"][:-1])
     half.box("Metal2", EMITTER_FEED[0], 44.0, SPINE[0], 44.6)
     half.box("Metal2", EMITTER_FEED[0], r_end, EMITTER_FEED[1], 44.6)
     half.via(sum(EMITTER_FEED) / 2, r_end + 0.28)
-    comb(half, strips[1::2], y0 + width - 0.6, strips[1] - 0.15, strips[-2] + 0.15)
     half.box("Metal1", r_x + 0.8, r_y - 0.7, r_x + 2.2, r_y - 0.13)
-    half.box("Metal2", r_x + 0.8, y0 + width - 0.75, r_x + 2.2, r_y - 0.13)
-    half.via(r_x + 1.5, r_y - 0.45)
+    for x in (strips[1], r_x + 1.5):
+        half.via(x, r_y - 0.45, "Metal1", "Metal3")
+        half.box("Metal2", x - 0.3, r_y - 0.6, x + 0.3, r_y - 0.3)
+    half.box("Metal3", strips[1] - 0.15, r_y - 0.6, r_x + 1.65, r_y - 0.3)
     tie_x = at["tie_tail"][0]
-    comb(half, strips[0::2], y0 + 0.6, strips[0] - 0.15, tie_x + 0.8)
+    comb(half, strips[0::2], y0 + 0.6, tie_x + 0.2, strips[-1] + 0.15)
     half.via(tie_x + 0.5, y0 + 0.6)
     half.box("Metal1", tie_x + 0.1, GND_RAIL[0], tie_x + 0.9, y0 + 0.2)
 
@@ -321,14 +323,13 @@ def draw_center():
     center.stack(left, 104.2, right, TOP, "Metal1", "TopMetal2")
     center.label("TopMetal2", "ct", left, TOP - 2, right, TOP)
 
-    # Shared C2 switch: sources to the tankp side at the bottom, drains to the tankn side at the top
-    strips, gates, width = fingers(SWITCH_C2, at["switch_c2"])
-    x0, y0 = at["switch_c2"]
-    comb(center, strips[0::2], y0 + 0.7, strips[0] - 0.15, strips[-1] + 0.15)
-    center.box("Metal2", HALF["leg_band3"][2][0], SWITCH_ROUTE[0], strips[0] + 0.15, y0 + 0.85)
-    comb(center, strips[1::2], y0 + width - 0.7, strips[1] - 0.15, 5.6)
-    center.box("Metal2", 5.2, SWITCH_ROUTE[0], 5.6, y0 + width - 0.55)
-    center.box("Metal2", 5.2, SWITCH_ROUTE[0], -HALF["leg_band3"][2][0], SWITCH_ROUTE[1])
+    # Shared C2 switch, centred on the axis so that the mirror takes the switchp strips onto the switchn strips.
+    # Both sides get the same comb and route, and we draw the switchn comb 0.7 um higher, clear of the switchp comb.
+    strips, gates, _ = fingers(SWITCH_C2, at["switch_c2"])
+    y0 = at["switch_c2"][1]
+    for side, y in ((Drawing(False, "p"), y0 + 0.7), (Drawing(True, "n"), y0 + 1.4)):
+        comb(side, strips[0::2], y, strips[0] - 0.15, strips[-2] + 0.15)
+        side.box("Metal2", HALF["leg_band3"][2][0], SWITCH_ROUTE[0], strips[0] + 0.1, y + 0.15)
     gate_bar(center, gates, y0)
     center.via(0.0, y0 - 0.4)
 

@@ -27,7 +27,7 @@ Xc2n emitn gnd cap_cmim w=21u l=21u
 Xc2bp emitp switchp cap_cmim w=29.5u l=29.5u
 Xc2bn emitn switchn cap_cmim w=29.5u l=29.5u
 * One switch across both sides, so each side sees half of its 6 ohm
-Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=5 as=30.4p ad=30.4p ps=340u pd=340u
+Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=5 as=70.4p ad=70.4p ps=386.2u pd=386.2u
 * 200 kohm legs from band3_bar and 120 kohm legs from the emitter hold an open switch near 0.6 V and a
 * closed one near 0.15 V, so its drains stay inside 1.3 V of the gate in both states
 Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
@@ -39,8 +39,8 @@ Xrc2bn switchn emitn gnd rhigh w=0.5u l=44.1u b=0
 * 135 ohm with the 15 ohm switch loads the emitter with about 7 mS, against 30 mS of gm
 Xrep emitp tailp gnd rppd w=4u l=2u b=0
 Xren emitn tailn gnd rppd w=4u l=2u b=0
-Xswp tailp enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=2 as=9.12p ad=9.12p ps=60.5u pd=60.5u
-Xswn tailn enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=2 as=9.12p ad=9.12p ps=60.5u pd=60.5u
+Xswp tailp enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u
+Xswn tailn enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u
 
 * Emitter bleeds
 * 50 kohm keeps 10 to 20 uA in each HBT while disabled, so self-heating cannot stall in the cold
