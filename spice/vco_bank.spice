@@ -7,7 +7,7 @@ Xcp tankp drainp cap_cmim w=5.95u l=5.95u
 Xcn tankn drainn cap_cmim w=5.95u l=5.95u
 * One switch across both sides, 48 ohm, so each side sees 24 ohm and half the drain
 * capacitance that a switch to ground of equal Q would add
-Xsw drainp gate drainn gnd sg13_lv_nmos w=13.5u l=0.13u ng=1 as=4.6p ad=4.6p ps=28u pd=28u
+Xsw drainp gate drainn gnd sg13_lv_nmos w=13.5u l=0.13u ng=5 as=2.97p ad=2.97p ps=18.4u pd=18.4u
 * Each drain is biased through 200 kohm from the unit's own inverted gate and 120 kohm from
 * the lift rail, so an open switch's drains sit near 0.55 V and a closed one's near 0.1 V.
 * The lift keeps a closed switch's drains from dipping below ground against its 1.26 V gate,

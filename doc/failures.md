@@ -89,3 +89,7 @@ To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12
 ## Shorter start-up runs
 
 The start-up bench ran each case for 75 ns, read the final amplitude from 65 to 75 ns and drew its seed every 10 ps. We compared that with 55 ns read from 45 to 55 ns, on the schematic at slow_hot, where start-up is slowest. The six cases read 5.20, 5.78, 8.74, 11.99, 9.87 and 13.23 ns over 75 ns against 5.37, 5.83, 9.86, 11.84, 9.93 and 14.10 ns over 55 ns. A second comparison, after the core's bias legs had changed, set 55 ns with a 10 ps seed against 40 ns read from 32 to 40 ns with a 20 ps seed. It read 5.36, 5.89, 9.51, 11.35, 9.54 and 13.32 ns against 5.85, 6.35, 9.52, 12.78, 10.07 and 12.50 ns, in 229 s of CPU time against 354 s. The seed is drawn for the run's length and step, so the runs see different noise. Its density at 5 GHz is the same, because the rms is scaled with the bandwidth of the step. The largest difference, 1.4 ns, is under a tenth of the 36.7 ns margin, and the bench now runs 40 ns with a 20 ps seed. A start-up slower than 32 ns would leave no steady window and fail, which errs on the safe side of the 50 ns limit.
+
+## Extracted netlists run 2.4 times slower
+
+The first CI run on the extracted core and bank spent 15,059 s of CPU time in signoff, against about 8,800 s that the schematic benches had taken. One kicked function run at tt took 22.8 s on the extracted blocks against 9.5 s on their schematics. The extraction writes every finger of a MOS as a device of its own, so the drawn core and bank carried 98 sg13_lv devices where their schematics had about 30. We drew the static switches with fewer, longer fingers. The core's C2 switch went from 16 to 5 fingers and its tail switches from 8 to 2, which left the function run's CPU time unchanged within its run-to-run spread. The bank's unit switch drawn as one finger cut that run from 24.2 to 18.6 s, but its single drain strip has more junction than five narrow ones, and the top band at slow_cold fell to 5.3017 GHz against the specification's 5.3 GHz minimum. We kept the five-finger bank switch. Together with the shorter start-up runs, signoff's CPU time still lies above the 9,000 s that a 2-core machine needs to finish CI in about 80 minutes. The README quotes the figure of the last run.
