@@ -97,3 +97,7 @@ The first CI run on the extracted core and bank spent 15,059 s of CPU time in si
 ## Via stacks in series with the bank's drains
 
 This one is open. Each bank drain reaches its capacitor's bottom plate through a stack of two vias on each of four levels. At the 9 ohm per via of the kit's extraction rules that is about 18 ohm in series with each drain, against the 24 ohm per side of the switch, so the closed units' Q in the lowest bands may be well below what the benches show. The sign-off extraction carries capacitance only and does not see it. Wider via arrays on each level would bring it under 3 ohm.
+
+## Layout builds racing in the temp folder
+
+The wide_c1 fault failed to build in one CI run while weak_tail built at the same time. The kit's PCell library writes a preprocessed copy of each PCell module to a fixed file name in the temp folder while it loads, and deletes it afterwards, so one KLayout run deleted the copy that the other was reading. `make layout` and `make pictures` now give each KLayout run a temp folder of its own.
