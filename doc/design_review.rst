@@ -135,43 +135,43 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - see the README's results
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.36 at slow_hot and 1.69 at fast_hot, and every start-up case settles within 13.3 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
      - The PTAT share and the stronger core.
      - amplitude bench (tank amplitude per side at every code); phase_noise row when the model exists
-     - see the README's results
+     - 0.44 V per side at slow_hot, band 8, code 4; the phase-noise row waits for the model
    * - V3
      - The buffer followers reach a Vce of 1.65 V at fast_cold, band 0, code 7, and the stress bench measured only the core pair.
      - serious
      - A shared 100 ohm collector resistor with decoupling holds the followers' Vce near vcc - 0.2 V even where one side cuts off. The stress bench takes every npn13G2 that is not diode-connected and fails if it finds fewer than four.
      - vce_peak row
-     - see the README's results
+     - met, 1.513 V at fast_cold on the core pair, 1.492 V on the followers
    * - V4
      - The trim finds no knee, so the 1 dB rule returns code 6 on every die.
      - serious
      - The 45 ohm Rct and the larger current move the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens.
      - amplitude bench at every corner, swing and mos_stress rows
-     - see the README's results
+     - the trim picks code 3 at tt, 4 at the slow corners and 2 at the fast ones
    * - V5
      - Band 15 at vtune 0 has the least loop gain and no bench started it from noise.
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - in place
+     - met, 13.28 ns at worst (slow_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor
      - The probe is reversed, and the resonance is read where the tank's susceptance rises through zero.
      - coverage_mismatch row
-     - in place
+     - met, 24.4 MHz at worst
    * - V7
      - The drift bench tied vddd to vcc.
      - minor
      - vcc and vddd are crossed at both temperatures, eight extremes.
      - drift row
-     - in place
+     - met, 1.22 % at worst (slow_cold)
    * - V8
      - The loop-gain read compared two frequencies.
      - minor
