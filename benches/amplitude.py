@@ -9,7 +9,7 @@ def main():
     readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
     code = procedure.amplitude_trim(readings)
 
-    # At typical the tester's sweep is the corner's sweep
+    # Typical reuses the trim sweep
     corner = readings if procedure.at_trim_conditions(signoff) else procedure.amplitude_sweep(signoff, "corner", at_trim=False)
 
     sim.emit("trim_code", code)

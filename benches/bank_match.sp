@@ -1,6 +1,6 @@
 Viecol tank resonance per band code at the tuning extremes
 .param band=0 amp=4 vtune=0 en_start=0 ten=1u
-* The other blocks, for a configuration that supplies the bank alone
+* Other blocks
 .include ../spice/vco_core.spice
 .include ../spice/vco_ind.spice
 .include ../spice/vco_var.spice
@@ -9,13 +9,13 @@ Viecol tank resonance per band code at the tuning extremes
 .include ../spice/vco.spice
 .include fixture.spice
 
-* Core held off, so the tank is only loaded by the disabled pair
-* The probe pushes its current into tankp and out of tankn, so v(tankp) - v(tankn) is the tank impedance
+* Core held off
+* Differential probe
 Iprobe xvco.tankn xvco.tankp dc 0 ac 1
 
 .control
 set num_threads=1
-* Resonance where the susceptance rises through zero; a falling sign change would be a pole
+* We read the resonance where the susceptance rises through zero, since a falling zero is a pole.
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam band=$code
   alterparam vtune=0

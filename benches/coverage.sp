@@ -1,11 +1,11 @@
 Viecol band coverage over all codes at the tuning extremes
 
-* Amplitude code 6, the one that the trim picks at typical
+* Amplitude code 6
 .param band=0 amp=6 vtune=0 en_start=1 ten=1n
 .include ../spice/vco.spice
 .include fixture.spice
 
-* Initial condition from a 100 ps current kick across the tank, about 0.4 V differential
+* Kick across the tank
 Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)
 
 .control

@@ -10,7 +10,7 @@ Viecol whole circuit at band 8, amplitude 4, mid tuning
 .include ../spice/vco_buf.spice
 .include fixture.spice
 
-* Initial condition from a 100 ps current kick across the tank, about 0.4 V differential
+* Kick across the tank
 Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)
 
 .control

@@ -6,21 +6,21 @@ import numpy as np
 
 from viecol import measure, procedure, sim, waveform
 
-# The seed noise is drawn once with this seed, so every run of the bench sees the same noise
+# Fixed noise seed
 STARTUP_NOISE_SEED = 5150
 NOISE_STEP_PS = 20
 ENABLE_NS = 2.0
 STOP_NS = 40.0
 FINAL_WINDOW_NS = (32.0, 40.0)
 
-# Index 14 of a 20-per-decade sweep from 1 GHz is 5.01 GHz
+# Index 14 is 5.01 GHz
 NOISE_SWEEP = "noise v(xvco.tankp, xvco.tankn) iseed_probe dec 20 1g 10g"
 NOISE_INDEX = 14
 
-# Band 15 at vtune 0 has the least loop gain; a loop filter is discharged at enable
+# Band 15 at vtune 0 has the least loop gain, and a discharged loop filter starts there.
 TANKS = [(0, 0.6), (15, 0.6), (15, 0.0)]
 
-# Runs seeded mainly in common mode get a differential seed 20 dB below the common one
+# Differential seed 20 dB down in common-mode runs
 COMMON_MODE_SHARE = 0.1
 MODES = ["differential", "common"]
 CASES = [(band, vtune, mode) for band, vtune in TANKS for mode in MODES]
@@ -95,7 +95,7 @@ def main():
 
     densities = {tank: noise_density(signoff, code, *tank) for tank in TANKS}
 
-    # Every loop gain and case runs, so that the log holds the figures of those that can be read
+    # Run every case before failing, so the log holds every figure that can be read.
     gains, times, emitters, failures = {}, {}, {}, []
     for tank in TANKS:
         try:

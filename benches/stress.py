@@ -8,7 +8,7 @@ from viecol import measure, netlist, sim
 CASES = [(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
 STOP_NS = 14.0
 
-# Core pair and buffer followers today
+# Core pair and buffer followers
 MIN_TRANSISTORS = 4
 GROUPS = {"xcore": "core", "xbuf": "buffer"}
 

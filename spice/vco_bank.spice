@@ -8,10 +8,9 @@ Xcn tankn drainn cap_cmim w=5.95u l=5.95u
 * One switch across both sides, 48 ohm, so each side sees 24 ohm and half the drain
 * capacitance that a switch to ground of equal Q would add
 Xsw drainp gate drainn gnd sg13_lv_nmos w=13.5u l=0.13u ng=5 as=2.97p ad=2.97p ps=18.4u pd=18.4u
-* Each drain is biased through 200 kohm from the unit's own inverted gate and 120 kohm from
-* the lift rail, so an open switch's drains sit near 0.55 V and a closed one's near 0.1 V.
-* The lift keeps a closed switch's drains from dipping below ground against its 1.26 V gate,
-* and a bias to a shared mid-rail would be pulled down by every closed switch.
+* Drain bias, 0.55 V open, 0.1 V closed
+* The lift rail keeps a closed switch's drains from dipping below ground against its 1.26 V
+* gate. We do not bias from a shared mid-rail, which every closed switch would pull down.
 Xrtopp gate_bar drainp gnd rhigh w=0.5u l=73.5u b=0
 Xrbottomp drainp lift gnd rhigh w=0.5u l=44.1u b=0
 Xrtopn gate_bar drainn gnd rhigh w=0.5u l=73.5u b=0

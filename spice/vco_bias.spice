@@ -9,11 +9,10 @@ Xrlink iref vb gnd rppd w=4u l=0.5u b=0
 * 3.8 pF on vb
 Xcvb vb gnd cap_cmim w=50u l=50u
 
-* Amplitude trim
-* The string reads about 2.5 k + 250 x code ohm at 27 C. The steps are built from 250 ohm
-* rppd units, each lengthened by its share of the switch that shorts it, so the string stays
-* even at the resistor corners. The fixed segment is rsil, whose +3100 ppm/K gives the tail
-* current a PTAT share, so gm holds at 105 C where the coil loses most.
+* Amplitude trim, 2.5 k + 250 x code ohm
+* Each 250 ohm rppd unit is lengthened by its share of the switch that shorts it, so the
+* steps stay even at the resistor corners. The fixed segment is rsil, whose +3100 ppm/K
+* gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most.
 Xrfixed emitter trim_lsb gnd rsil w=0.5u l=180u b=0
 Xrlsb trim_lsb trim_mid gnd rppd w=2u l=1.78u b=0
 Xrmid1 trim_mid mid_unit gnd rppd w=2u l=1.72u b=0
@@ -45,9 +44,8 @@ Xrmidbot vmid gnd gnd rhigh w=0.5u l=3.37u b=0
 Xcvmid vmid gnd cap_cmim w=30u l=30u
 
 * Buffer bias
-* vbuf is a diode Vbe plus a share of vddd - Vbe, so the follower current tracks Vbe. The
-* bottom leg is rhigh on purpose, because its negative tempco and its high wcs value offset
-* the swing of vddd - Vbe over temperature and corner.
+* The bottom leg is rhigh on purpose, because its negative tempco and its high wcs value
+* offset the swing of vddd - Vbe over temperature and corner.
 Xrbuftop vddd vbuf gnd rppd w=1u l=20.6u b=0
 Xqbuf vbuf vbuf buf_emitter gnd npn13G2 Nx=1
 Xrbufbot buf_emitter gnd gnd rhigh w=1u l=3.8u b=0

@@ -32,11 +32,9 @@ Xswp tailp en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=25.2u p
 Xswn tailn en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3.8p ad=3.8p ps=25.2u pd=25.2u
 
 * Bias switch
-* With en low the bases are pulled to ground, because the 2 kohm prescaler load would
-* otherwise keep about 0.1 mA flowing in each follower. The inverter that turns the
-* pass device off is a resistor-loaded stage on vbuf, since vcc is too high for an
-* sg13_lv gate and the cell has no vddd. The switches sit at the far end of the bias
-* resistors, so no sg13_lv terminal sees the base swing.
+* We pull the bases to ground with en low, because the 2 kohm prescaler load would keep
+* 0.1 mA in each follower. The inverter is resistor-loaded on vbuf, since the cell has no
+* vddd and vcc is too high for an sg13_lv gate.
 Xinvertn bias_off en gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 500 kohm load, 3 ns turn-off
 Xinvertr vbuf bias_off gnd rhigh w=0.5u l=169u b=0

@@ -13,11 +13,9 @@ Xrbn vb basen gnd rppd w=1u l=3.85u b=0
 Xcbp basep gnd cap_cmim w=36u l=36u
 Xcbn basen gnd cap_cmim w=36u l=36u
 
-* Colpitts divider
-* C1 1.36 pF and C2 0.67 pF in the upper bands. The negative conductance is capped at
-* w Cs / 2 with Cs the divider's series capacitance, so the divider grows with the tank:
-* band3 switches C2 up to 2.0 pF, which moves Cs from 0.45 to 0.81 pF and takes the
-* place of eight bank units. The lowest bands then see Cs/Ctot near 0.5.
+* Colpitts divider, C1 1.36 pF, C2 0.67 pF
+* The negative conductance cannot exceed w Cs / 2, with Cs the divider's series capacitance,
+* so band3 adds a C2 section in the low bands in place of eight bank units.
 Xc1p tankp emitp cap_cmim w=30u l=30u
 Xc1n tankn emitn cap_cmim w=30u l=30u
 Xc2p emitp gnd cap_cmim w=21u l=21u
@@ -28,8 +26,8 @@ Xc2bp emitp switchp cap_cmim w=29.5u l=29.5u
 Xc2bn emitn switchn cap_cmim w=29.5u l=29.5u
 * One switch across both sides, so each side sees half of its 6 ohm
 Xswc2 switchp band3_gate switchn gnd sg13_lv_nmos w=320u l=0.13u ng=5 as=70.4p ad=70.4p ps=386.2u pd=386.2u
-* 200 kohm legs from band3_bar and 120 kohm legs from the emitter hold an open switch near 0.6 V and a
-* closed one near 0.15 V, so its drains stay inside 1.3 V of the gate in both states
+* Switch bias, 0.6 V open, 0.15 V closed
+* We end the bottom legs on the emitters, so a closed switch's drains cannot swing below ground.
 Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
 Xrc2bp switchp emitp gnd rhigh w=0.5u l=44.1u b=0
 Xrc2tn band3_bar switchn gnd rhigh w=0.5u l=73.5u b=0

@@ -2,7 +2,7 @@ Viecol band bank alone, per-side capacitance and Q per code, binary error and de
 
 Xbank tankp tankn band2 band1 band0 vddd 0 vco_bank
 
-* The capacitors block the tank's DC level, so its value only sets the reference
+* Tank DC reference
 .param code=0 amplitude=0
 .param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 Vtankp tankp 0 dc 1.3 ac 1 sin(1.3 {amplitude} 5g)
@@ -19,11 +19,11 @@ Rband0 band0_drive band0 1k
 .control
 set num_threads=1
 
-* Small signal per side at 5 GHz, every code
+* Small signal, every code
 foreach code 0 1 2 3 4 5 6 7
   alterparam code=$code
   reset
-* Three points: index 1 is 5 GHz
+* Index 1 is 5 GHz
   ac lin 3 4.9g 5.1g
   let admittance_p = -i(vtankp)/v(tankp)
   let admittance_n = -i(vtankn)/v(tankn)
@@ -43,7 +43,7 @@ foreach code 0 1 2 3 4 5 6 7
   echo "q_n_code{$code} = $&q_n"
 end
 
-* Steps on the tankp side against the average step
+* Step error, tankp side
 let span = $c_p_7 - $c_p_0
 let average_step = span/7
 let step_bit0 = $c_p_1 - $c_p_0
@@ -68,7 +68,7 @@ echo "step_3_4_ff = $&step_3_4"
 echo "binary_error_pct = $&binary_error"
 echo "side_difference_ff = $&side_difference"
 
-* Large signal, 0.8 V peak per side in antiphase at 5 GHz, codes 0 and 7
+* Large signal, codes 0 and 7
 alterparam amplitude=0.8
 foreach code 0 7
   alterparam code=$code
@@ -77,7 +77,7 @@ foreach code 0 7
   let peak = 0
   let swing = 0
   let supply = v(vddd)
-* Drains by their literal names, which signoff maps onto the extracted nets
+* We probe the drains by their schematic names, which signoff maps onto the extracted nets.
   let drainp_0_0 = v(xbank.xu0_0.drainp)
   let drainn_0_0 = v(xbank.xu0_0.drainn)
   let drainp_1_0 = v(xbank.xu1_0.drainp)
@@ -93,7 +93,7 @@ foreach code 0 7
   let drainp_2_3 = v(xbank.xu2_3.drainp)
   let drainn_2_3 = v(xbank.xu2_3.drainn)
 
-* Input inverter and gate driver of each bit, both on vddd and gnd
+* Bit drivers
   foreach bit 0 1 2
     let input = v(band{$bit})
     let middle = v(xbank.nb{$bit})
@@ -117,7 +117,7 @@ foreach code 0 7
     let across = vecmax(abs(gate - supply))
     let peak = across gt peak ? across : peak
 
-* Switches: drainp, drainn, gate, and bulk on gnd
+* Switch terminals
     let copies = 2^$bit
     foreach copy 0 1 2 3
       if $copy lt copies
@@ -145,8 +145,7 @@ foreach code 0 7
   set peak_{$code} = $&peak
   set swing_{$code} = $&swing
 
-* Large-signal capacitance of the tankp side: the cosine part of its current at 5 GHz
-* over the last 10 periods (1 to 3 ns), on a 1 ps grid
+* Large-signal capacitance, tankp side
   linearize v(tankp) i(vtankp)
   let current = -i(vtankp)
   let product = current*cos(2*pi*5e9*time)

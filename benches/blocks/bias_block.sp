@@ -20,7 +20,7 @@ Ramp0 amp0_drive amp0 1k
 Ramp1 amp1_drive amp1 1k
 Ramp2 amp2_drive amp2 1k
 
-* Core base current and mid-rail loads
+* Core and mid-rail loads
 Ivb_load vb 0 {vb_load}
 Ivmid_load vmid 0 {vmid_load}
 
@@ -63,7 +63,7 @@ echo "step_dnl_pct = $&step_dnl_pct"
 echo "smallest_step_mv = $&smallest_step_mv"
 echo "offset_mv = $&offset_mv"
 
-* Code 7, mirror compliance and the core base load
+* Code 7 compliance
 let iref_code7_ua = i(viref_sense)*1e6
 let compliance_code7_mv = (v(vcc) - 0.25 - v(iref))*1000
 echo "iref_code7_ua = $&iref_code7_ua"
@@ -78,7 +78,7 @@ let trim_voltage_shift_code7_mv = (v(xdut.emitter) - $trim_voltage_free)*1000
 echo "vb_shift_code7_mv = $&vb_shift_code7_mv"
 echo "trim_voltage_shift_code7_mv = $&trim_voltage_shift_code7_mv"
 
-* Code 4, rails and the core base load
+* Code 4 rails
 alterparam bit0 = 0
 alterparam bit1 = 0
 alterparam bit2 = 1

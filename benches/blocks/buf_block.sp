@@ -3,12 +3,11 @@ Viecol buffer block, swing, current and tank loading
 .param tank_peak=0.4 enable=1
 
 * Supplies
-* The buffer has its own vcc source, so its current is read alone
 Vcc vcc 0 {vdd}
 Vcc_buffer vcc_buffer 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* Buffer bias from the bias block at amplitude code 4
+* Buffer bias at code 4
 Iref_source pref 0 100u
 Xmirror_in pref pref vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
 Xmirror_out iref pref vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u
@@ -17,8 +16,7 @@ Ramp1 0 amp1 1k
 Ramp0 0 amp0 1k
 Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias
 
-* Tank drive
-* Antiphase sines at 5 GHz around 1.35 V through 10 ohm, with the sense sources at the pins
+* Antiphase tank drive
 Vtankp tank_drive_p 0 dc 1.35 ac 0.5 sin(1.35 {tank_peak} 5g 0 0 0)
 Vtankn tank_drive_n 0 dc 1.35 ac 0.5 180 sin(1.35 {tank_peak} 5g 0 0 180)
 Rtankp tank_drive_p tank_sense_p 10
@@ -50,7 +48,7 @@ let input_resistance = 1/real(admittance)/1e3
 meas ac input_capacitance_ff find input_capacitance at=5g
 meas ac input_resistance_kohm find input_resistance at=5g
 
-* Swing and current at 0.4 V per side
+* At 0.4 V per side
 tran 2p 10n 0 2p
 let output_difference = v(outp) - v(outn)
 meas tran output_max max output_difference from=8n to=10n
@@ -60,13 +58,13 @@ echo "output_mvpp = $&output_mvpp"
 meas tran icc_mean avg i(vcc_buffer) from=8n to=10n
 let icc_ma = -icc_mean*1000
 echo "icc_ma = $&icc_ma"
-* Large-signal input resistance from the power taken at the fundamental
+* Large-signal input resistance
 let tank_power = (v(tankp) - 1.35)*i(vsensep)
 meas tran input_power avg tank_power from=8n to=10n
 let input_resistance_large_kohm = 0.4*0.4/2/input_power/1e3
 echo "input_resistance_large_kohm = $&input_resistance_large_kohm"
 
-* Swing, current and follower stress at 0.8 V per side
+* At 0.8 V per side
 alterparam tank_peak = 0.8
 reset
 tran 2p 10n 0 2p
@@ -87,7 +85,7 @@ meas tran vce_peak_v max vce from=8n to=10n
 let vbc = v(xdut.basep) - v(vcc_buffer)
 meas tran vbc_peak_v max vbc from=8n to=10n
 
-* Current with en low, tank still driven
+* Current with en low
 alterparam tank_peak = 0.4
 alterparam enable = 0
 reset

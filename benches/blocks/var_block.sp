@@ -12,14 +12,14 @@ Vmid vmid 0 {vddd/2}
 .control
 set num_threads=1
 
-* Small signal, per side, over vtune
-* tags are tenths of a volt
+* Small signal over vtune
+* Tags in tenths of a volt
 foreach tenths 0 3 6 9 12
   let volts = $tenths/10
   set volts_text = $&volts
   alterparam tune_voltage=$volts_text
   reset
-* three points, 4.9 to 5.1 GHz: index 1 is 5 GHz
+* Index 1 is 5 GHz
   ac lin 3 4.9g 5.1g
   let admittance_p = -i(vtp)/v(tankp)
   let admittance_n = -i(vtn)/v(tankn)
@@ -45,7 +45,7 @@ echo "q_vtune0p9 = $quality_9"
 echo "q_vtune1p2 = $quality_12"
 let tuning_range = $capacitance_0 - $capacitance_12
 echo "tuning_range_ff = $&tuning_range"
-* Smallest Q over the five points, and the smallest step (positive: C falls as vtune rises)
+* Least Q and least step
 let quality = $quality_0
 let quality = $quality_3 lt quality ? $quality_3 : quality
 let quality = $quality_6 lt quality ? $quality_6 : quality
@@ -61,8 +61,7 @@ let side_mismatch = abs($capacitance_0 - $capacitance_n_0)
 let side_mismatch = abs($capacitance_12 - $capacitance_n_12) gt side_mismatch ? abs($capacitance_12 - $capacitance_n_12) : side_mismatch
 echo "side_mismatch_ff = $&side_mismatch"
 
-* Stress: 0.8 V peak per side, antiphase, 5 GHz, at vtune 0 and 1.2 V (the extremes), and
-* at 0.3, 0.6 and 0.9 V for the large-signal capacitance along the tuning curve
+* Large signal over vtune
 alterparam tank_peak=0.8
 foreach tenths 0 3 6 9 12
   let volts = $tenths/10
@@ -84,8 +83,7 @@ foreach tenths 0 3 6 9 12
   end
   set peak_{$tenths} = $&peak
   set swing_{$tenths} = $&swing
-* Large-signal capacitance of the tankp side: the cosine part of its current at 5 GHz
-* over the last 10 periods (1 to 3 ns), on a 2 ps grid
+* Large-signal capacitance, tankp side
   linearize v(tankp) i(vtp)
   let current = -i(vtp)
   let cosine = cos(2*pi*5e9*time)
