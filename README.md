@@ -93,7 +93,7 @@ Pass the tests:
 
 ## Layout
 
-Each drawn block has one KLayout script in `layout/`, which places the kit's PCells (cap_cmim, rppd, rhigh, rsil, sg13_lv MOS) and the fixed npn13G2 cell of its sg13g2_pr library and wires them with plain rectangles and vias. The device sizes are named constants at the script's top and the placement is a table. `make layout` writes `build/gds/`, and `make pictures` draws the PNGs in `doc/` from the GDS with `layout/picture.py`.
+Each drawn block has one KLayout script in `layout/`, which places the kit's PCells (cap_cmim, rppd, rhigh, sg13_lv MOS) and the fixed npn13G2 cell of its sg13g2_pr library and wires them with plain rectangles and vias. The device sizes are named constants at the script's top and the placement is a table. `make layout` writes `build/gds/`, and `make pictures` draws the PNGs in `doc/` from the GDS with `layout/picture.py`.
 
 | cell | size | drawn area | configuration |
 |---|---|---|---|
