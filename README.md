@@ -61,7 +61,7 @@ The figures come from the run of `.ci/run` on a clean clone of this revision, on
 | phase_noise, phase_noise_stretch, model_agreement | | | | | | | not built |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | | not built |
 
-The band 8 frequencies in brackets are untrimmed and not held to the band, since the trim moves them. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. That run took 1338 s of wall time and 8802 s of CPU time (user and system, children included), 8785 s of it in signoff.
+The band 8 frequencies in brackets are untrimmed and not held to the band, since the trim moves them. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. That run took 1151 s of wall time and 8114 s of CPU time (user and system, children included), 8100 s of it in signoff. Two earlier runs of the same circuits spent 7543 s and 8785 s in signoff, so the figure varies by about 15 % from run to run.
 
 The start-up bench trims the amplitude at 27 C and 1.5 V on each corner's die, then starts each case from noise. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
