@@ -13,20 +13,20 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 all: test
 
 # The kit's PCell library writes a fixed file name in the temp folder while it loads, so two
-# builds at once can delete each other's copy. Each run gets a temp folder of its own.
+# builds at once can delete each other's copy. Each KLayout run gets a temp folder of its own.
+klayout_run = scratch=$$(mktemp -d) || exit 1; \
+	TMPDIR=$$scratch $(KLAYOUT) -zz $(1); status=$$?; \
+	rm -rf $$scratch; [ $$status -eq 0 ] || exit 1
+
 layout:
 	for cell in $(LAYOUTS); do \
-		scratch=$$(mktemp -d) || exit 1; \
-		TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/$$cell.py; status=$$?; \
-		rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
+		$(call klayout_run,-r layout/$$cell.py); \
 	done
 
 # Layout pictures in doc/, committed
 pictures: layout
 	for cell in $(LAYOUTS); do \
-		scratch=$$(mktemp -d) || exit 1; \
-		TMPDIR=$$scratch $(KLAYOUT) -zz -rd cell=$$cell -r layout/picture.py; status=$$?; \
-		rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
+		$(call klayout_run,-rd cell=$$cell -r layout/picture.py); \
 	done
 
 # Whole circuit at one corner: frequency and swing

@@ -14,8 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-# Layers (GDS layer, datatype) and derived areas as the kit's KLayout deck defines them:
-# libs.tech/klayout/tech/drc, rule_decks/layers_def.drc and the common derivations of ihp-sg13g2.drc.
+# Layers (GDS layer, datatype) and derived areas as the kit's KLayout DRC deck defines them
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -25,12 +24,12 @@ PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
-# LU.b (7.2): max. space from any portion of N+Activ inside PWell to a pSD-PWell tie, um.
+# LU.b, the kit's layout rules, section 7.2: max. space from any portion of N+Activ inside PWell to a pSD-PWell tie, um.
 LU_B = 20.0
 
 # Space beside a wide line, um: (rule, layer, min. space, wide above, parallel run above).
-# M1.e, M1.f (5.16); Mn.e, Mn.f for Metal2 to Metal5 (5.17); TM2.bR (5.25), not checked for
-# lines inside IND.
+# M1.e and M1.f (layout rules, section 5.16), Mn.e and Mn.f for Metal2 to Metal5 (section 5.17),
+# TM2.bR (section 5.25), which lines inside IND are exempt from.
 WIDE_SPACE = [
     ("M1.e", "Metal1", 0.22, 0.3, 1.0),
     ("M1.f", "Metal1", 0.6, 10.0, 10.0),

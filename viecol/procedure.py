@@ -9,9 +9,8 @@ BAND_CODES = range(16)
 REFERENCE_MA = 0.1
 
 
-def _oscillation(signoff, file, start, stop, what):
+def _oscillation(trace, start, stop, what):
     """The oscillation in the late window, or None where the late-window guard refuses it."""
-    trace = waveform.read_wrdata(signoff.folder / file)
     try:
         return measure.oscillation(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9)
     except waveform.MeasureError as error:
@@ -19,9 +18,8 @@ def _oscillation(signoff, file, start, stop, what):
         return None
 
 
-def tank_amplitude(signoff, file, start, stop):
+def tank_amplitude(trace, start, stop):
     """Amplitude per side of the tank (V), a quarter of the differential peak-to-peak."""
-    trace = waveform.read_wrdata(signoff.folder / file)
     return measure.late_swing(trace.time, trace["v(xvco.tankp)"] - trace["v(xvco.tankn)"], start * 1e-9, stop * 1e-9) / 4
 
 
@@ -42,9 +40,9 @@ def amplitude_sweep(signoff, name, at_trim, band=8):
     results = {}
     for code in AMPLITUDE_CODES:
         icc_ma = 1e3 * sim.measured(log, f"icc_pin_{code}") + REFERENCE_MA
-        found = _oscillation(signoff, f"{name}_{code}.txt", start, stop, f"amplitude code {code} ({name})")
-        tank = tank_amplitude(signoff, f"{name}_{code}.txt", start, stop)
-        results[code] = (found.swing if found else None, icc_ma, tank)
+        trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
+        found = _oscillation(trace, start, stop, f"amplitude code {code} ({name})")
+        results[code] = (found.swing if found else None, icc_ma, tank_amplitude(trace, start, stop))
     return results
 
 
@@ -62,7 +60,8 @@ def band_sweep(signoff, name, amp, codes=BAND_CODES):
     sim.run(deck, signoff, name)
     frequencies = {}
     for code in codes:
-        found = _oscillation(signoff, f"{name}_{code}.txt", start, stop, f"band code {code} ({name})")
+        trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
+        found = _oscillation(trace, start, stop, f"band code {code} ({name})")
         if found is None:
             raise waveform.MeasureError(f"band code {code} does not oscillate at the tester's conditions")
         frequencies[code] = found.frequency / 1e9
