@@ -42,7 +42,7 @@ The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider'
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of this revision, on 8 cores. It ended in SIGNOFF PASS for vco_core and vco_bank and in SIGNOFF OPEN for viecol, whose pending list holds only the parts not built yet. Every bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit 8c2ee35, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS for vco_core and vco_bank and in SIGNOFF OPEN for viecol, whose pending list holds only the parts not built yet. Every bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures come from the run of `.ci/run` on a clean clone of this revision, on
 | phase_noise, phase_noise_stretch, model_agreement | | | | | | | not built |
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | | not built |
 
-The band 8 frequencies in brackets are untrimmed and not held to the band, since the trim moves them. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. That run took 1151 s of wall time and 8114 s of CPU time (user and system, children included), 8100 s of it in signoff. Two earlier runs of the same circuits spent 7543 s and 8785 s in signoff, so the figure varies by about 15 % from run to run.
+The band 8 frequencies in brackets are untrimmed and not held to the band, since the trim moves them. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. That run took 1184 s of wall time and 8322 s of CPU time (user and system, children included), 8304 s of it in signoff. Three earlier runs of the same circuits spent 7543 s, 8785 s and 8100 s in signoff, so the figure varies by about 15 % from run to run.
 
 The start-up bench trims the amplitude at 27 C and 1.5 V on each corner's die, then starts each case from noise. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 

@@ -92,7 +92,7 @@ The start-up bench ran each case for 75 ns, read the final amplitude from 65 to 
 
 ## Extracted netlists run 2.4 times slower
 
-The first CI run on the extracted core and bank spent 15,059 s of CPU time in signoff, against about 8,800 s that the schematic benches had taken. One kicked function run at tt took 22.8 s on the extracted blocks against 9.5 s on their schematics. The extraction writes every finger of a MOS as a device of its own, so the drawn core and bank carried 98 sg13_lv devices where their schematics had about 30. We drew the static switches with fewer, longer fingers. The core's C2 switch went from 16 to 5 fingers and its tail switches from 8 to 2, which left the function run's CPU time unchanged within its run-to-run spread. The bank's unit switch drawn as one finger cut that run from 24.2 to 18.6 s, but its single drain strip has more junction than five narrow ones, and the top band at slow_cold fell to 5.3017 GHz against the specification's 5.3 GHz minimum. We kept the five-finger bank switch. With the fewer fingers and the shorter start-up runs, the CI run that the README quotes spent 8100 s of CPU time in signoff, under the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. We have not measured how much of the fall from 15,059 s each change gave. The margin is small, since two other runs of the same circuits spent 7543 s and 8785 s.
+The first CI run on the extracted core and bank spent 15,059 s of CPU time in signoff, against about 8,800 s that the schematic benches had taken. One kicked function run at tt took 22.8 s on the extracted blocks against 9.5 s on their schematics. The extraction writes every finger of a MOS as a device of its own, so the drawn core and bank carried 98 sg13_lv devices where their schematics had about 30. We drew the static switches with fewer, longer fingers. The core's C2 switch went from 16 to 5 fingers and its tail switches from 8 to 2, which left the function run's CPU time unchanged within its run-to-run spread. The bank's unit switch drawn as one finger cut that run from 24.2 to 18.6 s, but its single drain strip has more junction than five narrow ones, and the top band at slow_cold fell to 5.3017 GHz against the specification's 5.3 GHz minimum. We kept the five-finger bank switch. With the fewer fingers and the shorter start-up runs, the CI run that the README quotes spent 8304 s of CPU time in signoff, under the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. We have not measured how much of the fall from 15,059 s each change gave. The margin is small, since other runs of the same circuits spent from 7543 to 8785 s.
 
 ## Via stacks in series with the bank's drains
 
