@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUTS = vco_core vco_bank
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures function blocks test signoff rules clean
+.PHONY: all layout pictures datasheet function blocks logic flow band-table test signoff rules clean
 
 all: test
 
@@ -29,6 +29,10 @@ pictures: layout
 		$(call klayout_run,-rd cell=$$cell -r layout/picture.py); \
 	done
 
+# Datasheet plots in doc/, committed, from the figures of the last `make signoff`
+datasheet: pictures
+	$(PYTHON) -m viecol.datasheet build/signoff/viecol doc
+
 # Whole circuit at one corner: frequency and swing
 function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
@@ -38,6 +42,20 @@ blocks: layout
 	for bench in bank_block var_block bias_block buf_block; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Trim register in Icarus, outside signoff, with its logs in build/logic
+logic:
+	SIGNOFF_DIR=build/logic PYTHONPATH=. $(PYTHON) benches/logic.py
+
+# Trim register through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
+# The band trim's one table, the model at tt, committed as viecol/band_table.py
+band-table: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/signoff/band_table
+	$(PYTHON) -m viecol.write_band_table build/signoff/band_table/spec/model/tt/command.log > build/band_table.py
+	mv build/band_table.py viecol/band_table.py
 
 test:
 	$(PYTHON) -m pytest -q tests

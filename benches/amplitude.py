@@ -13,13 +13,13 @@ def main():
     corner = readings if procedure.at_trim_conditions(signoff) else procedure.amplitude_sweep(signoff, "corner", at_trim=False)
 
     sim.emit("trim_code", code)
-    for each, (each_swing, each_icc, each_tank) in corner.items():
+    for each, (each_swing, each_icc, each_tank, _) in corner.items():
         if each_swing is not None:
             sim.emit(f"swing_code{each}_mvpp", 1e3 * each_swing)
         sim.emit(f"icc_code{each}_ma", each_icc)
         sim.emit(f"tank_code{each}_v", each_tank)
 
-    swing, icc_ma, tank = corner[code]
+    swing, icc_ma, tank, _ = corner[code]
     if swing is None:
         raise waveform.MeasureError(f"the trimmed amplitude code {code} does not oscillate at {signoff.corner}")
     sim.emit("swing_mvpp", 1e3 * swing)

@@ -1,9 +1,9 @@
-"""Trim at 27 C and 1.5 V, then the mid-tuning frequency at the supply and temperature extremes."""
+"""Trim at 27 C and 1.5 V through the model, then the mid-tuning frequency at the supply and temperature extremes."""
 
 import itertools
 import sys
 
-from viecol import measure, procedure, sim, trim, waveform
+from viecol import band_table, measure, procedure, sim, trim, waveform
 
 TARGET_GHZ = 5.15
 
@@ -27,10 +27,20 @@ def frequency_at(signoff, label, amp, band, vcc, vddd, temp):
 
 def main():
     signoff = sim.Signoff.from_environment()
-    amp = procedure.amplitude_trim(procedure.amplitude_sweep(signoff, "trim", at_trim=True))
-    frequencies = procedure.band_sweep(signoff, "band", amp)
-    band = trim.band_code_by_search(frequencies, TARGET_GHZ)
-    trimmed = frequencies[band]
+
+    # tester readings: swing at every amplitude code, and the band 8 frequency at the trimmed one
+    readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
+    amp = procedure.amplitude_trim(readings)
+    reference = readings[amp].frequency
+    band = trim.band_code(reference)
+
+    trimmed = frequency_at(signoff, "trimmed", amp, band, sim.TRIM_VCC, sim.TRIM_VDDD, sim.TRIM_TEMP_C)
+
+    # The neighbours' frequencies come from the same scaled model, so that the half step
+    # counts the quantization that any part of this process may see.
+    predicted = trim.scaled_model(band_table.MODEL_GHZ)
+    frequencies = {code: trimmed * predicted(code, reference) / predicted(band, reference)
+                   for code in (band - 1, band, band + 1) if code in trim.BAND_CODES}
 
     shifts = {label: frequency_at(signoff, label, amp, band, vcc, vddd, temp)
               for label, vcc, vddd, temp in EXTREMES}
@@ -43,6 +53,7 @@ def main():
     sim.emit("measured_error_pct", abs(measured_pct))
     sim.emit("band_code", band)
     sim.emit("amp_code", amp)
+    sim.emit("reference_ghz", reference)
     sim.emit("trimmed_ghz", trimmed)
     sim.emit("half_step_pct", half_step_pct)
     sim.emit("mapping_pct", mapping_pct)

@@ -5,7 +5,7 @@ import os
 
 import pya
 
-WIDTH = 900
+LONGEST = 900
 HIDDEN = {(51, 0), (63, 0)}
 
 gds = f"build/gds/{cell}.gds"
@@ -28,6 +28,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
 box = view.active_cellview().cell.dbbox().enlarged(2, 2)
-height = round(WIDTH * box.height() / box.width())
-view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
-print(f"{png}: {WIDTH} by {height} pixels from {gds}")
+scale = LONGEST / max(box.width(), box.height())
+width, height = round(scale * box.width()), round(scale * box.height())
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
+print(f"{png}: {width} by {height} pixels from {gds}")

@@ -8,7 +8,7 @@ import pya
 OUTPUT = "build/gds/vco_bank.gds"
 
 # Unit capacitor side in um, on a 10 nm grid and still open to tuning; the unit pitch follows it
-UNIT_CAP = 5.95
+UNIT_CAP = 5.85
 UNIT_PITCH = UNIT_CAP + 2.05
 
 # Bit of each unit along the bank, common centroid

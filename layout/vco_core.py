@@ -3,7 +3,7 @@ import os
 import pya
 
 # Device sizes, as in spice/vco_core.spice
-C1 = {"w": "30u", "l": "30u"}
+C1 = {"w": "28.5u", "l": "28.5u"}
 C2 = {"w": "21u", "l": "21u"}
 C2_SWITCHED = {"w": "29.5u", "l": "29.5u"}
 C_BASE = {"w": "36u", "l": "36u"}
@@ -13,7 +13,7 @@ R_TAIL = {"w": "4u", "l": "2u", "b": "0"}
 R_BLEED = {"w": "0.5u", "l": "96u", "b": "0"}
 R_LEG_BAND3 = {"w": "0.5u", "l": "73.5u", "b": "0"}
 R_LEG_EMITTER = {"w": "0.5u", "l": "44.1u", "b": "0"}
-R_CENTER = {"w": "12u", "l": "2u", "b": "0"}
+R_CENTER = {"w": "12u", "l": "2.15u", "b": "0"}
 R_DAMP = {"w": "12u", "l": "1.4u", "b": "0"}
 SWITCH_TAIL = {"w": "48u", "l": "0.13u", "ng": "2"}
 # Odd finger count, so that switchp and switchn get three strips each
@@ -28,7 +28,7 @@ INVERTERS = [
 
 # Devices of the tankp half at their lower left corners, um; the tankn half is its mirror image about x = 0
 HALF = {
-    "c1": ("cmim", C1, (-59.0, 68.0)),
+    "c1": ("cmim", C1, (-59.0, 77.5)),
     "c2": ("cmim", C2, (-87.0, 25.0)),
     "c2_switched": ("cmim", C2_SWITCHED, (-58.5, 13.0)),
     "c_base": ("cmim", C_BASE, (-102.0, 62.0)),
@@ -41,11 +41,15 @@ HALF = {
     "tie_tail": ("ptap1", {"w": "1u", "l": "24u"}, (-91.9, 11.0)),
     "tie_pair_inner": ("ptap1", {"w": "0.8u", "l": "16u"}, (-28.2, 47.0)),
     "tie_pair_outer": ("ptap1", {"w": "0.8u", "l": "8u"}, (-55.6, 45.8)),
+    "tie_pair_top": ("ptap1", {"w": "19u", "l": "0.8u"}, (-51.2, 76.2)),
     "tie_switch": ("ptap1", {"w": "0.86u", "l": "62.5u"}, (-5.83, 25.5)),
 }
-# pair: eight fixed Nx 1 cells in two rows, rings shared; the lower row is mirrored so that the bases face
+# pair: sixteen fixed Nx 1 cells in four rows, rings shared; in each two rows the lower is mirrored so that the
+# bases face, and the two middle rows share one collector bar
 NPN_COLUMNS = [-33.0, -38.8, -44.6, -50.4]
-NPN_ROWS = [58.0, 52.24]
+NPN_ROW_PAIRS = [(58.0, 52.24), (70.42, 64.66)]  # upper, lower
+BASE_JOIN = (-53.5, -52.5)  # Metal1 from the upper base bar down to the lower one
+NPN_ROWS = [y for rows in NPN_ROW_PAIRS for y in rows]
 
 CENTER = {
     "c_center": ("cmim", C_CENTER, (-25.0, 48.0)),
@@ -181,31 +185,34 @@ def draw_half(half):
     at = {name: xy for name, (_, _, xy) in HALF.items()}
 
     # Pair
-    upper, lower = NPN_ROWS
     left, right = NPN_COLUMNS[-1] - 1.1, NPN_COLUMNS[0] + 1.1
-    base_bar = (upper - 3.4, upper - 2.36)
-    for x in NPN_COLUMNS:
-        half.place(npn.cell_index(), x, upper)
-        half.place(npn.cell_index(), x, lower, mirror=True)
-        half.box("Metal1", x - 0.915, upper + 1.01, x + 0.925, upper + 4.2)
-        half.box("Metal1", x - 0.915, lower - 4.2, x + 0.925, lower - 1.01)
-        half.box("Metal1", x - 0.965, base_bar[0], x + 0.975, upper - 1.02)
-        half.box("Metal1", x - 0.965, lower + 1.02, x + 0.975, base_bar[1])
-        for y in NPN_ROWS:
-            half.cuts("Via2", 0.19, 0.29, x - 0.85, y - 0.7, x + 0.85, y + 0.7)
+    base_bars = [(upper - 3.4, upper - 2.36) for upper, _ in NPN_ROW_PAIRS]
+    bottom, top_row = NPN_ROW_PAIRS[0][1], NPN_ROW_PAIRS[-1][0]
+    for (upper, lower), base_bar in zip(NPN_ROW_PAIRS, base_bars):
+        for x in NPN_COLUMNS:
+            half.place(npn.cell_index(), x, upper)
+            half.place(npn.cell_index(), x, lower, mirror=True)
+            half.box("Metal1", x - 0.915, upper + 1.01, x + 0.925, upper + 4.2)
+            half.box("Metal1", x - 0.915, lower - 4.2, x + 0.925, lower - 1.01)
+            half.box("Metal1", x - 0.965, base_bar[0], x + 0.975, upper - 1.02)
+            half.box("Metal1", x - 0.965, lower + 1.02, x + 0.975, base_bar[1])
+            for y in (upper, lower):
+                half.cuts("Via2", 0.19, 0.29, x - 0.85, y - 0.7, x + 0.85, y + 0.7)
 
     # tankp: collector bars, TopMetal1 over the pair, TopMetal2 bus to the edge
     # Magic joins a 30 um cap_cmim's top plate only through TopVia2 from above, since its
     # Vmim array leaves a border that TopMetal1 from the side does not cross.
     c1_x, c1_y = at["c1"]
-    half.stack(left, upper + 3.0, right, upper + 4.2, "Metal1", "Metal5")
-    half.stack(left, lower - 4.2, right, lower - 3.0, "Metal1", "Metal5")
-    half.box("TopMetal1", left - 0.5, lower - 4.7, right + 0.5, upper + 4.7)
-    half.cuts("TopVia1", 0.42, 0.42, left + 0.1, upper + 3.1, right - 0.1, upper + 4.1)
-    half.cuts("TopVia1", 0.42, 0.42, left + 0.1, lower - 4.1, right - 0.1, lower - 3.1)
-    half.box("TopMetal2", TANK_BUS[0], lower - 4.7, TANK_BUS[1], TOP)
-    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, lower - 4.2, TANK_BUS[1] - 0.5, upper + 4.2)
-    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, c1_y + 1.0, TANK_BUS[1] - 0.5, c1_y + 29.0)
+    c1_size = float(C1["l"][:-1])
+    bars = [(bottom - 4.2, bottom - 3.0), (top_row + 3.0, top_row + 4.2)]
+    bars += [(lower - 4.2, upper + 4.2) for (upper, _), (_, lower) in zip(NPN_ROW_PAIRS, NPN_ROW_PAIRS[1:])]
+    for y1, y2 in bars:
+        half.stack(left, y1, right, y2, "Metal1", "Metal5")
+        half.cuts("TopVia1", 0.42, 0.42, left + 0.1, y1 + 0.1, right - 0.1, y2 - 0.1)
+    half.box("TopMetal1", left - 0.5, bottom - 4.7, right + 0.5, top_row + 4.7)
+    half.box("TopMetal2", TANK_BUS[0], bottom - 4.7, TANK_BUS[1], TOP)
+    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, bottom - 4.2, TANK_BUS[1] - 0.5, top_row + 4.2)
+    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, c1_y + 1.0, TANK_BUS[1] - 0.5, c1_y + c1_size - 1.0)
     half.label("TopMetal2", "tank*", TANK_BUS[0], TOP - 2, TANK_BUS[1], TOP)
 
     # emitp: straps to the spine, which runs from C1's bottom plate down to the top plates of C2 and the switched C2
@@ -214,16 +221,21 @@ def draw_half(half):
     for metal in ("Metal3", "Metal4", "Metal5"):
         half.box(metal, SPINE[0], SPINE_BOTTOM[0], SPINE[1], c1_y)
     for cut in ("Via3", "Via4"):
-        half.cuts(cut, 0.19, 0.29, SPINE[0] + 0.05, 46.0, SPINE[1] - 0.05, 66.0)
+        half.cuts(cut, 0.19, 0.29, SPINE[0] + 0.05, 46.0, SPINE[1] - 0.05, 76.0)
     half.stack(SPINE[0], SPINE_BOTTOM[0], SPINE[1], SPINE_BOTTOM[1], "Metal2", "TopMetal1")
     half.box("TopMetal1", at["c2"][0] + 20.5, 42.0, SPINE[1], SPINE_BOTTOM[1])
 
-    # basep: middle bar out to Rb and up to Cb's top plate
+    # basep: middle bars out to Rb and up to Cb's top plate
     r_x, r_y = at["r_base"]
-    half.box("Metal1", r_x, base_bar[0], right, base_bar[1])
-    half.box("Metal1", r_x + 0.02, r_y + 3.98, r_x + 0.98, base_bar[1])
-    half.stack(BASE_RISER[0], base_bar[0], BASE_RISER[1], base_bar[0] + 3.0, "Metal1", "TopMetal1")
-    half.box("TopMetal1", BASE_RISER[0], base_bar[0], BASE_RISER[1], at["c_base"][1] + 0.5)
+    first_bar = base_bars[0][0]
+    half.box("Metal1", r_x, base_bars[0][0], right, base_bars[0][1])
+    half.box("Metal1", r_x + 0.02, r_y + 3.98, r_x + 0.98, base_bars[0][1])
+    # Cb's bottom plate lies over the upper bar's end, so that bar joins the lower one beside the pair
+    for bar in base_bars[1:]:
+        half.box("Metal1", BASE_JOIN[0], bar[0], right, bar[1])
+    half.box("Metal1", BASE_JOIN[0], first_bar, BASE_JOIN[1], base_bars[-1][1])
+    half.stack(BASE_RISER[0], first_bar, BASE_RISER[1], first_bar + 3.0, "Metal1", "TopMetal1")
+    half.box("TopMetal1", BASE_RISER[0], first_bar, BASE_RISER[1], at["c_base"][1] + 0.5)
 
     # vb: Rb down to its track
     x = r_x + 0.5
@@ -271,7 +283,9 @@ def draw_half(half):
     half.box("Metal1", -EDGE, GND_RAIL[0], -EDGE + 1, base_y + 2)
     half.stack(-EDGE, base_y, at["c_base"][0] + 1, base_y + 2, "Metal1", "Metal5")
     x, y = at["tie_pair_inner"]
-    half.box("Metal1", x + 0.1, GND_RAIL[0], x + 0.7, y + 16.0)
+    top_tie_x, top_tie_y = at["tie_pair_top"]
+    half.box("Metal1", x + 0.1, GND_RAIL[0], x + 0.7, top_tie_y + 0.8)
+    half.box("Metal1", top_tie_x + 18.0, top_tie_y, x + 0.7, top_tie_y + 0.8)
     half.stack(x, y + 13.5, x + 3.2, y + 15.5, "Metal1", "Metal5")
     half.box("Metal2", at["tie_pair_outer"][0], 46.2, x + 0.8, 46.8)
     half.via(at["tie_pair_outer"][0] + 0.4, 46.5)
@@ -294,9 +308,11 @@ def draw_half(half):
     x, y = at["leg_emitter"]
     end = y + float(R_LEG_EMITTER["l"][:-1])
     half.stack(x - 0.2, end + 0.1, x + 0.7, end + 0.9, "Metal1", "Metal2")
-    half.box("Metal2", c1_x + 28.0, end + 0.1, x + 0.7, end + 0.9)
-    half.box("Metal2", c1_x + 28.0, c1_y - 2.0, c1_x + 30.0, end + 0.9)
-    half.stack(c1_x + 28.0, c1_y - 2.0, c1_x + 30.0, c1_y - 0.4, "Metal2", "Metal5")
+    # The stack lands beside C1, clear of the pair's top collector bar, and joins the bottom plate from the side.
+    half.box("Metal2", c1_x + 29.0, end + 0.1, x + 0.7, end + 0.9)
+    half.box("Metal2", c1_x + 29.0, end + 0.1, c1_x + 30.5, c1_y + 2.5)
+    half.stack(c1_x + 29.0, c1_y + 0.5, c1_x + 30.5, c1_y + 2.5, "Metal2", "Metal5")
+    half.box("Metal5", c1_x + c1_size - 1.0, c1_y + 0.5, c1_x + 30.5, c1_y + 2.5)
 
     # Ties beside the shared switch, up to Cct's gnd plate
     x, y = at["tie_switch"]

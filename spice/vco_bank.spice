@@ -2,9 +2,10 @@
 
 * One unit, both sides
 .subckt vco_bank_unit tankp tankn gate gate_bar lift gnd
-* 53 fF each, about 42 fF on minus off per side
-Xcp tankp drainp cap_cmim w=5.95u l=5.95u
-Xcn tankn drainn cap_cmim w=5.95u l=5.95u
+* 52 fF each, about 41 fF on minus off per side
+* 5.85 um keeps the step under the varactor's range at slow_cold, with margin for the Nx 16 pair
+Xcp tankp drainp cap_cmim w=5.85u l=5.85u
+Xcn tankn drainn cap_cmim w=5.85u l=5.85u
 * One switch across both sides, 48 ohm, so each side sees 24 ohm and half the drain
 * capacitance that a switch to ground of equal Q would add
 Xsw drainp gate drainn gnd sg13_lv_nmos w=13.5u l=0.13u ng=5 as=2.97p ad=2.97p ps=18.4u pd=18.4u

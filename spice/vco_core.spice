@@ -2,9 +2,9 @@
 .subckt vco_core tankp tankn ct vb en band3 vcc vddd gnd
 
 * Common-base pair
-* Nx 8 keeps the class-C current peaks of about 8 mA below ikf
-Xqp tankp basep emitp gnd npn13G2 Nx=8
-Xqn tankn basen emitn gnd npn13G2 Nx=8
+* Nx 16 halves the base resistance and the flicker corner of Nx 8, for phase noise at 105 C
+Xqp tankp basep emitp gnd npn13G2 Nx=16
+Xqn tankn basen emitn gnd npn13G2 Nx=16
 
 * Base feed
 * 1 kohm and 2 pF filter the replica noise at 80 MHz and keep the base an RF ground
@@ -13,11 +13,12 @@ Xrbn vb basen gnd rppd w=1u l=3.85u b=0
 Xcbp basep gnd cap_cmim w=36u l=36u
 Xcbn basen gnd cap_cmim w=36u l=36u
 
-* Colpitts divider, C1 1.36 pF, C2 0.67 pF
+* Colpitts divider, C1 1.23 pF, C2 0.67 pF
+* C1 is 28.5 um, so the top band keeps its frequency with the larger pair
 * The negative conductance cannot exceed w Cs / 2, with Cs the divider's series capacitance,
 * so band3 adds a C2 section in the low bands in place of eight bank units.
-Xc1p tankp emitp cap_cmim w=30u l=30u
-Xc1n tankn emitn cap_cmim w=30u l=30u
+Xc1p tankp emitp cap_cmim w=28.5u l=28.5u
+Xc1n tankn emitn cap_cmim w=28.5u l=28.5u
 Xc2p emitp gnd cap_cmim w=21u l=21u
 Xc2n emitn gnd cap_cmim w=21u l=21u
 
@@ -58,8 +59,9 @@ Xinv2n enable_gate en_bar gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 Xinv2p enable_gate en_bar vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=0.76p ps=5.52u pd=5.52u
 
 * Center tap feed
-* 45 ohm places the knee near 0.7 V per side at 1.5 V and keeps ct above vb at 1.35 V and 105 C
-Xrct vcc ct gnd rppd w=12u l=2u b=0
+* 48 ohm places the knee near 0.7 V per side at 1.5 V and keeps ct above vb at 1.35 V and 105 C.
+* It keeps the off bank switches under 1.3 V at fast_cold with the Nx 16 pair.
+Xrct vcc ct gnd rppd w=12u l=2.15u b=0
 * Rdamp in series with Cct keeps the common mode lossy, so the halves cannot lock in phase
 Xrdamp ct ct_decouple gnd rppd w=12u l=1.4u b=0
 Xcct ct_decouple gnd cap_cmim w=50u l=50u

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from viecol.trim import TrimError, amplitude_code, band_code_by_search, band_code_from_reading
+from viecol.trim import TrimError, amplitude_code, band_code, band_code_by_search, band_code_from_reading
 
 # swing readings, mVpp at codes 0 to 7
 KNEE = [212.0, 305.0, 431.0, 562.0, 641.0, 668.0, 675.0, 679.0]
@@ -41,9 +41,10 @@ def test_window_is_1_db_in_voltage(db, code):
     assert amplitude_code(list(enumerate(readings))) == code
 
 
-def test_dead_codes_are_skipped():
+def test_dead_code_stops_the_trim():
     readings = [0.0, 0.0, 0.0, 655.0, 670.0, 675.0, 677.0, 678.0]
-    assert amplitude_code(list(enumerate(readings))) == 3
+    with pytest.raises(TrimError, match=r"codes \[0, 1, 2\] do not oscillate"):
+        amplitude_code(list(enumerate(readings)))
 
 
 @pytest.mark.parametrize(
@@ -128,3 +129,34 @@ def test_reading_moves_the_code(reading, code):
 def test_bad_reading_or_model_fails(reading, model, reason):
     with pytest.raises(TrimError, match=reason):
         band_code_from_reading(reading, model)
+
+
+# band from one reading and the fixed table
+
+def test_band_code_scales_the_table_to_the_reading():
+    # the table reads 4.98 GHz at band 8; a part reading 5.00 GHz scales every code by 1.004,
+    # so code 6 predicts 5.70 - 0.54 = 5.16 x 1.004 = 5.181 and code 7 5.090, both against 5.15
+    table = {code: FALLING[code] for code in range(16)}
+    assert band_code(5.00, table) == 6
+    # a slow part reading 10 % low moves up to the codes of less capacitance
+    assert band_code(4.482, table) == 0
+
+
+def test_band_code_uses_the_committed_table():
+    from viecol.band_table import MODEL_GHZ
+    assert band_code(MODEL_GHZ[8]) == band_code_by_search(MODEL_GHZ)
+
+
+@pytest.mark.parametrize("table, reason", [
+    ({code: FALLING[code] for code in range(15)}, "exactly 0 to 15"),
+    ({code: (math.nan if code == 3 else FALLING[code]) for code in range(16)}, "not finite"),
+    ({code: FALLING[code] * 1e9 for code in range(16)}, "not a frequency in GHz"),
+])
+def test_garbled_band_table_fails(table, reason):
+    with pytest.raises(TrimError, match=reason):
+        band_code(5.0, table)
+
+
+def test_band_reading_in_hz_fails():
+    with pytest.raises(TrimError, match="band 8 reading"):
+        band_code(5.0e9, dict(FALLING))

@@ -1,6 +1,7 @@
 """Steps that several command benches share: sweeps at the tester's conditions and the trim."""
 
 import sys
+from typing import NamedTuple
 
 from viecol import measure, sim, trim, waveform
 
@@ -18,16 +19,22 @@ def _oscillation(trace, start, stop, what):
         return None
 
 
+class Reading(NamedTuple):
+    """One amplitude code at band 8 and mid tuning. swing and frequency are None where it does not run."""
+
+    swing: float | None
+    icc_ma: float
+    tank: float
+    frequency: float | None
+
+
 def tank_amplitude(trace, start, stop):
     """Amplitude per side of the tank (V), a quarter of the differential peak-to-peak."""
     return measure.late_swing(trace.time, trace["v(xvco.tankp)"] - trace["v(xvco.tankn)"], start * 1e-9, stop * 1e-9) / 4
 
 
 def amplitude_sweep(signoff, name, at_trim, band=8):
-    """Swing, vcc current and tank amplitude at every amplitude code, band 8, mid tuning.
-
-    The swing is None for a code that does not run.
-    """
+    """Swing (Vpp), vcc current, tank amplitude (V) and frequency (GHz) of every amplitude code."""
     deck = sim.Deck(f"Viecol amplitude sweep {name}", params={"band": band}, lines=[sim.KICK])
     start, stop = sim.KICK_WINDOW_NS
     for code in AMPLITUDE_CODES:
@@ -42,13 +49,14 @@ def amplitude_sweep(signoff, name, at_trim, band=8):
         icc_ma = 1e3 * sim.measured(log, f"icc_pin_{code}") + REFERENCE_MA
         trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
         found = _oscillation(trace, start, stop, f"amplitude code {code} ({name})")
-        results[code] = (found.swing if found else None, icc_ma, tank_amplitude(trace, start, stop))
+        results[code] = Reading(found.swing if found else None, icc_ma, tank_amplitude(trace, start, stop),
+                                found.frequency / 1e9 if found else None)
     return results
 
 
 def amplitude_trim(readings):
     """The tester reads no swing from a code that does not oscillate."""
-    return trim.amplitude_code({code: 1e3 * (reading[0] or 0.0) for code, reading in readings.items()})
+    return trim.amplitude_code({code: 1e3 * (reading.swing or 0.0) for code, reading in readings.items()})
 
 
 def band_sweep(signoff, name, amp, codes=BAND_CODES):

@@ -110,9 +110,14 @@ def kick_transient(output: str, stop_ns: float = KICK_STOP_NS, tank: bool = Fals
 
 def run(deck: Deck, signoff: Signoff, name: str) -> str:
     """Run a deck in the bench's folder and return its log."""
+    return run_text(deck.text(signoff), signoff, name)
+
+
+def run_text(text: str, signoff: Signoff, name: str) -> str:
+    """Run the text of a whole deck in the bench's folder and return its log."""
     folder = signoff.folder
     path = folder / f"{name}.sp"
-    path.write_text(deck.text(signoff))
+    path.write_text(text)
     log = folder / f"{name}.log"
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     try:
@@ -145,10 +150,10 @@ def emit(name: str, value: float):
 
 def command(name, main):
     """Run a command bench, so that a failed run or measure exits 1 with its reason."""
-    from viecol import netlist, trim, waveform
+    from viecol import model, netlist, trim, waveform
 
     try:
         main()
-    except (SimulationError, waveform.MeasureError, trim.TrimError, netlist.NetlistError) as error:
+    except (SimulationError, waveform.MeasureError, trim.TrimError, netlist.NetlistError, model.ModelError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)

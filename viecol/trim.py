@@ -58,6 +58,9 @@ def _checked_swings(readings: Mapping[int, float] | Iterable[tuple[int, float]])
     negative = [code for code, swing in swings if swing < 0]
     if negative:
         raise TrimError(f"negative swing at amplitude codes {negative}")
+    dead = [code for code, swing in swings if swing == 0]
+    if 0 < len(dead) < len(swings):
+        raise TrimError(f"amplitude codes {dead} do not oscillate, so the part fails the tester")
 
     low, high = SWING_RANGE_MVPP
     values = [swing for _, swing in swings]
@@ -74,11 +77,7 @@ def amplitude_code(readings: Mapping[int, float] | Iterable[tuple[int, float]]) 
     """Lowest amplitude code within 1 dB of the largest swing (mVpp, codes 0 to 7)."""
     swings = _checked_swings(readings)
     largest = max(swing for _, swing in swings)
-    within = [
-        code
-        for code, swing in swings
-        if swing > 0 and 20 * math.log10(largest / swing) <= LIMITING_WINDOW_DB
-    ]
+    within = [code for code, swing in swings if 20 * math.log10(largest / swing) <= LIMITING_WINDOW_DB]
     return within[0]
 
 
@@ -140,3 +139,23 @@ def band_code_from_reading(
             f"reading of {reference_ghz:.4f} GHz ({error * 100:+.2f} %)"
         )
     return band_code_by_search(predicted, target_ghz)
+
+
+def scaled_model(table: Mapping[int, float]) -> Callable[[int, float], float]:
+    """A model that scales a fixed table of band frequencies to the part's band 8 reading."""
+    table = _checked_frequencies(table, "band table")
+
+    def predicted(code: int, reference_ghz: float) -> float:
+        return reference_ghz * table[code] / table[REFERENCE_BAND]
+
+    return predicted
+
+
+def band_code(reference_ghz: float, table: Mapping[int, float] | None = None, target_ghz: float = TARGET_GHZ) -> int:
+    """Band code nearest the target from the band 8 reading (GHz, mid tuning, 27 C, 1.5 V).
+
+    Every part uses the same table, the model's frequencies at the typical corner.
+    """
+    if table is None:
+        from viecol.band_table import MODEL_GHZ as table
+    return band_code_from_reading(reference_ghz, scaled_model(table), target_ghz)

@@ -1,0 +1,338 @@
+"""Block simulations that give the model its parameters at one corner."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from viecol import model, netlist, sim, waveform
+
+# Frequency grid of every admittance table
+GRID_START_HZ = 3.0e9
+GRID_STOP_HZ = 7.0e9
+GRID_POINTS = 401
+
+# Base voltages at which the core is characterised, from off to beyond its bias
+BASE_VOLTAGES = tuple(round(0.60 + 0.02 * step, 2) for step in range(26))
+VTUNE_POINTS = (0.0, 0.3, 0.6, 0.9, 1.2)
+MID_TUNING = 0.6
+BANK_CODES = range(8)
+
+# Collector noise of one pair transistor, for its flicker corner
+FLICKER_SCAN_HZ = (1e3, 1e7)
+LOAD_CELL = "vco_tank_load"
+
+
+@dataclass
+class Parameters:
+    """Everything the model takes from one corner's block simulations."""
+
+    temperature_c: float
+    core: dict            # band3 -> list of model.CoreState
+    core_noise: dict      # band3 -> model.Admittance-like table of noise current (A^2/Hz) in .value.real
+    flicker_corner: dict  # band3 -> Hz
+    core_current: dict    # band3 -> collector current per side at the running bias code (A)
+    knee: dict            # band3 -> amplitude per side at which the base-collector junction conducts (V)
+    load: dict            # (bank code, vtune) -> model.Admittance, varactor quasi-static
+    load_rf: dict         # bank code -> model.Admittance at mid tuning, varactor RF model
+    coil: model.Admittance
+    inductance: float     # differential, at 1 GHz
+    divider: dict         # name -> capacitance (F): c1, c2, c2_section
+
+
+def _supplies():
+    return ["Vvcc vcc 0 {vdd}", "Vvddd vddd 0 {vddd}"]
+
+
+def _control(lines):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            *lines, ".endc", ".end", ""]
+
+
+def _ac(output, plus="v(tankp)", minus="v(tankn)"):
+    """An .ac sweep that writes the differential admittance seen by a 1 A probe between the tank nodes."""
+    return [f"ac lin {GRID_POINTS} {GRID_START_HZ:g} {GRID_STOP_HZ:g}",
+            f"let admittance = 1 / ({plus} - {minus})",
+            "let y_real = real(admittance)", "let y_imag = imag(admittance)",
+            f"wrdata {output} y_real y_imag"]
+
+
+def _admittance(path):
+    table = waveform.read_wrdata(path, scale="frequency")
+    return model.Admittance(table["frequency"], table["y_real"] + 1j * table["y_imag"])
+
+
+# core
+
+def _core_lines(signoff, band3, base_voltage_line):
+    return [
+        f"Viecol core characterisation, band3 {band3}",
+        f".include {signoff.header}", f".include {signoff.netlist}",
+        *_supplies(),
+        "Ven en_drive 0 {vddd}", "Ren en_drive en 1k",
+        f"Vband3 band3_drive 0 {{vddd*{band3}}}", "Rband3 band3_drive band3 1k",
+        *base_voltage_line,
+        "Xcore tankp tankn ct vb en band3 vcc vddd 0 vco_core",
+        "* Bench chokes feed the collectors from ct and are open at 5 GHz, so the probe sees the core alone",
+        f"Lchokep tankp ct {CHOKE_H:g}", f"Lchoken tankn ct {CHOKE_H:g}",
+        "Iprobe tankn tankp dc 0 ac 1",
+    ]
+
+
+PAIR = "@q.xcore.xqp.qnpn13g2"
+PAIR_VALUES = {"ic": "ic", "ib": "ib", "gm": "gm", "cbe": "cbe", "cbex": "cbex", "cbc": "cbc", "cbcx": "cbcx",
+               "cbep": "cbep", "cbcp": "cbcp"}
+
+
+def _echo_pair(tag):
+    lines = []
+    for name, parameter in PAIR_VALUES.items():
+        lines += [f"let {name}_{tag} = {PAIR}[{parameter}]", f"echo \"{name}_{tag} = $&{name}_{tag}\""]
+    return lines
+
+
+CHOKE_H = 1e-6
+
+
+def _without_chokes(admittance):
+    # the two chokes in series across the tank
+    return model.Admittance(admittance.frequency,
+                            admittance.value - 1 / (2j * np.pi * admittance.frequency * 2 * CHOKE_H))
+
+
+def core_states(signoff, band3):
+    """The core's admittance and pair values at each base voltage, from a source on vb."""
+    lines = _core_lines(signoff, band3, ["* Base voltage from the bench in place of the replica",
+                                         "Vbase vb 0 {base}", f".param base={BASE_VOLTAGES[0]}"])
+    control = []
+    for index, base in enumerate(BASE_VOLTAGES):
+        control += [f"alterparam base={base}", "reset", "op", *_echo_pair(f"b{index}"),
+                    *_ac(f"core_{band3}_{index}.txt")]
+    name = f"core_{band3}"
+    log = sim.run_text("\n".join(lines + _control(control)), signoff, name)
+
+    states = []
+    for index, base in enumerate(BASE_VOLTAGES):
+        value = {key: sim.measured(log, f"{key}_b{index}") for key in PAIR_VALUES}
+        # VBIC's parasitic transistor: its emitter junction is the outer base-collector, its collector the substrate
+        states.append(model.CoreState(
+            base_voltage=base,
+            admittance=_without_chokes(_admittance(signoff.folder / f"core_{band3}_{index}.txt")),
+            collector_current=value["ic"], gm=value["gm"],
+            c_pi=value["cbe"] + value["cbex"],
+            c_mu=value["cbc"] + value["cbcx"] + value["cbep"],
+            c_cs=value["cbcp"],
+        ))
+    return states
+
+
+def core_noise(signoff, band3, amp):
+    """Differential noise current of the core on its own replica bias, at RF and at low frequency."""
+    bits = [(amp >> bit) & 1 for bit in (2, 1, 0)]
+    bias = [
+        "* Reference current from a PMOS mirror on vcc, as in the whole-circuit fixture",
+        "Iref_sink mirror_gate 0 100u",
+        "Xmirror_in mirror_gate mirror_gate vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u",
+        "Xmirror_out iref mirror_gate vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u",
+        *[f"Vamp{bit} amp{bit}_drive 0 {{vddd*{value}}}\nRamp{bit} amp{bit}_drive amp{bit} 1k"
+          for bit, value in zip((2, 1, 0), bits)],
+        "Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias",
+    ]
+    lines = _core_lines(signoff, band3, bias)
+    control = [
+        "op", *_echo_pair("run"),
+        "echo \"ct_run = $&v(ct)\"", "echo \"vb_run = $&v(vb)\"",
+        f"noise v(tankp,tankn) Iprobe lin {GRID_POINTS} {GRID_START_HZ:g} {GRID_STOP_HZ:g}",
+        "setplot noise1", f"wrdata noise_{band3}_rf.txt inoise_spectrum",
+    ]
+    name = f"noise_{band3}"
+    log = sim.run_text("\n".join(lines + _control(control)), signoff, name)
+
+    rf = waveform.read_wrdata(signoff.folder / f"noise_{band3}_rf.txt", scale="frequency")
+    density = model.Admittance(rf["frequency"], rf["inoise_spectrum"] ** 2)
+    current = sim.measured(log, "ic_run")
+    corner = pair_flicker_corner(signoff, band3, sim.measured(log, "ib_run"), sim.measured(log, "ct_run"))
+    knee = sim.measured(log, "ct_run") - sim.measured(log, "vb_run") + BASE_COLLECTOR_ON
+    return density, corner, current, knee
+
+
+def pair_flicker_corner(signoff, band3, base_current, collector_voltage):
+    """Corner (Hz) of one pair transistor's collector noise, where its 1/f part equals the white part.
+
+    The transistor sits alone at the core's base current, fed by a noiseless source, so that the
+    collector noise is the device's own. We take the white floor at 10 MHz, below the beta corner.
+    """
+    cells = netlist.read_subcircuits([signoff.netlist])
+    pair = [words for words in cells.get("vco_core", ([], []))[1] if words[0].lower() == "xqp"]
+    if len(pair) != 1:
+        raise netlist.NetlistError(f"{signoff.netlist}: vco_core has {len(pair)} instances Xqp, expected one")
+    words = pair[0]
+    model_name = [word for word in words[1:] if "=" not in word][-1]
+    size = " ".join(word for word in words[1:] if "=" in word)
+    lines = [f"Viecol pair flicker corner, band3 {band3}", f".include {signoff.header}", f".include {signoff.netlist}",
+             f"Ibase 0 base dc {base_current:.6e} ac 1",
+             f"Xpair collector base 0 0 {model_name} {size}",
+             f"Vsupply supply 0 {collector_voltage:.4f}", "Vsense supply collector 0",
+             "* Collector current as a noiseless voltage, 1 V per A",
+             "Hsense current 0 Vsense 1", "Rcurrent current 0 1g"]
+    control = [f"noise v(current) Ibase dec 10 {FLICKER_SCAN_HZ[0]:g} {FLICKER_SCAN_HZ[1]:g}",
+               "setplot noise1", f"wrdata flicker_{band3}.txt onoise_spectrum"]
+    sim.run_text("\n".join(lines + _control(control)), signoff, f"flicker_{band3}")
+    table = waveform.read_wrdata(signoff.folder / f"flicker_{band3}.txt", scale="frequency")
+    return model.flicker_corner(table["frequency"], table["onoise_spectrum"] ** 2)
+
+
+# The collector's lowest point forward-biases the base-collector junction near this voltage
+# (Viecol architecture, "Operation").
+BASE_COLLECTOR_ON = 0.45
+
+
+# everything else at the tank
+
+def load_subcircuit(top_text):
+    """The vco top level without its core and coil: bank, varactor, buffer, bias and wiring."""
+    kept = []
+    inside = False
+    for line in top_text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == "vco":
+            inside = True
+            kept.append(" ".join([words[0], LOAD_CELL, *words[2:]]))
+            continue
+        if inside and head.startswith("x"):
+            cell = [word for word in words[1:] if "=" not in word][-1].lower()
+            nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
+            if cell in ("vco_core", "vco_ind") or "ct" in nodes:
+                continue
+        if head == ".ends":
+            inside = False
+        kept.append(line)
+    text = "\n".join(kept)
+    if f".subckt {LOAD_CELL}" not in text:
+        raise netlist.NetlistError(f"{sim.TOP}: no .subckt vco")
+    return text + "\n"
+
+
+def load_fixture(fixture_text):
+    placed = re.subn(r"(?im)^(xvco\s+.*\s)vco(\s*)$", rf"\g<1>{LOAD_CELL}\g<2>", fixture_text)
+    if placed[1] != 1:
+        raise netlist.NetlistError(f"{sim.FIXTURE}: the vco is placed {placed[1]} times, expected once")
+    return placed[0]
+
+
+def radio_frequency_netlist(text):
+    """The cells with the varactors on the kit's RF model (rfmode 1), which the transients leave out."""
+    lines = text.splitlines()
+    inside = False
+    changed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "vco_var_half"
+        elif head == ".ends":
+            inside = False
+        elif inside and re.search(r"\bsg13_lv_nmos\b", line, re.I):
+            if re.search(r"\brfmode\s*=", line, re.I):
+                lines[index] = re.sub(r"\brfmode\s*=\s*\S+", "rfmode=1", line, flags=re.I)
+            else:
+                lines[index] = line + " rfmode=1"
+            changed += 1
+    if changed == 0:
+        raise netlist.NetlistError("no varactor (sg13_lv_nmos) in .subckt vco_var_half")
+    return "\n".join(lines) + "\n"
+
+
+def _load_deck(signoff, cells, name, cases):
+    lines = [f"Viecol tank load {name}", f".include {signoff.header}", f".include {cells}"]
+    (signoff.folder / f"{LOAD_CELL}.spice").write_text(load_subcircuit(sim.TOP.read_text()))
+    (signoff.folder / "load_fixture.spice").write_text(load_fixture(sim.FIXTURE.read_text()))
+    lines += [f".include {LOAD_CELL}.spice", ".param band=0 amp=4 vtune=0.6 en_start=1 ten=1n",
+              ".include load_fixture.spice", "Iprobe xvco.tankn xvco.tankp dc 0 ac 1"]
+    control = []
+    for code, vtune, output in cases:
+        control += [f"alterparam band={code}", f"alterparam vtune={vtune}", "reset",
+                    *_ac(output, "v(xvco.tankp)", "v(xvco.tankn)")]
+    sim.run_text("\n".join(lines + _control(control)), signoff, name)
+
+
+def tank_load(signoff):
+    """Admittance of everything at the tank but core and coil, per bank code and tuning voltage."""
+    cases = [(code, vtune, f"load_{code}_{index}.txt") for code in BANK_CODES for index, vtune in enumerate(VTUNE_POINTS)]
+    _load_deck(signoff, signoff.netlist, "load", cases)
+    load = {(code, vtune): _admittance(signoff.folder / output)
+            for code, vtune, output in cases}
+
+    rf_cells = signoff.folder / "cells_rf.spice"
+    rf_cells.write_text(radio_frequency_netlist(signoff.netlist.read_text()))
+    rf_cases = [(code, MID_TUNING, f"load_rf_{code}.txt") for code in BANK_CODES]
+    _load_deck(signoff, rf_cells, "load_rf", rf_cases)
+    load_rf = {code: _admittance(signoff.folder / output)
+               for code, _, output in rf_cases}
+    return load, load_rf
+
+
+def coil(signoff):
+    lines = [f"Viecol coil", f".include {signoff.header}", f".include {signoff.netlist}",
+             "Xind tankp tankn ct vco_ind", "Vtap ct 0 0", "Iprobe tankn tankp dc 0 ac 1"]
+    control = [*_ac("coil.txt"), "ac lin 1 1g 1g", "let reactance = imag(v(tankp) - v(tankn))",
+               "let inductance = reactance / (2 * pi * 1e9)", "echo \"inductance = $&inductance\""]
+    log = sim.run_text("\n".join(lines + _control(control)), signoff, "coil")
+    return _admittance(signoff.folder / "coil.txt"), sim.measured(log, "inductance")
+
+
+# divider capacitors, for the lossless equations
+
+DIVIDER_NODES = {"c1": {"tankp", "emitp"}, "c2": {"emitp", "gnd"}, "c2_section": {"emitp", "switchp"}}
+
+
+def divider(signoff):
+    """C1, C2 and the switched C2 section of the core's tankp side, as drawn, at the corner."""
+    cells = netlist.read_subcircuits([signoff.netlist])
+    if "vco_core" not in cells:
+        raise netlist.NetlistError(f"{signoff.netlist}: no .subckt vco_core")
+    sizes = {}
+    for words in cells["vco_core"][1]:
+        positional = [word for word in words[1:] if "=" not in word]
+        if positional[-1].lower() != "cap_cmim":
+            continue
+        nodes = {node.lower() for node in positional[:-1]}
+        for name, wanted in DIVIDER_NODES.items():
+            if nodes == wanted:
+                if name in sizes:
+                    raise netlist.NetlistError(f"vco_core has two capacitors between {sorted(wanted)}")
+                sizes[name] = " ".join(word for word in words[1:] if "=" in word)
+    missing = sorted(set(DIVIDER_NODES) - set(sizes))
+    if missing:
+        raise netlist.NetlistError(f"vco_core has no cap_cmim for {', '.join(missing)}")
+
+    lines = ["Viecol divider capacitors", f".include {signoff.header}", f".include {signoff.netlist}"]
+    control = []
+    for name, size in sizes.items():
+        lines += [f"X{name} {name} 0 cap_cmim {size}", f"V{name} {name}_drive 0 dc 0 ac 1", f"R{name} {name}_drive {name} 1m"]
+    control += ["ac lin 1 5g 5g"]
+    for name in sizes:
+        control += [f"let c_{name} = -imag(i(V{name})) / (2 * pi * 5e9)", f"echo \"c_{name} = $&c_{name}\""]
+    log = sim.run_text("\n".join(lines + _control(control)), signoff, "divider")
+    return {name: sim.measured(log, f"c_{name}") for name in sizes}
+
+
+def characterise(signoff, amp):
+    core = {band3: core_states(signoff, band3) for band3 in (0, 1)}
+    noise = {band3: core_noise(signoff, band3, amp) for band3 in (0, 1)}
+    load, load_rf = tank_load(signoff)
+    coil_admittance, inductance = coil(signoff)
+    return Parameters(
+        temperature_c=signoff.temp,
+        core=core,
+        core_noise={band3: found[0] for band3, found in noise.items()},
+        flicker_corner={band3: found[1] for band3, found in noise.items()},
+        core_current={band3: found[2] for band3, found in noise.items()},
+        knee={band3: found[3] for band3, found in noise.items()},
+        load=load, load_rf=load_rf,
+        coil=coil_admittance, inductance=inductance,
+        divider=divider(signoff),
+    )

@@ -1,0 +1,146 @@
+"""Datasheet plots from the figures of one signoff run of signoff/viecol.toml."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from viecol import measure, model, waveform  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+TEMPERATURES = {"tt": 27.0, "slow_cold": -40.0, "slow_hot": 105.0, "fast_cold": -40.0, "fast_hot": 105.0}
+VTUNE_POINTS = (0.0, 0.3, 0.6, 0.9, 1.2)
+BAND_CODES = range(16)
+OFFSETS = [10 ** (4 + step / 10) for step in range(41)]
+SIZE = (6.0, 4.0)
+DPI = 80
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def printed(path):
+    """Every 'name = number' line that a command bench printed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+
+
+def figure(values, name, where):
+    if name not in values:
+        raise DatasheetError(f"{where} printed no {name}")
+    return values[name]
+
+
+def tuning(run, output):
+    values = printed(run / "spec" / "model" / "tt" / "command.log")
+    fig, axes = plt.subplots(figsize=SIZE)
+    for code in BAND_CODES:
+        curve = [figure(values, f"f_tuning_ghz_{code}_{index}", "model at tt") for index in range(len(VTUNE_POINTS))]
+        axes.plot(VTUNE_POINTS, curve, color="tab:blue", linewidth=1)
+
+    # transient ends of each band at tt
+    folder = run / "spec" / "coverage" / "tt"
+    for code in BAND_CODES:
+        for vtune, end in ((0.0, "lo"), (1.2, "hi")):
+            trace = waveform.read_wrdata(folder / f"cov_{code:02d}_{end}.txt")
+            found = measure.oscillation(trace.time, waveform.differential(trace), 8e-9, 14e-9)
+            axes.plot(vtune, found.frequency / 1e9, "o", color="tab:orange", markersize=3)
+
+    # band edges at every corner, from the coverage transients
+    for corner in CORNERS:
+        corner_folder = run / "spec" / "coverage" / corner
+        low = _edge(corner_folder / "cov_15_lo.txt")
+        high = _edge(corner_folder / "cov_00_hi.txt")
+        axes.hlines([low, high], 0, 1.2, colors="gray", linestyles="dotted", linewidth=0.8)
+        axes.text(1.21, high, corner, fontsize=6, va="center")
+    axes.axhspan(4.7, 5.3, color="tab:green", alpha=0.08)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("16 band codes at tt: model (lines), extracted transients (dots)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(output, dpi=DPI)
+    plt.close(fig)
+
+
+def _edge(path):
+    trace = waveform.read_wrdata(path)
+    return measure.oscillation(trace.time, waveform.differential(trace), 8e-9, 14e-9).frequency / 1e9
+
+
+def phase_noise(run, output):
+    """Leeson curve of the worst band code at tt and at the corner with the worst figure."""
+    results = {corner: printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    worst_corner = max(CORNERS, key=lambda corner: figure(results[corner], "pn_dbc", corner))
+    fig, axes = plt.subplots(figsize=SIZE)
+    for corner in dict.fromkeys(("tt", worst_corner)):
+        values = results[corner]
+        code = max(BAND_CODES, key=lambda each: figure(values, f"pn_dbc_{each}", corner))
+        loss = figure(values, f"loss_ms_{code}", corner) * 1e-3
+        prediction = model.Prediction(
+            code=code, frequency=figure(values, f"f_model_ghz_{code}", corner) * 1e9, lossless_frequency=math.nan,
+            base_voltage=math.nan, q=figure(values, f"q_{code}", corner), loss_conductance=loss,
+            noise_factor=10 ** (figure(values, f"noise_factor_db_{code}", corner) / 10),
+            flicker_corner=figure(values, f"flicker_corner_khz_band3_{code >> 3}", corner) * 1e3, amplitude=math.nan)
+        amplitude = figure(values, f"amplitude_v_{code}", corner)
+        curve = [model.phase_noise(prediction, amplitude, TEMPERATURES[corner], offset) for offset in OFFSETS]
+        axes.semilogx(OFFSETS, curve, label=f"{corner}, band {code}")
+    axes.axhline(-106, color="tab:red", linestyle="dashed", linewidth=0.8)
+    axes.axvline(1e6, color="gray", linestyle="dotted", linewidth=0.8)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title("Leeson estimate from the model, worst band code", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    fig.tight_layout()
+    fig.savefig(output, dpi=DPI)
+    plt.close(fig)
+
+
+def amplitude(run, output):
+    values = printed(run / "spec" / "amplitude" / "tt" / "command.log")
+    codes = range(8)
+    swing = [figure(values, f"swing_code{code}_mvpp", "amplitude bench at tt") for code in codes]
+    current = [figure(values, f"icc_code{code}_ma", "amplitude bench at tt") for code in codes]
+    fig, axes = plt.subplots(figsize=SIZE)
+    axes.plot(codes, swing, "o-", color="tab:blue")
+    axes.set_xlabel("amplitude code")
+    axes.set_ylabel("buffer swing (mVpp differential)", color="tab:blue")
+    other = axes.twinx()
+    other.plot(codes, current, "s--", color="tab:orange")
+    other.set_ylabel("vcc current (mA)", color="tab:orange")
+    trimmed = int(figure(values, "trim_code", "amplitude bench at tt"))
+    axes.axvline(trimmed, color="gray", linestyle="dotted", linewidth=0.8)
+    axes.set_title("band 8, mid tuning, tt: extracted core and bank", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(output, dpi=DPI)
+    plt.close(fig)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="signoff's folder of the run, such as build/signoff/viecol")
+    parser.add_argument("out", type=Path, help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    try:
+        tuning(arguments.run, arguments.out / "tuning.png")
+        phase_noise(arguments.run, arguments.out / "phase_noise.png")
+        amplitude(arguments.run, arguments.out / "amplitude.png")
+    except (DatasheetError, waveform.MeasureError, model.ModelError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,295 @@
+"""Frequency, amplitude and Leeson phase noise of the VCO from its blocks' admittances."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+OFFSET_HZ = 1e6
+
+
+class ModelError(Exception):
+    """Parameters that the model cannot use."""
+
+
+@dataclass(frozen=True)
+class Admittance:
+    """Differential admittance between tankp and tankn (S) on a rising frequency grid (Hz)."""
+
+    frequency: np.ndarray
+    value: np.ndarray
+
+    def __post_init__(self):
+        frequency = np.asarray(self.frequency, dtype=float)
+        value = np.asarray(self.value, dtype=complex)
+        if frequency.ndim != 1 or frequency.shape != value.shape or len(frequency) < 3:
+            raise ModelError(f"admittance table of {frequency.shape} frequencies and {value.shape} values")
+        if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(value)):
+            raise ModelError("admittance table holds a value that is not finite")
+        if not np.all(np.diff(frequency) > 0):
+            raise ModelError("admittance table's frequencies do not rise")
+        object.__setattr__(self, "frequency", frequency)
+        object.__setattr__(self, "value", value)
+
+    def __add__(self, other: Admittance) -> Admittance:
+        if not np.array_equal(self.frequency, other.frequency):
+            raise ModelError("admittance tables on different frequency grids")
+        return Admittance(self.frequency, self.value + other.value)
+
+    def at(self, frequency: float) -> complex:
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise ModelError(f"{frequency / 1e9:.4f} GHz lies outside the table")
+        real = np.interp(frequency, self.frequency, self.value.real)
+        imaginary = np.interp(frequency, self.frequency, self.value.imag)
+        return complex(real, imaginary)
+
+
+def blend(first: Admittance, second: Admittance, fraction: float) -> Admittance:
+    return Admittance(first.frequency, first.value + fraction * (second.value - first.value))
+
+
+@dataclass(frozen=True)
+class Resonance:
+    frequency: float
+    conductance: float
+    slope: float
+
+
+def resonance(admittance: Admittance) -> Resonance:
+    """Where the susceptance rises through zero: frequency (Hz), conductance (S), dB/df (S/Hz).
+
+    A falling zero is a pole of the tank and is passed over.
+    """
+    susceptance = admittance.value.imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if len(rising) != 1:
+        raise ModelError(f"{len(rising)} rising susceptance zeros between {admittance.frequency[0] / 1e9:g} "
+                         f"and {admittance.frequency[-1] / 1e9:g} GHz, exactly one expected")
+    index = rising[0]
+    low, high = admittance.frequency[index], admittance.frequency[index + 1]
+    fraction = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    frequency = low + fraction * (high - low)
+    slope = (susceptance[index + 1] - susceptance[index]) / (high - low)
+    return Resonance(frequency, admittance.at(frequency).real, slope)
+
+
+# frequency
+
+@dataclass(frozen=True)
+class CoreState:
+    """The core at one base voltage: its admittance and its pair's small-signal values per side."""
+
+    base_voltage: float
+    admittance: Admittance
+    collector_current: float
+    gm: float
+    c_pi: float
+    c_mu: float
+    c_cs: float
+
+
+@dataclass(frozen=True)
+class Balance:
+    """Steady state, where the core's conductance cancels the tank's loss."""
+
+    frequency: float
+    base_voltage: float
+    gm: float
+    c_pi: float
+    c_mu: float
+    c_cs: float
+    slope: float
+
+
+def balance(states: list[CoreState], load: Admittance) -> Balance:
+    """Equivalent bias at which core and load have zero conductance at their resonance.
+
+    In steady state the pair conducts in short pulses, and its fundamental transconductance is
+    well below the small-signal gm at its DC bias. We stand it in by the small-signal core at the
+    base voltage where the loss is just cancelled, so that the emitter's conductance, which shunts
+    C2, moves the frequency as it does in the running oscillator.
+    """
+    states = sorted(states, key=lambda state: state.base_voltage)
+    if len(states) < 2:
+        raise ModelError("the core needs at least two base voltages")
+    found = [resonance(state.admittance + load) for state in states]
+    for index in range(len(states) - 1):
+        first, second = found[index], found[index + 1]
+        if first.conductance > 0 >= second.conductance:
+            fraction = first.conductance / (first.conductance - second.conductance)
+            low, high = states[index], states[index + 1]
+
+            def between(name):
+                return getattr(low, name) + fraction * (getattr(high, name) - getattr(low, name))
+
+            return Balance(
+                frequency=first.frequency + fraction * (second.frequency - first.frequency),
+                base_voltage=between("base_voltage"),
+                gm=between("gm"), c_pi=between("c_pi"), c_mu=between("c_mu"), c_cs=between("c_cs"),
+                slope=first.slope + fraction * (second.slope - first.slope),
+            )
+    raise ModelError(f"the core never cancels the tank's loss between {states[0].base_voltage:g} and "
+                     f"{states[-1].base_voltage:g} V, so the model says it does not oscillate")
+
+
+def lossless_frequency(inductance, c1, c2, c_pi, c_mu, c_cs, c_collector):
+    """Equations (3) to (5) of "Comparative Analysis of Differential Colpitts and Cross-Coupled
+    VCOs in 180 nm Si-Ge HBT Technology" (Hz), per side.
+
+    Their C2 joins the two emitters, so each emitter sees twice its value, while ours goes to
+    ground. We enter half of our C2. inductance is per side, half the differential value, and
+    c_collector takes the bank, varactor, buffer and wiring in place of their Cvar.
+    """
+    c2 = c2 / 2
+    denominator = c1 + 2 * c2 + c_pi
+    c_a = (c1 * (c2 + c_mu) + c2 * (c_cs + c_collector)) / denominator
+    c_b = (c1 * c_pi + (c1 + c_pi) * (c_cs + c_mu + c_collector)) / denominator
+    return 1 / (2 * math.pi * math.sqrt(inductance * (2 * c_a + c_b)))
+
+
+# amplitude
+
+def amplitude(current_per_side, loss_conductance, knee):
+    """Tank amplitude per side (V): current-limited below the knee, voltage-limited at it.
+
+    Narrow collector pulses carry a fundamental of twice their mean into each side's
+    1 / (2 G) of the differential loss G.
+    """
+    if loss_conductance <= 0:
+        raise ModelError(f"tank loss of {loss_conductance:g} S is not a loss")
+    limited_by_current = 2 * current_per_side / (2 * loss_conductance)
+    return min(limited_by_current, knee)
+
+
+# phase noise
+
+def loaded_q(frequency, slope, loss_conductance):
+    """Loaded Q from the susceptance slope at resonance, Q = (f / 2 G) dB/df."""
+    if loss_conductance <= 0 or slope <= 0:
+        raise ModelError(f"loaded Q from a slope of {slope:g} S/Hz and a loss of {loss_conductance:g} S")
+    return frequency * slope / (2 * loss_conductance)
+
+
+def signal_power(amplitude_per_side, loss_conductance):
+    """Power (W) that the tank dissipates at a differential peak of twice the amplitude per side."""
+    return (2 * amplitude_per_side) ** 2 * loss_conductance / 2
+
+
+def noise_factor(core_noise, loss_conductance, temperature_c):
+    """1 + the core's noise current (A^2/Hz, differential) over the tank loss's own 4kTG."""
+    tank_noise = 4 * BOLTZMANN * (temperature_c + KELVIN) * loss_conductance
+    if core_noise < 0 or tank_noise <= 0:
+        raise ModelError(f"noise factor from {core_noise:g} and {tank_noise:g} A^2/Hz")
+    return 1 + core_noise / tank_noise
+
+
+def leeson(offset, frequency, q, factor, power, temperature_c, flicker_corner=0.0):
+    """Leeson's phase noise (dBc/Hz), equation (6) of the comparative analysis above."""
+    if min(offset, frequency, q, factor, power) <= 0 or flicker_corner < 0:
+        raise ModelError("Leeson's equation needs a positive offset, frequency, Q, noise factor and power")
+    thermal = 2 * factor * BOLTZMANN * (temperature_c + KELVIN) / power
+    tank = 1 + (frequency / (2 * q * offset)) ** 2
+    flicker = 1 + flicker_corner / offset
+    return 10 * math.log10(thermal * tank * flicker)
+
+
+def flicker_corner(frequency, density):
+    """Highest frequency (Hz) at which a rising-frequency noise density is still twice its white floor.
+
+    The floor is the density at the highest frequency given. Zero if nothing lies above twice the floor.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 3 or frequency.shape != density.shape or not np.all(np.diff(frequency) > 0):
+        raise ModelError("a noise spectrum needs at least three rising frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ModelError("a noise spectrum holds a density that is not positive")
+    above = np.flatnonzero(density >= 2 * density[-1])
+    if len(above) == 0:
+        return 0.0
+    index = above[-1]
+    if index + 1 >= len(frequency):
+        raise ModelError("the noise spectrum never reaches its white floor")
+    # log-log interpolation to the crossing
+    x0, x1 = np.log(frequency[index]), np.log(frequency[index + 1])
+    y0, y1 = np.log(density[index]), np.log(density[index + 1])
+    target = np.log(2 * density[-1])
+    return float(np.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0)))
+
+
+# the whole VCO at one band code
+
+@dataclass(frozen=True)
+class Prediction:
+    code: int
+    frequency: float
+    lossless_frequency: float
+    base_voltage: float
+    q: float
+    loss_conductance: float
+    noise_factor: float
+    flicker_corner: float
+    amplitude: float
+
+
+def _entry(table, key, what):
+    try:
+        return table[key]
+    except (KeyError, TypeError):
+        raise ModelError(f"no {what} for {key!r}") from None
+
+
+def frequency(parameters, code, vtune):
+    """Steady-state frequency (Hz) of a band code at a tuning voltage."""
+    load = _entry(parameters.load, (code & 7, vtune), "tank load (bank code, vtune)") + parameters.coil
+    return balance(_entry(parameters.core, code >> 3, "core at band3"), load).frequency
+
+
+def predict(parameters, code, vtune):
+    """Frequency, loaded Q, noise factor and amplitude of a band code at a tuning voltage.
+
+    band3 picks the core's switched C2 section and the lower three bits the bank.
+    The loss is that of the varactor on the kit's RF model, and of the core with its pair off,
+    which still loads the tank through C1 and the tails.
+    """
+    if code not in range(16):
+        raise ModelError(f"band code {code!r}, 0 to 15 needed")
+    band3, bank = code >> 3, code & 7
+    load = _entry(parameters.load, (bank, vtune), "tank load (bank code, vtune)") + parameters.coil
+    core = _entry(parameters.core, band3, "core at band3")
+    steady = balance(core, load)
+    f0 = steady.frequency
+
+    pair_off = min(core, key=lambda state: state.base_voltage)
+    loss = (_entry(parameters.load_rf, bank, "RF tank load at bank code") + parameters.coil + pair_off.admittance).at(f0).real
+    q = loaded_q(f0, steady.slope, loss)
+    core_noise = _entry(parameters.core_noise, band3, "core noise at band3").at(f0).real
+    factor = noise_factor(core_noise, loss, parameters.temperature_c)
+
+    # per side, for the lossless equations
+    omega = 2 * math.pi * f0
+    winding = parameters.coil.at(f0).imag + 1 / (omega * parameters.inductance)
+    c_collector = 2 * (load.at(f0).imag - parameters.coil.at(f0).imag + winding) / omega
+    c1 = _entry(parameters.divider, "c1", "divider capacitor")
+    c2 = _entry(parameters.divider, "c2", "divider capacitor") + band3 * _entry(parameters.divider, "c2_section", "divider capacitor")
+    lossless = lossless_frequency(parameters.inductance / 2, c1, c2,
+                                  steady.c_pi, steady.c_mu, steady.c_cs, c_collector)
+
+    return Prediction(
+        code=code, frequency=f0, lossless_frequency=lossless, base_voltage=steady.base_voltage,
+        q=q, loss_conductance=loss, noise_factor=factor,
+        flicker_corner=_entry(parameters.flicker_corner, band3, "flicker corner at band3"),
+        amplitude=amplitude(_entry(parameters.core_current, band3, "core current at band3"), loss,
+                            _entry(parameters.knee, band3, "knee at band3")),
+    )
+
+
+def phase_noise(prediction, amplitude_per_side, temperature_c, offset=OFFSET_HZ):
+    """Leeson estimate (dBc/Hz) at an offset, with the signal power of a measured amplitude."""
+    power = signal_power(amplitude_per_side, prediction.loss_conductance)
+    return leeson(offset, prediction.frequency, prediction.q, prediction.noise_factor, power,
+                  temperature_c, prediction.flicker_corner)
