@@ -101,3 +101,31 @@ This one is open. Each bank drain reaches its capacitor's bottom plate through a
 ## Layout builds racing in the temp folder
 
 The wide_c1 fault failed to build in one CI run while weak_tail built at the same time. The kit's PCell library writes a preprocessed copy of each PCell module to a fixed file name in the temp folder while it loads, and deletes it afterwards, so one KLayout run deleted the copy that the other was reading. `make layout` and `make pictures` now give each KLayout run a temp folder of its own.
+
+## Phase noise at slow_hot with the Nx 8 pair
+
+The first model bench read -104.7 dBc/Hz at slow_hot in band 7, against the specification's -106 dBc/Hz, on the extracted core with the Nx 8 pair. Bands 0 to 7 swing only 0.18 to 0.34 V per side there, because their loop gain is barely above one, and the Leeson estimate rises with the loss over the amplitude squared. The core's own noise sets most of the noise factor, mainly the pair's base resistance and collector shot noise (three quarters of it in .noise at band 7), with the 135 ohm tails the rest. The pair's flicker corner of 607 kHz at 105 C adds 2.1 dB at 1 MHz. We tried three changes at slow_hot, band codes 0, 7 and 8, with the model's block simulations and kicked transients on the extracted netlists:
+
+| attempt | band 7 at slow_hot | what moved |
+|---|---|---|
+| varactor as eleven 30 um devices | -105.0 dBc/Hz | loss falls 14 %, but the noise factor rises as the loss falls |
+| the same, with an Nx 12 pair and C1 of 29.3 um | -107.1 dBc/Hz | base resistance and flicker corner at two thirds |
+| the same, with an Nx 16 pair and C1 of 28.5 um | -108.3 dBc/Hz | flicker corner 332 kHz, swing 0.24 V per side |
+
+We took the Nx 16 pair, drawn as sixteen Nx 1 cells in four rows per side. The smaller C1 gives back the top band's frequency that the pair's larger capacitances took. The varactor went back to one device (see below), and the model bench then read -107.25 dBc/Hz at slow_hot.
+
+## Bank switch stress with the Nx 16 pair
+
+With the Nx 16 pair the off switch of the bank's first unit read 1.304 V from drain to drain at fast_cold, band 0, amplitude code 7, against the specification's 1.3 V. The smaller C1 puts less of the tail's loss on the tank, so the swing grew where it is limited by the knee. Rct went from 45 to 48 ohm, which lowers the knee by about 16 mV. The stress bench then read 1.291 V there, and 1.527 V of Vce on the core pair.
+
+## Bands no longer overlapping at slow_cold
+
+With the Nx 16 pair and the varactor as eleven 30 um devices, bands 0 and 1 missed each other by 2.8 MHz at slow_cold. Eleven devices carry more edge capacitance than one, and their quasi-static range was 4.7 % smaller (55.9 against 58.6 fF per side between vtune 0 and 1.2). The RF gate resistance that they saved changed the phase noise by only 0.2 dB, so the varactor went back to one 330 um device, and the bank's unit capacitors went from 5.95 to 5.85 um, so that a step stays inside the varactor's range. The coverage bench then read an overlap of 5.6 MHz and a top band edge of 5.346 GHz at slow_cold, and a bottom edge of 4.660 GHz at fast_hot.
+
+## The model's tuning range at the ends of vtune
+
+The model takes the varactor's small-signal capacitance at each tuning voltage. At slow_cold it gave band 0 a range of 137.5 MHz from vtune 0 to 1.2, where the kicked transients read 105.6 MHz, because the gate swings a few hundred millivolts and averages the C(V) curve. The model is therefore held to the transients at mid tuning only, as the specification asks, and the datasheet's tuning plot shows the transients' band ends beside the model's curves.
+
+## Wide C1 stops the core
+
+The planted fault wide_c1 doubles C1. With the new pair it no longer leaves the core running at a low frequency, as it did before. The core does not start at band 8 at all, neither at tt nor at 27 C on the slow die in the model bench's trim. Its entry now names the oscillates row, which reads 0 mVpp at tt. A dead oscillator is no catch for the model bench, whose run then stops. The model's fault is small_pair, the pair drawn with eight cells per side, which reads -105.4 dBc/Hz at slow_hot.
