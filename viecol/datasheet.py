@@ -57,16 +57,26 @@ def tuning(run, output):
             axes.plot(vtune, found.frequency / 1e9, "o", color="tab:orange", markersize=3)
 
     # band edges at every corner, from the coverage transients
+    labels = {"low": [], "high": []}
     for corner in CORNERS:
         corner_folder = run / "spec" / "coverage" / corner
-        low = _edge(corner_folder / "cov_15_lo.txt")
-        high = _edge(corner_folder / "cov_00_hi.txt")
-        axes.hlines([low, high], 0, 1.2, colors="gray", linestyles="dotted", linewidth=0.8)
-        axes.text(1.21, high, corner, fontsize=6, va="center")
+        edges = {"low": _edge(corner_folder / "cov_15_lo.txt"), "high": _edge(corner_folder / "cov_00_hi.txt")}
+        axes.hlines(list(edges.values()), 0, 1.2, colors="gray", linestyles="dotted", linewidth=0.8)
+        for side, value in edges.items():
+            near = [label for label in labels[side] if abs(label[0] - value) < 0.03]
+            if near:
+                near[0][1].append(corner)
+            else:
+                labels[side].append((value, [corner]))
+    for side, x, align in (("high", 1.21, "left"), ("low", -0.01, "right")):
+        for value, names in labels[side]:
+            axes.text(x, value, ", ".join(names), fontsize=6, va="center", ha=align)
     axes.axhspan(4.7, 5.3, color="tab:green", alpha=0.08)
+    axes.set_xlim(-0.25, 1.45)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("16 band codes at tt: model (lines), extracted transients (dots)", fontsize=9)
+    axes.set_title("16 band codes at tt: model (lines), extracted transients (dots);\n"
+                   "dotted: band edges of each corner's transients", fontsize=8)
     fig.tight_layout()
     fig.savefig(output, dpi=DPI)
     plt.close(fig)
