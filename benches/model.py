@@ -7,11 +7,6 @@ from viecol import characterise, measure, model, procedure, sim, waveform
 
 BAND_CODES = range(16)
 
-# Shorter than the other kicked runs: the frequency moves by 1.2 MHz at most and the tank
-# amplitude by 0.07 dB against a read from 8 to 14 ns (design failure notes, "Shorter model runs")
-STOP_NS = 10.0
-WINDOW_NS = (5.0, 10.0)
-
 
 def transients(signoff, amp):
     """Frequency (Hz) and tank amplitude per side (V) of every band code at mid tuning."""
@@ -19,15 +14,15 @@ def transients(signoff, amp):
                     lines=[sim.KICK])
     for code in BAND_CODES:
         deck.control += [f"alterparam band={code}", "reset",
-                         *sim.kick_transient(f"model_{code}.txt", stop_ns=STOP_NS, tank=True)]
+                         *sim.kick_transient(f"model_{code}.txt", tank=True)]
     sim.run(deck, signoff, "model")
 
-    start, stop = (time * 1e-9 for time in WINDOW_NS)
+    start, stop = (time * 1e-9 for time in sim.KICK_WINDOW_NS)
     found = {}
     for code in BAND_CODES:
         trace = waveform.read_wrdata(signoff.folder / f"model_{code}.txt")
         running = measure.oscillation(trace.time, waveform.differential(trace), start, stop)
-        found[code] = (running.frequency, procedure.tank_amplitude(trace, *WINDOW_NS))
+        found[code] = (running.frequency, procedure.tank_amplitude(trace, *sim.KICK_WINDOW_NS))
     return found
 
 
