@@ -11,7 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from viecol import measure, model, waveform  # noqa: E402
+from viecol import model  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 TEMPERATURES = {"tt": 27.0, "slow_cold": -40.0, "slow_hot": 105.0, "fast_cold": -40.0, "fast_hot": 105.0}
@@ -49,18 +49,17 @@ def tuning(run, output):
         axes.plot(VTUNE_POINTS, curve, color="tab:blue", linewidth=1)
 
     # transient ends of each band at tt
-    folder = run / "spec" / "coverage" / "tt"
+    ends = printed(run / "spec" / "coverage" / "tt" / "post.log")
     for code in BAND_CODES:
         for vtune, end in ((0.0, "lo"), (1.2, "hi")):
-            trace = waveform.read_wrdata(folder / f"cov_{code:02d}_{end}.txt")
-            found = measure.oscillation(trace.time, waveform.differential(trace), 8e-9, 14e-9)
-            axes.plot(vtune, found.frequency / 1e9, "o", color="tab:orange", markersize=3)
+            axes.plot(vtune, figure(ends, f"f_{code:02d}_{end}_ghz", "coverage at tt"), "o", color="tab:orange", markersize=3)
 
     # band edges at every corner, from the coverage transients
     labels = {"low": [], "high": []}
     for corner in CORNERS:
-        corner_folder = run / "spec" / "coverage" / corner
-        edges = {"low": _edge(corner_folder / "cov_15_lo.txt"), "high": _edge(corner_folder / "cov_00_hi.txt")}
+        ends = printed(run / "spec" / "coverage" / corner / "post.log")
+        edges = {"low": figure(ends, "f_low_ghz", f"coverage at {corner}"),
+                 "high": figure(ends, "f_high_ghz", f"coverage at {corner}")}
         axes.hlines(list(edges.values()), 0, 1.2, colors="gray", linestyles="dotted", linewidth=0.8)
         for side, value in edges.items():
             near = [label for label in labels[side] if abs(label[0] - value) < 0.03]
@@ -80,11 +79,6 @@ def tuning(run, output):
     fig.tight_layout()
     fig.savefig(output, dpi=DPI)
     plt.close(fig)
-
-
-def _edge(path):
-    trace = waveform.read_wrdata(path)
-    return measure.oscillation(trace.time, waveform.differential(trace), 8e-9, 14e-9).frequency / 1e9
 
 
 def phase_noise(run, output):
@@ -146,7 +140,7 @@ def main(argv=None):
         tuning(arguments.run, arguments.out / "tuning.png")
         phase_noise(arguments.run, arguments.out / "phase_noise.png")
         amplitude(arguments.run, arguments.out / "amplitude.png")
-    except (DatasheetError, waveform.MeasureError, model.ModelError) as error:
+    except (DatasheetError, model.ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
