@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. The table keeps each fault that held for the plan, what was done about it, and the run that covers it. The state column says where the covering run stands on the schematic today; figures are in the README's table of results and in ``build/signoff/viecol/spec/table.md`` after a run of ``signoff``.
+The plan was reviewed before design work by reading and hand calculation. The table keeps each fault that held for the plan, what was done about it, and the run that covers it. The state column gives the figures of the sign-off run quoted in the README, where the core and the bank are simulated from their extracted layouts. Every run of ``signoff`` writes them to ``build/signoff/viecol/spec/table.md``.
 
 Faults in the plan
 ------------------
@@ -21,37 +21,37 @@ Faults in the plan
      - serious
      - The coil is 1.8 nH. C1 and C2 were raised to 2 pF in all, because the emitter's 1/gm shunts C2 and the negative conductance peaks at gm near w (C1 + C2). Start-up is measured at the code that the trim picks.
      - startup row at every corner, bands 0 and 15
-     - open: band 15 loop gain 0.81 at slow_hot and 0.97 at fast_hot
+     - met; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every case starts within 11.93 ns
    * - R2
      - Supply current after trim. A resistor tail follows the swing, so the running current is well above the start-up current, and with no knee the 1 dB rule climbs to code 6.
      - serious
      - Budgets use the running current. Rct (150 ohm) drops vcc at the center tap so that the knee falls inside the trim range.
      - supply_current row; the amplitude bench prints swing and current at all 8 codes
-     - met, 5.43 mA at code 6; no knee inside the codes at tt
+     - met, 7.06 mA at code 1 at tt, where the swing flattens from code 2 on
    * - R3
      - sg13_lv stress at fast_cold, band 0, code 7. Without a placed limit an off switch drain or a varactor gate sees 1.4 V or more.
      - serious
      - Rct places the knee. The bank and the varactor reach the tank through a capacitive divider, so that about 0.6 V of the swing reaches an sg13_lv node.
      - mos_stress row; stress bench at codes 0 and 7, bands 0 and 15, vtune 0 and 1.2
-     - met, 1.28 V at fast_cold
+     - met, 1.291 V at fast_cold
    * - R4
      - Vce peak at the fast corners. With the emitters at 0.1 to 0.2 V the plan's 1.5 V target could not be met.
      - serious
      - Rct lowers every Vce. n is 0.35, so the swing adds only (1 - 2n) of the amplitude.
      - vce_peak row at both fast corners, codes 0 and 7
-     - met, 1.52 V at fast_cold
+     - met, 1.527 V at fast_cold
    * - R5
      - Low coverage edge at the fast corners. cap_bcs raises every frequency by 5.4 %.
      - serious
      - Band plan of 4.38 to 5.70 GHz at typical.
      - coverage_low and coverage_high at all five corners
-     - met at tt and the cold corners; not measured at the hot corners, where the upper bands do not oscillate
+     - met at every corner; lowest frequency 4.661 GHz at fast_hot, highest 5.347 GHz at slow_cold
    * - R6
      - Benches pass an oscillator that does not run. A tank below unity loop gain rings down from its initial conditions and still gives zero crossings.
      - serious
      - Every frequency, swing and start-up time counts only with 300 mVpp or more at the buffer in a late window and an envelope steady within 2 %, else the measure fails.
      - the weak-tail fault on the function bench; measurement tests with a decaying sine and a run stuck at the noise level
-     - in place; signoff counts the weak-tail catch only once the oscillates row passes at slow_hot
+     - in place; the weak-tail fault fails the oscillates row
    * - R7
      - The startup deck at the cold corners with en low. Open tail switches leave the HBTs at zero current, where self-heating stalls.
      - serious
@@ -61,9 +61,9 @@ Faults in the plan
    * - R8
      - CI time. About 610 oscillator transients would not fit in the CI limit on 2 cores.
      - serious
-     - Drift trims once per corner and reads its four extremes in the same bench. Reads are 20 ns from a kick.
+     - Drift trims once per corner and reads its four extremes in the same bench. Kicked runs are 10 ns long and read from 5 to 10 ns.
      - CI wall time printed by .ci/run and quoted in the README
-     - 1219 s on 8 cores
+     - open; 4463 s of wall time on 8 cores and 23,560 s of CPU time in signoff, see the design failure notes under "CPU time with the model and the skewed dies"
    * - R9
      - Tail current at slow_hot. The core bases take 7 to 14 % of the reference from vb.
      - minor
@@ -75,7 +75,7 @@ Faults in the plan
      - minor
      - The register copies only after exactly 8 bits.
      - an Icarus case that requires the outputs unchanged
-     - not built yet
+     - met; the logic bench loads 4 bits after reset and finds the reset word kept
 
 Second review of the plan
 -------------------------
@@ -95,19 +95,19 @@ Second review of the plan
      - serious
      - The inductor model couples its halves with k = 0.5, so the common mode sees a quarter of the differential inductance per side. Rct and a 30 ohm rppd in series with Cct make the common mode's tank resistance a few tens of ohms.
      - startup runs seeded mainly in common mode, bands 0 and 15
-     - in place; where the core starts, the common-mode seeded runs settle in antiphase (27.0 ns against 22.9 ns in band 15 at tt)
+     - in place; the common-mode seeded runs settle in antiphase, a little later than the differential ones (8.68 ns against 7.29 ns in band 15 at vtune 0 at tt)
    * - S2
      - One frame of the wrong length locks the trim register until reset, because the bit count is never cleared after a rejected frame.
      - serious
      - The count clears on every rising sclk with sle high, copied or not. The bench tests a short and a long frame, each followed by a good one.
-     - logic bench, when the register is built
-     - not built yet
+     - logic bench
+     - met; frames of 4, 7, 9, 16 and 24 bits, each followed by a good frame, and the planted fault count_kept_on_refusal is caught
    * - S3
      - A trim that takes the model's parameters from the die's own corner uses data that a tester does not have, and mistrims a cap_wcs die by 1.7 %.
      - serious
      - The model-based trim uses one fixed parameter set for all dies and scales the band step from the measured frequency. The drift bench runs at skewed corners with that set.
      - drift bench with the model-based trim, skewed-corner configuration
-     - not built yet
+     - met; 1.04 to 1.69 % on the four skewed dies, 1.18 % at worst on the five corners
    * - S4
      - The drift row samples a few band-code residuals, not the worst one. A die between the corners can land at +0.9 % and miss.
      - serious
@@ -135,43 +135,43 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.36 at slow_hot and 1.69 at fast_hot, and every start-up case settles within 13.3 ns
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every start-up case settles within 11.93 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
-     - The PTAT share and the stronger core.
-     - amplitude bench (tank amplitude per side at every code); phase_noise row when the model exists
-     - 0.44 V per side at slow_hot, band 8, code 4; the phase-noise row waits for the model
+     - The PTAT share and the stronger core. The model then found band 7 the worst for phase noise at slow_hot, and the pair went from Nx 8 to Nx 16 for its base resistance and flicker corner.
+     - amplitude bench (tank amplitude per side at every code); phase_noise row
+     - met; -107.3 dBc/Hz at slow_hot in band 7 (model, Leeson estimate), with 0.48 V per side in band 8 and 0.22 V in band 7 at the trimmed code 2
    * - V3
      - The buffer followers reach a Vce of 1.65 V at fast_cold, band 0, code 7, and the stress bench measured only the core pair.
      - serious
      - A shared 100 ohm collector resistor with decoupling holds the followers' Vce near vcc - 0.2 V even where one side cuts off. The stress bench takes every npn13G2 that is not diode-connected and fails if it finds fewer than four.
      - vce_peak row
-     - met, 1.513 V at fast_cold on the core pair, 1.492 V on the followers
+     - met, 1.527 V at fast_cold on the core pair, 1.493 V on the followers
    * - V4
      - The trim finds no knee, so the 1 dB rule returns code 6 on every die.
      - serious
-     - The 45 ohm Rct and the larger current move the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens.
+     - The 45 ohm Rct and the larger current move the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens. Rct is 48 ohm since the Nx 16 pair.
      - amplitude bench at every corner, swing and mos_stress rows
-     - the trim picks code 3 at tt, 4 at the slow corners and 2 at the fast ones
+     - the trim picks code 1 at tt and at the fast corners and code 2 at the slow ones
    * - V5
      - Band 15 at vtune 0 has the least loop gain and no bench started it from noise.
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - met, 13.28 ns at worst (slow_hot)
+     - met, 11.93 ns at worst (slow_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor
      - The probe is reversed, and the resonance is read where the tank's susceptance rises through zero.
      - coverage_mismatch row
-     - met, 24.4 MHz at worst
+     - met, 10.6 MHz at worst
    * - V7
      - The drift bench tied vddd to vcc.
      - minor
      - vcc and vddd are crossed at both temperatures, eight extremes.
      - drift row
-     - met, 1.22 % at worst (slow_cold)
+     - met, 1.18 % at worst (tt)
    * - V8
      - The loop-gain read compared two frequencies.
      - minor

@@ -5,7 +5,7 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
 ```
                  vcc
                   |
-                 Rct 45 ohm, Cct with its damping resistor      (vco_core)
+                 Rct 48 ohm, Cct with its damping resistor      (vco_core)
                   |
              +----ct----+          vco_ind: lumped, 1.8 nH differential, Q 15 at 5 GHz, k 0.5
              |          |
@@ -20,11 +20,11 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
  vco_bias  iref, amp2..0 --> replica npn13G2 with rsil and rppd trim string, vmid divider, buffer bias
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. vco_core and vco_bank are drawn (see Layout), and every bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads. The trim register (vco_trim), the Python model with its phase-noise estimate and the model-based trim are not built yet, and `signoff/pending` lists them.
+Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. vco_core and vco_bank are drawn (see Layout), and every bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads. The trim register `rtl/vco_trim.sv` sets band, amp and en, and the Python package `viecol/` holds the measurements, the model with its Leeson phase-noise estimate and the tester's trim. The datasheet is `doc/datasheet.md`.
 
 ## How the core starts at 105 C
 
-The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 29.5 um switched C2 section in bands 8 to 15, which moves Cs from 0.45 to 0.81 pF and takes the place of the bank's eight top-bit units. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 135 ohm rppd, and the 45 ohm center-tap resistor keeps ct above vb at 1.35 V and 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
+The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 29.5 um switched C2 section in bands 8 to 15, which moves Cs from 0.43 to 0.76 pF and takes the place of the bank's eight top-bit units. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 135 ohm rppd, and the 48 ohm center-tap resistor keeps ct above vb at 1.35 V and 105 C. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
 
 ## Ports
 
@@ -42,44 +42,49 @@ The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider'
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 8c2ee35, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS for vco_core and vco_bank and in SIGNOFF OPEN for viecol, whose pending list holds only the parts not built yet. Every bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit f3141d7, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on all four configurations (viecol, skewed, vco_core and vco_bank), with every planted fault caught and `signoff/pending` empty. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.891 | (4.703) | (4.716) | (5.092) | (5.111) | met |
-| oscillates, buffer swing, mVpp | 300 min | 1376 | 1263 | 843 | 1918 | 1335 | met |
-| startup, t90, ns | 50 max | 8.69 | 8.92 | 13.28 | 8.51 | 10.81 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.373 | 4.196 | 4.210 | 4.566 | 4.587 | met |
-| coverage_high, highest frequency, GHz | 5.3 min | 5.527 | 5.340 | 5.348 | 5.728 | 5.745 | met |
-| coverage_overlap, MHz | 0 min | 19.9 | 2.9 | 15.0 | 27.7 | 37.6 | met |
-| coverage_mismatch, 16 samples, MHz | 0 min | 24.4 | | | | | met |
-| drift, % | 2 max | 1.18 | 1.22 | | | 1.15 | met |
-| vce_peak, V | 1.6 max | 1.351 | 1.232 | 1.218 | 1.513 | 1.482 | met |
-| mos_stress, V | 1.3 max | 1.221 | 1.217 | 1.212 | 1.284 | 1.279 | met |
-| swing after trim, mVpp | 300 min | 1322 | 1263 | 843 | 1878 | 1199 | met |
-| supply_current after trim, mA | 8 max at tt | 7.27 | | | | | met |
-| phase_noise, phase_noise_stretch, model_agreement | | | | | | | not built |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | | not built |
+| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | met |
+| oscillates, buffer swing, mVpp | 300 min | 1487 | 1350 | 954 | 1979 | 1498 | met |
+| startup, t90, ns | 50 max | 8.68 | 8.59 | 11.93 | 8.16 | 9.65 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.280 | 4.645 | 4.661 | met |
+| coverage_high, highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.347 | 5.748 | 5.754 | met |
+| coverage_overlap, MHz | 0 min | 20.9 | 3.8 | 15.5 | 29.8 | 40.1 | met |
+| coverage_mismatch, 16 samples, MHz | 0 min | 10.6 | | | | | met |
+| drift, % | 2 max | 1.18 | 1.16 | | | 1.05 | met |
+| vce_peak, V | 1.6 max | 1.352 | 1.234 | 1.220 | 1.527 | 1.482 | met |
+| mos_stress, V | 1.3 max | 1.224 | 1.219 | 1.216 | 1.291 | 1.285 | met |
+| swing after trim, mVpp | 300 min | 1349 | 1330 | 890 | 1959 | 1293 | met |
+| supply_current after trim, mA | 8 max at tt | 7.06 | | | | | met |
+| phase_noise, Leeson estimate at 1 MHz, dBc/Hz | -106 max | -111.5 | -113.8 | -107.3 | -114.3 | -109.0 | met (model) |
+| phase_noise_stretch, dBc/Hz | -112 at tt | -111.5 | | | | | missed, stretch |
+| model_agreement, % | 1 max | 0.59 | 0.50 | 0.32 | 0.89 | 0.64 | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
+| flow_routed, flow_setup, flow_hold | 0 violations, slack 0 min | 0, 3.560 ns, 0.120 ns | | | | | met |
 
-The band 8 frequencies in brackets are untrimmed and not held to the band, since the trim moves them. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. That run took 1184 s of wall time and 8322 s of CPU time (user and system, children included), 8304 s of it in signoff. Three earlier runs of the same circuits spent 7543 s, 8785 s and 8100 s in signoff, so the figure varies by about 15 % from run to run.
+The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.21 % (sf), 1.15 % (fs), 1.04 % (ss transistors, fast passives) and 1.69 % (ff transistors, slow passives). The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, and its worst band code is 7 at every corner. The stretch row at typical misses by 0.5 dB.
+
+The run took 4463 s of wall time and 23,603 s of CPU time (user and system, children included), 23,560 s of it in signoff. That is well over the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. The machine was 2 to 4 times slower per bench under load than the one of the run before, and the design failure notes give the shares per bench and an estimate for 2 cores under "CPU time with the model and the skewed dies".
 
 The start-up bench trims the amplitude at 27 C and 1.5 V on each corner's die, then starts each case from noise. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
 | corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
 |---|---|---|---|---|---|
-| tt | 3 | 3.49 | 2.20 | 2.15 | band 15, 0.6 V, common-mode seed, 8.69 ns |
-| slow_cold | 4 | 4.65 | 2.61 | 2.56 | band 15, 0 V, common-mode seed, 8.92 ns |
-| slow_hot | 4 | 2.34 | 1.39 | 1.36 | band 15, 0.6 V, common-mode seed, 13.28 ns |
-| fast_cold | 2 | 4.75 | 3.21 | 3.12 | band 15, 0 V, common-mode seed, 8.51 ns |
-| fast_hot | 2 | 2.55 | 1.74 | 1.69 | band 15, 0 V, common-mode seed, 10.81 ns |
+| tt | 1 | 3.37 | 2.18 | 2.12 | band 15, 0 V, common-mode seed, 8.68 ns |
+| slow_cold | 2 | 4.52 | 2.66 | 2.60 | band 15, 0 V, common-mode seed, 8.59 ns |
+| slow_hot | 2 | 2.42 | 1.45 | 1.42 | band 15, 0 V, common-mode seed, 11.93 ns |
+| fast_cold | 1 | 4.57 | 3.19 | 3.10 | band 15, 0 V, common-mode seed, 8.16 ns |
+| fast_hot | 1 | 2.62 | 1.79 | 1.74 | band 15, 0 V, common-mode seed, 9.65 ns |
 
-The amplitude bench runs band 8 at mid tuning. At slow_hot the trimmed code 4 swings 0.44 V per side on the tank. At 27 C and 1.5 V the swing flattens from code 3 on (1322, 1376, 1404, 1420 and 1430 mVpp at codes 3 to 7 at tt), so the 1 dB rule picks code 3 there.
+The amplitude bench runs band 8 at mid tuning. At 27 C and 1.5 V the swing flattens from code 2 on (1349, 1426, 1469, 1486, 1492, 1492 and 1490 mVpp at codes 1 to 7 at tt), so the 1 dB rule picks code 1 there. At slow_hot the trimmed code 2 swings 0.48 V per side on the tank.
 
-Two design aims of the stress rows are not reached, although both rows are met. The largest sg13_lv voltage, 1.284 V at fast_cold, is across a gate driver of the bank, whose supply vddd is itself 1.26 V at the fast corners, so the 1.2 V aim cannot be met by any device on vddd. The largest Vce, 1.513 V at fast_cold, is the core pair's at band 15 and amplitude code 0, 13 mV over the 1.5 V aim.
+Two design aims of the stress rows are not reached, although both rows are met. The largest sg13_lv voltage, 1.291 V at fast_cold, band 0 and amplitude code 7, is on a device of the extracted bank, 9 mV under the specification's 1.3 V and 91 mV over the 1.2 V aim. The largest Vce, 1.527 V at fast_cold, is the core pair's, 27 mV over the 1.5 V aim.
 
 ## Use
 
-The tools are the ones on the project's machines: ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. signoff runs every bench at the five corners and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools are the ones on the project's machines: ngspice and KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off tool. signoff runs every bench at the five corners and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the whole circuit at typical (band 8, amplitude code 4, vtune 0.6 V), which prints frequency and swing:
 
@@ -89,7 +94,7 @@ Pass the tests:
 
     make test
 
-`make layout` draws every layout into `build/gds/`, `make rules` measures LU.b and the wide-line spaces on them with the project's own script, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws and measures the layouts, runs signoff, and prints `signoff/pending`, its own wall time and its CPU time. `make blocks` runs the block benches at typical, and `make function CORNER=slow_hot` runs another corner.
+`make layout` draws every layout into `build/gds/`, `make rules` measures LU.b and the wide-line spaces on them with the project's own script, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws and measures the layouts, runs signoff, and prints `signoff/pending`, its own wall time and its CPU time. `make blocks` runs the block benches at typical, and `make function CORNER=slow_hot` runs another corner. `make logic` runs the trim register's Icarus benches, `make flow` takes it through the stock flow into `build/flow/`, and `make datasheet` draws the datasheet's plots from the last `make signoff`. `make band-table` runs the model bench at typical and rewrites `viecol/band_table.py`, the one table that the tester's band trim uses.
 
 ## Layout
 
@@ -98,7 +103,7 @@ Each drawn block has one KLayout script in `layout/`, which places the kit's PCe
 | cell | size | drawn area | configuration |
 |---|---|---|---|
 | vco_core | 212 by 108 um | 22,854 um2 | `signoff/vco_core.toml` |
-| vco_bank | 75 by 173 um | 13,030 um2 | `signoff/vco_bank.toml` |
+| vco_bank | 75 by 173 um | 12,894 um2 | `signoff/vco_bank.toml` |
 
 Each configuration runs signoff's DRC and LVS on its cell and one bench on its extraction, with the other blocks as schematics, and carries a planted layout fault. Both end in SIGNOFF PASS with no DRC error and a matching netlist.
 
@@ -106,7 +111,7 @@ Each configuration runs signoff's DRC and LVS on its cell and one bench on its e
 
 ![vco_core layout](doc/vco_core.png)
 
-We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider, the switched C2 section, the base feed, the tail and the emitter bleed. The shared C2 switch, the center tap and the drivers sit on the axis. The C2 switch has five fingers, so a half turn maps it onto itself with its two drains exchanged. Each npn13G2 of Nx 8 is eight fixed Nx 1 cells in two rows of four, which signoff's LVS matches as one device of Nx 8. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings.
+We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider, the switched C2 section, the base feed, the tail and the emitter bleed. The shared C2 switch, the center tap and the drivers sit on the axis. The C2 switch has five fingers, so a half turn maps it onto itself with its two drains exchanged. Each npn13G2 of Nx 16 is sixteen fixed Nx 1 cells in four rows of four, which signoff's LVS matches as one device of Nx 16. The rows share their collector bars, and a Metal1 strap joins the base bars of each side. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings.
 
 | port | layer | place |
 |---|---|---|
@@ -122,7 +127,7 @@ We draw the tankp half once and mirror it about the tank axis into the tankn hal
 
 ![vco_bank layout](doc/vco_bank.png)
 
-The seven units stand in a row in the common-centroid order 2 1 2 0 2 1 2. The tankp capacitors lie above the tank axis and the tankn capacitors below it, each under a 5.95 um TopMetal2 bus, and every unit is mirrored about that axis. Each switch sits on the axis between two substrate ties, and its five fingers give each drain three diffusion strips. The bias legs run away from the axis, the 73.5 um legs to the inverted-gate rails at the top and bottom edges and the 44.1 um legs to a lift rail on each side. The inverters and gate drivers stand at the west end, with the lift divider and its 20 um capacitor above them, and a Metal3 spine past the drivers joins the two lift rails.
+The seven units stand in a row in the common-centroid order 2 1 2 0 2 1 2. The tankp capacitors lie above the tank axis and the tankn capacitors below it, each under a 5.85 um TopMetal2 bus, as wide as the unit capacitors, and every unit is mirrored about that axis. Each switch sits on the axis between two substrate ties, and its five fingers give each drain three diffusion strips. The bias legs run away from the axis, the 73.5 um legs to the inverted-gate rails at the top and bottom edges and the 44.1 um legs to a lift rail on each side. The inverters and gate drivers stand at the west end, with the lift divider and its 20 um capacitor above them, and a Metal3 spine past the drivers joins the two lift rails.
 
 | port | layer | place |
 |---|---|---|
@@ -152,16 +157,20 @@ At typical the function bench reads 5.038 GHz and 1407 mVpp on the schematics an
 | bench | kind | what it does |
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing read from 8 to 14 ns |
-| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 40 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
-| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 8 to 14 ns |
+| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 30 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
+| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 5 to 10 ns |
 | bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
 | stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V over 14 ns; peak Vce of every npn13G2 that is not diode-connected (it fails if it finds fewer than four), also per block, and the largest voltage across any sg13_lv device |
 | amplitude | command | amplitude trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at all 8 codes |
-| drift | command | amplitude and band trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
+| drift | command | amplitude trim and the model's band trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
+| model | command | amplitude trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise, pair flicker corner, tank load per bank code and vtune, varactor RF model, coil, divider), the model's figures, and kicked transients of all 16 band codes at mid tuning for comparison |
+| logic | command | Icarus bench of vco_trim against a behavioural model, random and directed frames, and the reset test |
+| flow | command | the kit's stock OpenROAD flow on vco_trim, then route violations and setup and hold slack at the slow and fast corners |
 
 A frequency, swing or start-up time counts only where a late window holds at least 300 mVpp at the buffer with an envelope steady within 2 %. Otherwise the measure fails, so a tank that rings down from its kick or a start-up stuck at the noise level cannot pass. The drift figure is half the local band step, plus any part of the trim residual beyond it, plus the largest shift from the 27 C, 1.5 V frequency, so it holds for any die, not only for the residual that this one happens to have. The kicked and start-up runs were shortened after comparison runs, which the design failure notes give under "Shorter kicked transients" and "Shorter start-up runs".
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating conditions, the inductor, the trim register and procedure, and every row at every corner, with plots.
 - `doc/design_review.rst`: the faults found in the plan and in the first circuit, their fixes and the runs that cover them.
 - `doc/failures.md`: design failures met on the way, with cause and fix.

@@ -131,3 +131,25 @@ The model takes the varactor's small-signal capacitance at each tuning voltage. 
 ## Wide C1 stops the core
 
 The planted fault wide_c1 doubles C1. With the new pair it no longer leaves the core running at a low frequency, as it did before. The core does not start at band 8 at all, neither at tt nor at 27 C on the slow die in the model bench's trim. Its entry now names the oscillates row, which reads 0 mVpp at tt. A dead oscillator is no catch for the model bench, whose run then stops. The model's fault is small_pair, the pair drawn with eight cells per side, which reads -105.4 dBc/Hz at slow_hot.
+
+## CPU time with the model and the skewed dies
+
+This one is open. The first CI run with the model bench and the skewed configuration spent 11,696 s of CPU time in signoff, against the 9,000 s that lets a 2-core machine finish CI well inside 120 minutes. Its largest shares were coverage (2362 s), startup (1917 s), model (1834 s), the small_pair fault, which runs the model bench at all five corners (1657 s), and amplitude (1062 s). We then shortened the model's and the kicked runs to 10 ns and the start-up runs to 30 ns (see "Shorter kicked transients" and "Shorter start-up runs"). Scaled by the simulated time that each bench lost, that run's shares add up to about 8,600 s.
+
+The CI run of the shortened benches that the README quotes ran on another machine and spent 23,560 s in signoff, in 4463 s of wall time on 8 cores. Summed over the run folders, the single-thread runs of each bench took:
+
+| bench | seconds |
+|---|---|
+| coverage | 5554 |
+| startup | 4577 |
+| model | 2587 |
+| small_pair fault (model bench, five corners) | 2339 |
+| amplitude | 1833 |
+| stress | 1712 |
+| drift | 1514 |
+| skewed drift | 1461 |
+| bank_match | 818 |
+| function | 217 |
+| weak_tail and wide_c1 faults | 185 |
+
+Each share is 2.0 to 3.8 times the scaled figure of the first run, so the machine and not the benches made the difference. On that machine one kicked function run at tt takes 24.6 s alone or two at once, and 29 to 42 s each with eight at once, so about 14,000 s of CPU time on 2 cores is the estimate for this revision there, nearer two hours than the 80 minutes we aim at. We have not measured it on a 2-core machine. The next cuts would be the start-up runs (a 22-ns run read from 16 to 22 ns moved no start-up time by more than 0.14 ns on that run's traces, but leaves only 4 ns above the slowest case) and one amplitude sweep shared by the benches that trim, which we keep apart so that each bench stands on its own runs.
