@@ -50,7 +50,7 @@ The tank's coil is not part of the macro. The top level `spice/vco.spice` places
 | temperature coefficient of the series loss | 3.5e-3 per K, as for copper |
 | winding capacitance | 15 fF from each end to the substrate |
 
-No other coil has been simulated. The tightest rows on this one are the phase noise and the start-up at 105 C in band 15, so a coil of lower Q would take from those margins first.
+No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 1.3 dB at slow_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.42 at vtune 0.
 
 ## Trim register
 
