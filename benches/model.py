@@ -13,8 +13,7 @@ def transients(signoff, amp):
     deck = sim.Deck("Viecol model comparison", params={"amp": amp, "vtune": characterise.MID_TUNING},
                     lines=[sim.KICK])
     for code in BAND_CODES:
-        deck.control += [f"alterparam band={code}", "reset",
-                         *sim.kick_transient(f"model_{code}.txt", tank=True)]
+        deck.control += [f"alterparam band={code}", "reset", *sim.kick_transient(f"model_{code}.txt", tank=True)]
     sim.run(deck, signoff, "model")
 
     start, stop = (time * 1e-9 for time in sim.KICK_WINDOW_NS)

@@ -17,7 +17,7 @@ TRIM_VCC = 1.5
 TRIM_VDDD = 1.2
 
 # Late window of an oscillator transient started from initial conditions. Reads from 5 to 10 ns
-# differ from reads from 8 to 14 ns by 2.6 MHz and 3.3 mV at most (design failure notes,
+# differ from reads from 8 to 14 ns by 2.8 MHz and 3.3 mV at most (design failure notes,
 # "Shorter kicked transients").
 KICK_STOP_NS = 10.0
 KICK_WINDOW_NS = (5.0, 10.0)
