@@ -9,8 +9,11 @@ def main():
     readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
     code = procedure.amplitude_trim(readings)
 
-    # Typical reuses the trim sweep
-    corner = readings if procedure.at_trim_conditions(signoff) else procedure.amplitude_sweep(signoff, "corner", at_trim=False)
+    # Typical reuses the trim sweep, and the other corners run the trimmed code alone
+    if procedure.at_trim_conditions(signoff):
+        corner = readings
+    else:
+        corner = procedure.amplitude_sweep(signoff, "corner", at_trim=False, codes=[code])
 
     sim.emit("trim_code", code)
     for each, (each_swing, each_icc, each_tank, _) in corner.items():

@@ -20,12 +20,12 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam band=$code
   alterparam vtune=0
   reset
-  ac lin 801 3g 7g
+  ac lin 401 3g 7g
   let susceptance = imag(1 / (v(xvco.tankp) - v(xvco.tankn)))
   meas ac f_{$code}_lo_hz when susceptance=0 rise=1
   alterparam vtune=1.2
   reset
-  ac lin 801 3g 7g
+  ac lin 401 3g 7g
   let susceptance = imag(1 / (v(xvco.tankp) - v(xvco.tankn)))
   meas ac f_{$code}_hi_hz when susceptance=0 rise=1
 end

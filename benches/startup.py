@@ -10,8 +10,8 @@ from viecol import measure, procedure, sim, waveform
 STARTUP_NOISE_SEED = 5150
 NOISE_STEP_PS = 20
 ENABLE_NS = 2.0
-STOP_NS = 30.0
-FINAL_WINDOW_NS = (22.0, 30.0)
+STOP_NS = 26.0
+FINAL_WINDOW_NS = (19.0, 26.0)
 
 # Index 14 is 5.01 GHz
 NOISE_SWEEP = "noise v(xvco.tankp, xvco.tankn) iseed_probe dec 20 1g 10g"

@@ -6,7 +6,11 @@ import sys
 from viecol import measure, netlist, sim
 
 CASES = [(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
-STOP_NS = 14.0
+STOP_NS = 10.0
+
+# Peaks are read over the whole run, and the benches' 8 mA kick overshoots the final swing of the
+# low amplitude codes. Stress therefore keeps a 2 mA kick, from which the tank grows into its swing.
+GENTLE_KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)"
 
 # Core pair and buffer followers
 MIN_TRANSISTORS = 4
@@ -36,7 +40,7 @@ def main():
                                    f"at least {MIN_TRANSISTORS} expected (core pair and buffer followers)")
 
     # One vecmax per terminal pair and case
-    deck = sim.Deck("Viecol stress", lines=[sim.KICK])
+    deck = sim.Deck("Viecol stress", lines=[GENTLE_KICK])
     names = {}
     for case, (amp, band, vtune) in enumerate(CASES):
         deck.control += [f"alterparam amp={amp}", f"alterparam band={band}", f"alterparam vtune={vtune}", "reset",

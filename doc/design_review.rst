@@ -61,7 +61,7 @@ Faults in the plan
    * - R8
      - CI time. About 610 oscillator transients would not fit in the CI limit on 2 cores.
      - serious
-     - Drift trims once per corner and reads its four extremes in the same bench. Kicked runs are 10 ns long and read from 5 to 10 ns.
+     - Drift trims once per corner and reads its four extremes in the same bench. Kicked runs are 9 ns long and read from 4 to 9 ns.
      - CI wall time printed by .ci/run and quoted in the README
      - open; 4463 s of wall time on 8 cores and 23,560 s of CPU time in signoff, see the design failure notes under "CPU time with the model and the skewed dies"
    * - R9

@@ -33,11 +33,11 @@ def tank_amplitude(trace, start, stop):
     return measure.late_swing(trace.time, trace["v(xvco.tankp)"] - trace["v(xvco.tankn)"], start * 1e-9, stop * 1e-9) / 4
 
 
-def amplitude_sweep(signoff, name, at_trim, band=8):
-    """Swing (Vpp), vcc current, tank amplitude (V) and frequency (GHz) of every amplitude code."""
+def amplitude_sweep(signoff, name, at_trim, band=8, codes=AMPLITUDE_CODES):
+    """Swing (Vpp), vcc current, tank amplitude (V) and frequency (GHz) of each amplitude code."""
     deck = sim.Deck(f"Viecol amplitude sweep {name}", params={"band": band}, lines=[sim.KICK])
     start, stop = sim.KICK_WINDOW_NS
-    for code in AMPLITUDE_CODES:
+    for code in codes:
         deck.control += [f"alterparam amp={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt", tank=True),
                          f"meas tran icc_pin_{code} avg i(vmacro_vcc) from={start}n to={stop}n"]
     if at_trim:
@@ -45,7 +45,7 @@ def amplitude_sweep(signoff, name, at_trim, band=8):
     log = sim.run(deck, signoff, name)
 
     results = {}
-    for code in AMPLITUDE_CODES:
+    for code in codes:
         icc_ma = 1e3 * sim.measured(log, f"icc_pin_{code}") + REFERENCE_MA
         trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
         found = _oscillation(trace, start, stop, f"amplitude code {code} ({name})")

@@ -16,13 +16,13 @@ TRIM_TEMP_C = 27.0
 TRIM_VCC = 1.5
 TRIM_VDDD = 1.2
 
-# Late window of an oscillator transient started from initial conditions. Reads from 5 to 10 ns
-# differ from reads from 8 to 14 ns by 2.8 MHz and 3.3 mV at most (design failure notes,
-# "Shorter kicked transients").
-KICK_STOP_NS = 10.0
-KICK_WINDOW_NS = (5.0, 10.0)
-# A .ic across the tank would start the inductor with a large DC current, so we kick it with charge
-KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)"
+# Late window of an oscillator transient started from initial conditions (design failure notes,
+# "Shorter kicked transients")
+KICK_STOP_NS = 9.0
+KICK_WINDOW_NS = (4.0, 9.0)
+# A .ic across the tank would start the inductor with a large DC current, so we kick it with charge.
+# The 8 mA kick leaves the tank near its final swing, so the envelope is steady by 4 ns.
+KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 8m 10p 10p 10p 100p 1)"
 
 # One ngspice run is cut off after this many seconds of wall time
 RUN_LIMIT_S = 1800

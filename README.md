@@ -157,11 +157,11 @@ At typical the function bench reads 5.038 GHz and 1407 mVpp on the schematics an
 | bench | kind | what it does |
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing read from 8 to 14 ns |
-| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 30 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
-| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 5 to 10 ns |
+| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 26 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
+| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 4 to 9 ns |
 | bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
-| stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V over 14 ns; peak Vce of every npn13G2 that is not diode-connected (it fails if it finds fewer than four), also per block, and the largest voltage across any sg13_lv device |
-| amplitude | command | amplitude trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at all 8 codes |
+| stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected (it fails if it finds fewer than four), also per block, and the largest voltage across any sg13_lv device |
+| amplitude | command | amplitude trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed code (at typical, all 8 codes of the trim sweep) |
 | drift | command | amplitude trim and the model's band trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
 | model | command | amplitude trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise, pair flicker corner, tank load per bank code and vtune, varactor RF model, coil, divider), the model's figures, and kicked transients of all 16 band codes at mid tuning for comparison |
 | logic | command | Icarus bench of vco_trim against a behavioural model, random and directed frames, and the reset test |

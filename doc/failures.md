@@ -88,9 +88,13 @@ To bring CI's CPU time down we compared kicked transients of 20 ns (read from 12
 
 The model bench and the skewed dies then took CI's CPU time in signoff to 11,696 s, so we cut the kicked runs again, to 10 ns read from 5 to 10 ns, and left the function and stress benches at 14 ns. We compared the two windows on the same traces of a full spec run of the extracted circuit at this revision, since a run cut at 10 ns follows the same path up to its end. Over the 160 coverage traces the frequencies moved by 2.8 MHz at most, always at vtune 0, where the tank is still settling and the later window reads lower. The smallest overlap therefore reads 3.8 MHz at slow_cold from 5 to 10 ns against 5.6 MHz from 8 to 14 ns, and the shorter run errs on the safe side. The lowest and highest frequencies moved by 1.1 and 0.9 MHz. In the amplitude sweeps at the tester's conditions the swings moved by 3.3 mV at most and every corner's trim picked the same code. The model bench's 80 traces had already been compared, with 1.22 MHz, 5.5 mV of buffer swing and 0.07 dB of tank amplitude at most, and a window from 4 to 10 ns was refused because the late-window guard found six of them not yet steady.
 
+The kick of 2 mA left the tank at about half its final swing, and most of the first 5 ns went into growing it. We raised the kick to 8 mA, which starts the tank much nearer its final swing. Kicked runs of 8 ns read from 3 to 8 ns failed at fast_cold in the model bench, where bands 10 to 15 at amplitude code 1 still grew by up to 3.0 % across the window, against the guard's 2 %. The kicked runs are now 9 ns, read from 4 to 9 ns, where the worst of the model bench's traces over all five corners grows by 1.1 %. On the extracted circuit, the smallest overlap reads 3.64 MHz at slow_cold against 3.76 MHz from the 10-ns runs, the model bench reads -107.27 dBc/Hz at slow_hot against -107.3 and a model agreement of 0.887 % at fast_cold against 0.890 %, and the skewed die with fast transistors and slow passives drifts by 1.691 % against 1.69 %. The stress bench takes its peaks over the whole run, so the larger kick reached it directly. With 8 mA it read 1.3045 V across an sg13_lv device at fast_cold, over the specification's 1.3 V, where the tank grown from a 2 mA kick reads 1.291 V. Stress therefore keeps the 2 mA kick, and runs 10 ns, which read 1.52666 V of Vce and 1.29133 V across the MOS at fast_cold against 1.527 and 1.291 V over 14 ns.
+
 ## Shorter start-up runs
 
 The start-up bench ran each case for 75 ns, read the final amplitude from 65 to 75 ns and drew its seed every 10 ps. We compared that with 55 ns read from 45 to 55 ns, on the schematic at slow_hot, where start-up is slowest. The six cases read 5.20, 5.78, 8.74, 11.99, 9.87 and 13.23 ns over 75 ns against 5.37, 5.83, 9.86, 11.84, 9.93 and 14.10 ns over 55 ns. A second comparison, after the core's bias legs had changed, set 55 ns with a 10 ps seed against 40 ns read from 32 to 40 ns with a 20 ps seed. It read 5.36, 5.89, 9.51, 11.35, 9.54 and 13.32 ns against 5.85, 6.35, 9.52, 12.78, 10.07 and 12.50 ns, in 229 s of CPU time against 354 s. The seed is drawn for the run's length and step, so the runs see different noise. Its density at 5 GHz is the same, because the rms is scaled with the bandwidth of the step. The largest difference, 1.4 ns, is under a tenth of the 36.7 ns margin, and the bench now runs 40 ns with a 20 ps seed. With the model bench added we cut the runs again, to 30 ns read from 22 to 30 ns. On the traces of a CI run over all five corners, the final amplitude read from 22 to 30 ns moved each start-up time by 0.25 ns at most against the read from 32 to 40 ns. A run of 30 ns draws a shorter seed than one of 40 ns, so its noise differs from the compared one's, with the same density. A start-up slower than 22 ns would leave no steady window and fail, which errs on the safe side of the 50 ns limit. The slowest case at slow_hot took 11.4 ns in that CI run.
+
+We then tried 22 ns read from 16 to 22 ns. On that run's traces no start-up time moved by more than 0.14 ns, but a run of 22 ns draws its own, shorter seed, and at slow_hot band 15 at vtune 0 seeded in common mode still grew by 4.9 % from 16 to 22 ns, so the guard refused it. Runs of 26 ns read from 19 to 26 ns passed at all five corners on the extracted circuit. The slowest case took 12.56 ns at slow_hot, and the worst envelope changed by 1.3 % across the final window.
 
 ## Extracted netlists run 2.4 times slower
 
