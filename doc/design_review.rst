@@ -21,7 +21,7 @@ Faults in the plan
      - serious
      - The coil is 1.8 nH. C1 and C2 were raised to 2 pF in all, because the emitter's 1/gm shunts C2 and the negative conductance peaks at gm near w (C1 + C2). Start-up is measured at the code that the trim picks.
      - startup row at every corner, bands 0 and 15
-     - met; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every case starts within 11.93 ns
+     - met; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every case starts within 12.56 ns
    * - R2
      - Supply current after trim. A resistor tail follows the swing, so the running current is well above the start-up current, and with no knee the 1 dB rule climbs to code 6.
      - serious
@@ -63,7 +63,7 @@ Faults in the plan
      - serious
      - Drift trims once per corner and reads its four extremes in the same bench. Kicked runs are 9 ns long and read from 4 to 9 ns.
      - CI wall time printed by .ci/run and quoted in the README
-     - open; 4463 s of wall time on 8 cores and 23,560 s of CPU time in signoff, see the design failure notes under "CPU time with the model and the skewed dies"
+     - open; 4840 s of wall time on 8 cores and 23,869 s of CPU time in signoff, see the design failure notes under "CPU time with the model and the skewed dies"
    * - R9
      - Tail current at slow_hot. The core bases take 7 to 14 % of the reference from vb.
      - minor
@@ -95,7 +95,7 @@ Second review of the plan
      - serious
      - The inductor model couples its halves with k = 0.5, so the common mode sees a quarter of the differential inductance per side. Rct and a 30 ohm rppd in series with Cct make the common mode's tank resistance a few tens of ohms.
      - startup runs seeded mainly in common mode, bands 0 and 15
-     - in place; the common-mode seeded runs settle in antiphase, a little later than the differential ones (8.68 ns against 7.29 ns in band 15 at vtune 0 at tt)
+     - in place; the common-mode seeded runs settle in antiphase, a little later than the differential ones (9.09 ns against 7.46 ns in band 15 at vtune 0 at tt)
    * - S2
      - One frame of the wrong length locks the trim register until reset, because the bit count is never cleared after a rejected frame.
      - serious
@@ -135,13 +135,13 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every start-up case settles within 11.93 ns
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every start-up case settles within 12.56 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
      - The PTAT share and the stronger core. The model then found band 7 the worst for phase noise at slow_hot, and the pair went from Nx 8 to Nx 16 for its base resistance and flicker corner.
      - amplitude bench (tank amplitude per side at every code); phase_noise row
-     - met; -107.3 dBc/Hz at slow_hot in band 7 (model, Leeson estimate), with 0.48 V per side in band 8 and 0.22 V in band 7 at the trimmed code 2
+     - met; -107.3 dBc/Hz at slow_hot in band 7 (model, Leeson estimate), with 0.48 V per side in band 8 and 0.21 V in band 7 at the trimmed code 2
    * - V3
      - The buffer followers reach a Vce of 1.65 V at fast_cold, band 0, code 7, and the stress bench measured only the core pair.
      - serious
@@ -159,7 +159,7 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - met, 11.93 ns at worst (slow_hot)
+     - met, 12.56 ns at worst (slow_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor

@@ -42,23 +42,23 @@ The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider'
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit f3141d7, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on all four configurations (viecol, skewed, vco_core and vco_bank), with every planted fault caught and `signoff/pending` empty. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit 1e1c290, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on all four configurations (viecol, skewed, vco_core and vco_bank), with every planted fault caught and `signoff/pending` empty. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
 | oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | met |
 | oscillates, buffer swing, mVpp | 300 min | 1487 | 1350 | 954 | 1979 | 1498 | met |
-| startup, t90, ns | 50 max | 8.68 | 8.59 | 11.93 | 8.16 | 9.65 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.280 | 4.645 | 4.661 | met |
+| startup, t90, ns | 50 max | 9.09 | 8.84 | 12.56 | 8.70 | 10.67 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.645 | 4.661 | met |
 | coverage_high, highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.347 | 5.748 | 5.754 | met |
-| coverage_overlap, MHz | 0 min | 20.9 | 3.8 | 15.5 | 29.8 | 40.1 | met |
+| coverage_overlap, MHz | 0 min | 20.8 | 3.6 | 15.5 | 29.7 | 40.1 | met |
 | coverage_mismatch, 16 samples, MHz | 0 min | 10.6 | | | | | met |
 | drift, % | 2 max | 1.18 | 1.16 | | | 1.05 | met |
 | vce_peak, V | 1.6 max | 1.352 | 1.234 | 1.220 | 1.527 | 1.482 | met |
 | mos_stress, V | 1.3 max | 1.224 | 1.219 | 1.216 | 1.291 | 1.285 | met |
 | swing after trim, mVpp | 300 min | 1349 | 1330 | 890 | 1959 | 1293 | met |
 | supply_current after trim, mA | 8 max at tt | 7.06 | | | | | met |
-| phase_noise, Leeson estimate at 1 MHz, dBc/Hz | -106 max | -111.5 | -113.8 | -107.3 | -114.3 | -109.0 | met (model) |
+| phase_noise, Leeson estimate at 1 MHz, dBc/Hz | -106 max | -111.5 | -113.7 | -107.3 | -114.3 | -109.0 | met (model) |
 | phase_noise_stretch, dBc/Hz | -112 at tt | -111.5 | | | | | missed, stretch |
 | model_agreement, % | 1 max | 0.59 | 0.50 | 0.32 | 0.89 | 0.64 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
@@ -66,19 +66,19 @@ The figures come from the run of `.ci/run` on a clean clone of commit f3141d7, o
 
 The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.21 % (sf), 1.15 % (fs), 1.04 % (ss transistors, fast passives) and 1.69 % (ff transistors, slow passives). The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, and its worst band code is 7 at every corner. The stretch row at typical misses by 0.5 dB.
 
-The run took 4463 s of wall time and 23,603 s of CPU time (user and system, children included), 23,560 s of it in signoff. That is well over the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. The machine was 2 to 4 times slower per bench under load than the one of the run before, and the design failure notes give the shares per bench and an estimate for 2 cores under "CPU time with the model and the skewed dies".
+The run took 4840 s of wall time and 23,916 s of CPU time (user and system, children included), 23,869 s of it in signoff. That is well over the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. The benches simulate 15 % less than in the run before, but the same runs took up to 47 % longer on this machine, and a 2-core run there would need more than three hours. The design failure notes give the shares per bench under "CPU time with the model and the skewed dies".
 
 The start-up bench trims the amplitude at 27 C and 1.5 V on each corner's die, then starts each case from noise. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
 | corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
 |---|---|---|---|---|---|
-| tt | 1 | 3.37 | 2.18 | 2.12 | band 15, 0 V, common-mode seed, 8.68 ns |
-| slow_cold | 2 | 4.52 | 2.66 | 2.60 | band 15, 0 V, common-mode seed, 8.59 ns |
-| slow_hot | 2 | 2.42 | 1.45 | 1.42 | band 15, 0 V, common-mode seed, 11.93 ns |
-| fast_cold | 1 | 4.57 | 3.19 | 3.10 | band 15, 0 V, common-mode seed, 8.16 ns |
-| fast_hot | 1 | 2.62 | 1.79 | 1.74 | band 15, 0 V, common-mode seed, 9.65 ns |
+| tt | 1 | 3.37 | 2.18 | 2.12 | band 15, 0 V, common-mode seed, 9.09 ns |
+| slow_cold | 2 | 4.52 | 2.66 | 2.60 | band 15, 0 V, common-mode seed, 8.84 ns |
+| slow_hot | 2 | 2.42 | 1.45 | 1.42 | band 15, 0 V, common-mode seed, 12.56 ns |
+| fast_cold | 1 | 4.57 | 3.19 | 3.10 | band 15, 0 V, common-mode seed, 8.70 ns |
+| fast_hot | 1 | 2.62 | 1.79 | 1.74 | band 15, 0 V, common-mode seed, 10.67 ns |
 
-The amplitude bench runs band 8 at mid tuning. At 27 C and 1.5 V the swing flattens from code 2 on (1349, 1426, 1469, 1486, 1492, 1492 and 1490 mVpp at codes 1 to 7 at tt), so the 1 dB rule picks code 1 there. At slow_hot the trimmed code 2 swings 0.48 V per side on the tank.
+The amplitude bench runs band 8 at mid tuning. At 27 C and 1.5 V the swing flattens from code 2 on (1349, 1426, 1469, 1486, 1491, 1492 and 1490 mVpp at codes 1 to 7 at tt), so the 1 dB rule picks code 1 there. At slow_hot the trimmed code 2 swings 0.48 V per side on the tank.
 
 Two design aims of the stress rows are not reached, although both rows are met. The largest sg13_lv voltage, 1.291 V at fast_cold, band 0 and amplitude code 7, is on a device of the extracted bank, 9 mV under the specification's 1.3 V and 91 mV over the 1.2 V aim. The largest Vce, 1.527 V at fast_cold, is the core pair's, 27 mV over the 1.5 V aim.
 

@@ -75,23 +75,23 @@ The procedure stops with an error on readings of the wrong count, order or unit,
 
 ## Performance
 
-The figures come from the run of `.ci/run` on a clean clone of commit f3141d7, on 8 cores, which ended in SIGNOFF PASS on every configuration. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer as schematics with estimated wire loads and the coil as its lumped model. signoff's own table labels these rows "met on the schematic", since not every block is drawn. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit 1e1c290, on 8 cores, which ended in SIGNOFF PASS on every configuration. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer as schematics with estimated wire loads and the coil as its lumped model. signoff's own table labels these rows "met on the schematic", since not every block is drawn. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | extracted |
 | buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1487 | 1350 | 954 | 1979 | 1498 | extracted |
-| start-up, enable to 90 %, ns | 50 max | 8.68 | 8.59 | 11.93 | 8.16 | 9.65 | extracted |
-| lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.280 | 4.645 | 4.661 | extracted |
+| start-up, enable to 90 %, ns | 50 max | 9.09 | 8.84 | 12.56 | 8.70 | 10.67 | extracted |
+| lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.645 | 4.661 | extracted |
 | highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.347 | 5.748 | 5.754 | extracted |
-| smallest overlap of adjacent bands, MHz | 0 min | 20.9 | 3.8 | 15.5 | 29.8 | 40.1 | extracted |
+| smallest overlap of adjacent bands, MHz | 0 min | 20.8 | 3.6 | 15.5 | 29.7 | 40.1 | extracted |
 | smallest overlap under bank mismatch, 16 samples, MHz | 0 min | 10.6 | | | | | extracted, small-signal resonance |
 | drift after trim, % | 2 max | 1.18 | 1.16 | | | 1.05 | extracted |
 | peak Vce, V | 1.6 max | 1.352 | 1.234 | 1.220 | 1.527 | 1.482 | extracted |
 | largest sg13_lv terminal voltage, V | 1.3 max | 1.224 | 1.219 | 1.216 | 1.291 | 1.285 | extracted |
 | buffer swing after trim, mVpp | 300 min | 1349 | 1330 | 890 | 1959 | 1293 | extracted |
 | vcc current after trim, mA | 8 max at tt | 7.06 | | | | | extracted |
-| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -111.5 | -113.8 | -107.3 | -114.3 | -109.0 | model (Leeson), extracted blocks |
+| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -111.5 | -113.7 | -107.3 | -114.3 | -109.0 | model (Leeson), extracted blocks |
 | phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -111.5 | | | | | model (Leeson), missed |
 | model frequency against the transient, worst band code, % | 1 max | 0.59 | 0.50 | 0.32 | 0.89 | 0.64 | model against extracted |
 | trim register bench failures | 0 | 0 | | | | | RTL in Icarus |
@@ -102,7 +102,7 @@ The figures come from the run of `.ci/run` on a clean clone of commit f3141d7, o
 
 The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.21 % (sf), 1.15 % (fs), 1.04 % (ss transistors with fast passives) and 1.69 % (ff transistors with slow passives). The last die reads 4.76 GHz at band 8, and its trim lands on band 1 with a mapping error of 0.49 %.
 
-The trim picks amplitude code 1 at tt and at the fast corners and code 2 at the slow ones. At slow_hot the tank then swings 0.48 V per side in band 8 and 0.22 V in band 7, the worst band for phase noise. There the model gives a loaded Q of 5.5, a noise factor of 3.8 dB and a flicker corner of 309 kHz.
+The trim picks amplitude code 1 at tt and at the fast corners and code 2 at the slow ones. At slow_hot the tank then swings 0.48 V per side in band 8 and 0.21 V in band 7, the worst band for phase noise. There the model gives a loaded Q of 5.5, a noise factor of 3.8 dB and a flicker corner of 309 kHz.
 
 ## Plots
 

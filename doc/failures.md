@@ -140,20 +140,24 @@ The planted fault wide_c1 doubles C1. With the new pair it no longer leaves the 
 
 This one is open. The first CI run with the model bench and the skewed configuration spent 11,696 s of CPU time in signoff, against the 9,000 s that lets a 2-core machine finish CI well inside 120 minutes. Its largest shares were coverage (2362 s), startup (1917 s), model (1834 s), the small_pair fault, which runs the model bench at all five corners (1657 s), and amplitude (1062 s). We then shortened the model's and the kicked runs to 10 ns and the start-up runs to 30 ns (see "Shorter kicked transients" and "Shorter start-up runs"). Scaled by the simulated time that each bench lost, that run's shares add up to about 8,600 s.
 
-The CI run of the shortened benches that the README quotes ran on another machine and spent 23,560 s in signoff, in 4463 s of wall time on 8 cores. Summed over the run folders, the single-thread runs of each bench took:
+The CI run of f3141d7 ran on a different machine from the first and spent 23,560 s in signoff, in 4463 s of wall time on 8 cores. Each bench's share was 2.0 to 3.8 times the scaled figure of the first run. We then cut the simulated time again. The kicked runs went from 10 to 9 ns with a larger kick (see "Shorter kicked transients"), the start-up runs from 30 to 26 ns (see "Shorter start-up runs") and the stress runs from 14 to 10 ns. The amplitude bench now runs only the trimmed code at the corners other than typical, where it ran all eight, and bank_match reads its resonances on 401 points in place of 801. Counted over every bench, fault and skewed die, a CI run now simulates 6,817 ns of transients where it simulated 7,980 ns, 15 % less.
 
-| bench | seconds |
-|---|---|
-| coverage | 5554 |
-| startup | 4577 |
-| model | 2587 |
-| small_pair fault (model bench, five corners) | 2339 |
-| amplitude | 1833 |
-| stress | 1712 |
-| drift | 1514 |
-| skewed drift | 1461 |
-| bank_match | 818 |
-| function | 217 |
-| weak_tail and wide_c1 faults | 185 |
+The CI run that the README quotes, of commit 1e1c290 on the same machine, still spent 23,869 s in signoff, in 4840 s of wall time. Summed over the run folders, the single-thread runs of each bench took:
 
-Each share is 2.0 to 3.8 times the scaled figure of the first run, so the machine and not the benches made the difference. On that machine one kicked function run at tt takes 24.6 s alone or two at once, and 29 to 42 s each with eight at once, so about 14,000 s of CPU time on 2 cores is the estimate for this revision there, nearer two hours than the 80 minutes we aim at. We have not measured it on a 2-core machine. The next cuts would be the start-up runs (a 22-ns run read from 16 to 22 ns moved no start-up time by more than 0.14 ns on that run's traces, but leaves only 4 ns above the slowest case) and one amplitude sweep shared by the benches that trim, which we keep apart so that each bench stands on its own runs.
+| bench | f3141d7, s | 1e1c290, s | simulated time, new against old |
+|---|---|---|---|
+| coverage | 5554 | 5266 | 0.90 |
+| startup | 4577 | 4385 | 0.88 |
+| model | 2587 | 3416 | 0.90 |
+| small_pair fault (model bench, five corners) | 2339 | 2838 | 0.90 |
+| amplitude | 1833 | 1326 | 0.55 |
+| stress | 1712 | 1418 | 0.71 |
+| drift | 1514 | 1484 | 0.90 |
+| skewed drift | 1461 | 1722 | 0.90 |
+| bank_match | 818 | 517 | 0.50 of the points |
+| function | 217 | 299 | 1.00 |
+| weak_tail and wide_c1 faults | 185 | 255 | 1.00 |
+
+The function bench did not change, yet its runs took 38 % longer, and the model bench's took 47 % longer per simulated nanosecond. The same runs on this machine vary by that much from one CI run to the next, which hides a cut of 15 %. Running on two cores does not help either. We started one CI run with its CPU affinity set to two cores of this machine and stopped it after the skewed configuration, whose runs took 1653 s there against 1722 s with eight at once. The estimate of about 14,000 s on 2 cores that we gave before, from one function run timed alone, was therefore wrong. On this machine a 2-core CI run would take about 24,000 s of CPU time, more than three hours.
+
+The next cuts would change what the benches show, so we have not made them. One amplitude sweep shared by the benches that trim would save about a sixth of the kicked runs, but each bench would no longer stand on its own runs. A maximum step above 2 ps moves the frequency by more than the model agreement's margin (see "Larger time steps move the frequency"). The small_pair fault needs only slow_hot, but a fault runs its row at every corner.
