@@ -8,8 +8,8 @@ from viecol import measure, netlist, sim
 CASES = [(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
 STOP_NS = 10.0
 
-# Peaks are read over the whole run, and the benches' 8 mA kick overshoots the final swing of the
-# low amplitude codes. Stress therefore keeps a 2 mA kick, from which the tank grows into its swing.
+# Peaks are read over the whole run, where the benches' 8 mA kick would set them itself.
+# Stress therefore keeps a 2 mA kick, from which the tank grows into its swing.
 GENTLE_KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)"
 
 # Core pair and buffer followers
