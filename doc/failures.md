@@ -158,6 +158,6 @@ The CI run that the README quotes, of commit 1e1c290 on the same machine, still 
 | function | 217 | 299 | 1.00 |
 | weak_tail and wide_c1 faults | 185 | 255 | 1.00 |
 
-The function bench did not change, yet its runs took 38 % longer, and the model bench's took 47 % longer per simulated nanosecond. The same runs on this machine vary by that much from one CI run to the next, which hides a cut of 15 %. Running on two cores does not help either. We started one CI run with its CPU affinity set to two cores of this machine and stopped it after the skewed configuration, whose runs took 1653 s there against 1722 s with eight at once. The estimate of about 14,000 s on 2 cores that we gave before, from one function run timed alone, was therefore wrong. On this machine a 2-core CI run would take about 24,000 s of CPU time, more than three hours.
+The function bench did not change, yet its runs took 38 % longer, and the model bench's took 47 % longer per simulated nanosecond. So the same runs went that much slower on this machine from one CI run to the next, which hides a cut of 15 %. Running on two cores does not help either. We started one CI run with its CPU affinity set to two cores of this machine and stopped it after the skewed configuration, whose runs took 1653 s there against 1722 s with eight at once. The estimate of about 14,000 s on 2 cores that we gave before, from one function run timed alone, was therefore wrong. On this machine a 2-core CI run would take about 24,000 s of CPU time, more than three hours.
 
 The next cuts would change what the benches show, so we have not made them. One amplitude sweep shared by the benches that trim would save about a sixth of the kicked runs, but each bench would no longer stand on its own runs. A maximum step above 2 ps moves the frequency by more than the model agreement's margin (see "Larger time steps move the frequency"). The small_pair fault needs only slow_hot, but a fault runs its row at every corner.
