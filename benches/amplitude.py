@@ -1,4 +1,4 @@
-"""Amplitude trim at 27 C and 1.5 V, then swing and supply current at the corner."""
+"""Trim at 27 C and 1.5 V, then swing and supply current at the corner in the trimmed band."""
 
 
 from viecol import procedure, sim, waveform
@@ -6,28 +6,31 @@ from viecol import procedure, sim, waveform
 
 def main():
     signoff = sim.Signoff.from_environment()
-    readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
-    code = procedure.amplitude_trim(readings)
+    trimmed = procedure.tester_trim(signoff)
+    band, code = trimmed.band, trimmed.amplitude
 
-    # Typical reuses the trim sweep, and the other corners run the trimmed code alone
+    # Typical reuses the trim sweep, and the other corners run the trimmed codes alone
     if procedure.at_trim_conditions(signoff):
-        corner = readings
+        corner = trimmed.readings
     else:
-        corner = procedure.amplitude_sweep(signoff, "corner", at_trim=False, codes=[code])
+        corner = procedure.amplitude_sweep(signoff, "corner", at_trim=False, band=band, codes=[code])
 
+    sim.emit("band_code", band)
     sim.emit("trim_code", code)
-    for each, (each_swing, each_icc, each_tank, _) in corner.items():
-        if each_swing is not None:
-            sim.emit(f"swing_code{each}_mvpp", 1e3 * each_swing)
-        sim.emit(f"icc_code{each}_ma", each_icc)
-        sim.emit(f"tank_code{each}_v", each_tank)
+    sim.emit("reference_ghz", trimmed.reference_ghz)
+    for each, reading in corner.items():
+        if reading.swing is not None:
+            sim.emit(f"swing_code{each}_mvpp", 1e3 * reading.swing)
+        sim.emit(f"icc_code{each}_ma", reading.icc_ma)
+        sim.emit(f"tank_code{each}_v", reading.tank)
 
-    swing, icc_ma, tank, _ = corner[code]
-    if swing is None:
-        raise waveform.MeasureError(f"the trimmed amplitude code {code} does not oscillate at {signoff.corner}")
-    sim.emit("swing_mvpp", 1e3 * swing)
-    sim.emit("icc_ma", icc_ma)
-    sim.emit("tank_v", tank)
+    reading = corner[code]
+    if reading.swing is None:
+        raise waveform.MeasureError(f"the trimmed codes, band {band} and amplitude {code}, do not oscillate at "
+                                    f"{signoff.corner}")
+    sim.emit("swing_mvpp", 1e3 * reading.swing)
+    sim.emit("icc_ma", reading.icc_ma)
+    sim.emit("tank_v", reading.tank)
 
 
 if __name__ == "__main__":

@@ -28,13 +28,14 @@ def frequency_at(signoff, label, amp, band, vcc, vddd, temp):
 def main():
     signoff = sim.Signoff.from_environment()
 
-    # tester readings: swing at every amplitude code, and the band 8 frequency at the trimmed one
-    readings = procedure.amplitude_sweep(signoff, "trim", at_trim=True)
-    amp = procedure.amplitude_trim(readings)
-    reference = readings[amp].frequency
-    band = trim.band_code(reference)
+    # tester readings: the band 8 frequency first, then the swings at the band code it gives
+    trimmed_part = procedure.tester_trim(signoff)
+    band, amp, reference = trimmed_part.band, trimmed_part.amplitude, trimmed_part.reference_ghz
 
-    trimmed = frequency_at(signoff, "trimmed", amp, band, sim.TRIM_VCC, sim.TRIM_VDDD, sim.TRIM_TEMP_C)
+    # The trim's own sweep already ran the trimmed codes at the tester's conditions.
+    trimmed = trimmed_part.readings[amp].frequency
+    if trimmed is None:
+        raise waveform.MeasureError(f"band {band} at amplitude code {amp} does not oscillate at the tester's conditions")
 
     # The neighbours' frequencies come from the same scaled model, so that the half step
     # counts the quantization that any part of this process may see.

@@ -89,7 +89,8 @@ def seed_lines(mode, rms, generator):
 
 def main():
     signoff = sim.Signoff.from_environment()
-    code = procedure.amplitude_trim(procedure.amplitude_sweep(signoff, "trim", at_trim=True))
+    trimmed = procedure.tester_trim(signoff)
+    code = trimmed.amplitude
     generator = np.random.default_rng(STARTUP_NOISE_SEED)
     bandwidth = 1.0 / (2 * NOISE_STEP_PS * 1e-12)
 
@@ -121,6 +122,7 @@ def main():
         except waveform.MeasureError as error:
             failures.append(f"{label}: {error}")
 
+    sim.emit("band_code", trimmed.band)
     sim.emit("trim_code", code)
     sim.emit("emitter_disabled_mv", 1e3 * min(emitters.values()))
     for tank in TANKS:

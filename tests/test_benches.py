@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from viecol import netlist, procedure, sim, waveform
+from viecol import netlist, procedure, sim, trim, waveform
 
 CASES = Path(__file__).parent / "cases"
 PORTS = sim.fixture_ports()
@@ -39,6 +39,49 @@ def test_drift_error_needs_a_neighbour_and_an_extreme():
         procedure.drift_error({8: 5.1}, 8, {"x": 5.1}, 5.15)
     with pytest.raises(waveform.MeasureError):
         procedure.drift_error({7: 5.2, 8: 5.1}, 8, {}, 5.15)
+
+
+# tester trim on the simulated die
+
+# band frequencies falling with code, GHz; a die reading 5.01 at band 8 trims to band 6
+TABLE = {code: 5.70 - 0.09 * code for code in range(16)}
+KNEE_V = [0.212, 0.305, 0.431, 0.562, 0.641, 0.668, 0.675, 0.679]
+NO_KNEE_V = [0.100, 0.200, 0.300, 0.400, 0.500, 0.600, 0.700, 0.800]
+
+
+def fake_sweeps(monkeypatch, by_band, reference_ghz=5.01):
+    calls = []
+
+    def amplitude_sweep(signoff, name, at_trim, band=8, codes=procedure.AMPLITUDE_CODES):
+        calls.append((name, at_trim, band, list(codes)))
+        frequency = reference_ghz if band == 8 else 5.15
+        return {code: procedure.Reading(by_band[band][code], 5.0 + code, 0.3,
+                                        None if by_band[band][code] is None else frequency, band) for code in codes}
+
+    monkeypatch.setattr(procedure, "amplitude_sweep", amplitude_sweep)
+    return calls
+
+
+@pytest.mark.parametrize("band_6, band_8, code", [(NO_KNEE_V, KNEE_V, 7), (KNEE_V, NO_KNEE_V, 4)])
+def test_tester_trim_sweeps_the_picked_band(monkeypatch, band_6, band_8, code):
+    calls = fake_sweeps(monkeypatch, {6: band_6, 8: band_8})
+    found = procedure.tester_trim(object(), TABLE)
+    assert calls == [("trim_band", True, 8, [4]), ("trim", True, 6, list(range(8)))]
+    assert (found.band, found.amplitude, found.reference_ghz) == (6, code, 5.01)
+    assert [reading.swing for reading in found.readings.values()] == band_6
+    assert {reading.band for reading in found.readings.values()} == {6}
+
+
+def test_tester_trim_fails_on_a_dead_band_8(monkeypatch):
+    fake_sweeps(monkeypatch, {8: [None] * 8})
+    with pytest.raises(trim.TrimError, match="not finite"):
+        procedure.tester_trim(object(), TABLE)
+
+
+def test_tester_trim_fails_on_a_dead_code_at_the_picked_band(monkeypatch):
+    fake_sweeps(monkeypatch, {6: [None] + NO_KNEE_V[1:], 8: KNEE_V})
+    with pytest.raises(trim.TrimError, match=r"codes \[0\] do not oscillate"):
+        procedure.tester_trim(object(), TABLE)
 
 
 # fixture

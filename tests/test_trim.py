@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from viecol.trim import TrimError, amplitude_code, band_code, band_code_by_search, band_code_from_reading
+from viecol.trim import (FrequencyReading, SwingReadings, TrimError, amplitude_code, band_code, band_code_by_search,
+                         band_code_from_reading, trim_part)
 
 # swing readings, mVpp at codes 0 to 7
 KNEE = [212.0, 305.0, 431.0, 562.0, 641.0, 668.0, 675.0, 679.0]
@@ -160,3 +161,101 @@ def test_garbled_band_table_fails(table, reason):
 def test_band_reading_in_hz_fails():
     with pytest.raises(TrimError, match="band 8 reading"):
         band_code(5.0e9, dict(FALLING))
+
+
+# whole trim, frequency first
+
+# With the FALLING table, code 6 predicts nearest 5.15 GHz up to a band 8 reading of 5.0141 GHz and code 7 above it.
+READS_BAND_6 = 5.013
+READS_BAND_7 = 5.016
+
+
+class FakeTester:
+    """Fake tester on a part with a band 8 frequency and a swing sweep per band code."""
+
+    def __init__(self, reference_ghz, swings_by_band):
+        self.reference_ghz = reference_ghz
+        self.swings_by_band = swings_by_band
+        self.calls = []
+
+    def frequency(self, band, amplitude):
+        self.calls.append(("frequency", band, amplitude))
+        return FrequencyReading(band, amplitude, self.reference_ghz)
+
+    def swings(self, band):
+        self.calls.append(("swings", band))
+        return SwingReadings(band, list(enumerate(self.swings_by_band[band])))
+
+    def trim(self):
+        return trim_part(self.frequency, self.swings, dict(FALLING))
+
+
+def test_trim_reads_band_8_first_then_swings_at_picked_band():
+    tester = FakeTester(READS_BAND_6, {6: NO_KNEE, 8: KNEE})
+    found = tester.trim()
+    assert tester.calls == [("frequency", 8, 4), ("swings", 6)]
+    assert (found.band, found.amplitude, found.reference_ghz) == (6, 7, READS_BAND_6)
+    assert list(found.swings) == list(enumerate(NO_KNEE))
+
+
+@pytest.mark.parametrize("band_6, band_7", [(KNEE, NO_KNEE), (NO_KNEE, KNEE)])
+@pytest.mark.parametrize("reference, band", [(READS_BAND_6, 6), (READS_BAND_7, 7)])
+def test_amplitude_code_follows_the_picked_band(band_6, band_7, reference, band):
+    sweeps = {6: band_6, 7: band_7}
+    tester = FakeTester(reference, sweeps)
+    found = tester.trim()
+    assert tester.calls == [("frequency", 8, 4), ("swings", band)]
+    assert (found.band, found.amplitude) == (band, 4 if sweeps[band] is KNEE else 7)
+
+
+@pytest.mark.parametrize("db, code", [(0.99, 6), (1.01, 7)])
+def test_window_edge_at_picked_band(db, code):
+    # band 8 would pick code 4 whatever the edge
+    edge = [100.0, 200.0, 300.0, 400.0, 500.0, 600.0, db_below(700.0, db), 700.0]
+    found = FakeTester(READS_BAND_7, {7: edge, 8: KNEE}).trim()
+    assert (found.band, found.amplitude) == (7, code)
+
+
+def test_tester_that_sweeps_band_8_is_refused():
+    # the order of the old trim: swings at band 8 whatever band the frequency gives
+    class AmplitudeFirst(FakeTester):
+        def swings(self, band):
+            self.calls.append(("swings", band))
+            return SwingReadings(8, list(enumerate(KNEE)))
+
+    tester = AmplitudeFirst(READS_BAND_6, {})
+    with pytest.raises(TrimError, match="swings read at band 8, but the band trim picked band 6"):
+        tester.trim()
+
+
+@pytest.mark.parametrize("taken, reason", [
+    (FrequencyReading(8, 7, 5.0), "read at band 8 and amplitude code 7"),
+    (FrequencyReading(6, 4, 5.0), "read at band 6 and amplitude code 4"),
+    (FrequencyReading(8.0, 4, 5.0), "read at band 8.0"),
+    (FrequencyReading(8, 4, 5.0e9), "band 8 reading"),
+    (FrequencyReading(8, 4, math.nan), "not finite"),
+    (5.0, "does not name the codes"),
+])
+def test_bad_frequency_reading_stops_before_any_swing(taken, reason):
+    tester = FakeTester(READS_BAND_6, {6: KNEE})
+    tester.frequency = lambda band, amplitude: tester.calls.append(("frequency", band, amplitude)) or taken
+    with pytest.raises(TrimError, match=reason):
+        tester.trim()
+    assert tester.calls == [("frequency", 8, 4)]
+
+
+@pytest.mark.parametrize("taken, reason", [
+    (SwingReadings(7, list(enumerate(KNEE))), "read at band 7"),
+    (SwingReadings(6.0, list(enumerate(KNEE))), r"read at band 6\.0"),
+    (list(enumerate(KNEE)), "does not name the band code"),
+    (SwingReadings(6, [(1, 305.0), (0, 212.0)] + list(enumerate(KNEE))[2:]), "in order"),
+    (SwingReadings(6, list(enumerate(KNEE[:7]))), "7 swing readings"),
+    (SwingReadings(6, list(enumerate([swing / 1000 for swing in KNEE]))), "volts"),
+    (SwingReadings(6, list(enumerate([0.0] + KNEE[1:]))), r"codes \[0\] do not oscillate"),
+])
+def test_bad_swing_sweep_is_refused(taken, reason):
+    tester = FakeTester(READS_BAND_6, {})
+    tester.swings = lambda band: tester.calls.append(("swings", band)) or taken
+    with pytest.raises(TrimError, match=reason):
+        tester.trim()
+    assert tester.calls == [("frequency", 8, 4), ("swings", 6)]

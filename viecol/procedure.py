@@ -1,5 +1,6 @@
 """Steps that several command benches share: sweeps at the tester's conditions and the trim."""
 
+import math
 import sys
 from typing import NamedTuple
 
@@ -20,12 +21,13 @@ def _oscillation(trace, start, stop, what):
 
 
 class Reading(NamedTuple):
-    """One amplitude code at band 8 and mid tuning. swing and frequency are None where it does not run."""
+    """One amplitude code at a band code and mid tuning. swing and frequency are None where it does not run."""
 
     swing: float | None
     icc_ma: float
     tank: float
     frequency: float | None
+    band: int
 
 
 def tank_amplitude(trace, start, stop):
@@ -50,13 +52,45 @@ def amplitude_sweep(signoff, name, at_trim, band=8, codes=AMPLITUDE_CODES):
         trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
         found = _oscillation(trace, start, stop, f"amplitude code {code} ({name})")
         results[code] = Reading(found.swing if found else None, icc_ma, tank_amplitude(trace, start, stop),
-                                found.frequency / 1e9 if found else None)
+                                found.frequency / 1e9 if found else None, band)
     return results
 
 
-def amplitude_trim(readings):
+def swings_mvpp(readings):
     """The tester reads no swing from a code that does not oscillate."""
-    return trim.amplitude_code({code: 1e3 * (reading.swing or 0.0) for code, reading in readings.items()})
+    return {code: 1e3 * (reading.swing or 0.0) for code, reading in readings.items()}
+
+
+def amplitude_trim(readings):
+    return trim.amplitude_code(swings_mvpp(readings))
+
+
+class TesterTrim(NamedTuple):
+    """Band and amplitude codes, the band 8 frequency (GHz) they came from, and the readings at the picked band."""
+
+    band: int
+    amplitude: int
+    reference_ghz: float
+    readings: dict
+
+
+def tester_trim(signoff, table=None):
+    """The tester's trim on the simulated die at 27 C and 1.5 V, frequency first, then swings."""
+    sweeps = {}
+
+    def read_frequency(band, amplitude):
+        reading = amplitude_sweep(signoff, "trim_band", at_trim=True, band=band, codes=[amplitude])[amplitude]
+        return trim.FrequencyReading(reading.band, amplitude, math.nan if reading.frequency is None else reading.frequency)
+
+    def read_swings(band):
+        readings = sweeps[band] = amplitude_sweep(signoff, "trim", at_trim=True, band=band)
+        bands = {reading.band for reading in readings.values()}
+        if len(bands) != 1:
+            raise trim.TrimError(f"one swing sweep read at band codes {sorted(bands)}")
+        return trim.SwingReadings(bands.pop(), swings_mvpp(readings))
+
+    found = trim.trim_part(read_frequency, read_swings, table)
+    return TesterTrim(found.band, found.amplitude, found.reference_ghz, sweeps[found.band])
 
 
 def band_sweep(signoff, name, amp, codes=BAND_CODES):

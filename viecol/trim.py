@@ -4,10 +4,13 @@ from __future__ import annotations
 
 import math
 from collections.abc import Callable, Iterable, Mapping
+from typing import NamedTuple
 
 AMPLITUDE_CODES = tuple(range(8))
 BAND_CODES = tuple(range(16))
 REFERENCE_BAND = 8
+# trim register's reset word
+RESET_AMPLITUDE_CODE = 4
 TARGET_GHZ = 5.15
 LIMITING_WINDOW_DB = 1.0
 
@@ -159,3 +162,60 @@ def band_code(reference_ghz: float, table: Mapping[int, float] | None = None, ta
     if table is None:
         from viecol.band_table import MODEL_GHZ as table
     return band_code_from_reading(reference_ghz, scaled_model(table), target_ghz)
+
+
+# whole trim
+
+class FrequencyReading(NamedTuple):
+    """Mid-tuning frequency (GHz) that the tester read at a band and amplitude code."""
+
+    band: int
+    amplitude: int
+    ghz: float
+
+
+class SwingReadings(NamedTuple):
+    """Buffer swings (mVpp) that the tester read at a band code, as (amplitude code, swing) pairs."""
+
+    band: int
+    swings: Mapping[int, float] | Iterable[tuple[int, float]]
+
+
+class Trim(NamedTuple):
+    band: int
+    amplitude: int
+    reference_ghz: float
+    swings: Mapping[int, float] | Iterable[tuple[int, float]]
+
+
+def _read_at(taken: tuple, asked: tuple) -> bool:
+    return all(_is_code(code) for code in taken) and taken == asked
+
+
+def trim_part(
+    read_frequency: Callable[[int, int], FrequencyReading],
+    read_swings: Callable[[int], SwingReadings],
+    table: Mapping[int, float] | None = None,
+    target_ghz: float = TARGET_GHZ,
+) -> Trim:
+    """Band code from the band 8 frequency, then amplitude code from the swings at that band code.
+
+    read_frequency(band, amplitude) and read_swings(band) are the tester's readings at 27 C and 1.5 V,
+    and each names the codes at which it was taken.
+    """
+    reference = read_frequency(REFERENCE_BAND, RESET_AMPLITUDE_CODE)
+    if not isinstance(reference, FrequencyReading):
+        raise TrimError(f"reference frequency {reference!r} does not name the codes it was read at")
+    if not _read_at((reference.band, reference.amplitude), (REFERENCE_BAND, RESET_AMPLITUDE_CODE)):
+        raise TrimError(f"reference frequency read at band {reference.band!r} and amplitude code "
+                        f"{reference.amplitude!r}, band {REFERENCE_BAND} and code {RESET_AMPLITUDE_CODE} needed")
+    band = band_code(reference.ghz, table, target_ghz)
+
+    # The swing flattens at a different code in each band, so we read it at the band the part will run in.
+    swings = read_swings(band)
+    if not isinstance(swings, SwingReadings):
+        raise TrimError(f"swing sweep {swings!r} does not name the band code it was read at")
+    if not _read_at((swings.band,), (band,)):
+        raise TrimError(f"swings read at band {swings.band!r}, but the band trim picked band {band}")
+    amplitude = amplitude_code(swings.swings)
+    return Trim(band, amplitude, reference.ghz, swings.swings)
