@@ -8,7 +8,7 @@ CORNER ?= tt
 LAYOUTS = vco_core vco_bank
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all layout pictures datasheet function blocks logic flow band-table test signoff rules clean
+.PHONY: all layout pictures datasheet function blocks stress-sweep logic flow band-table test signoff rules clean
 
 all: test
 
@@ -42,6 +42,11 @@ blocks: layout
 	for bench in bank_block var_block bias_block buf_block; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Stress over band, amplitude code and tuning end at fast_cold, in build/signoff/stress_sweep
+stress-sweep: layout
+	$(SIGNOFF) sim $(CONFIG) stress_sweep --corner fast_cold --out build/signoff/stress_sweep
+	cat build/signoff/stress_sweep/spec/stress_sweep/fast_cold/command.log
 
 # Trim register in Icarus, outside signoff, with its logs in build/logic
 logic:

@@ -90,3 +90,76 @@ def not_diode_connected(found):
 def block(device):
     """The instance directly below the top level that holds the device."""
     return device.path.split(".")[1]
+
+
+# Stress classes
+
+BANK_SWITCH = "bank_switch"
+DIVIDER_SWITCH = "divider_switch"
+VARACTOR = "varactor"
+OTHER_MOS = "other"
+CORE_PAIR = "core_pair"
+FOLLOWER = "follower"
+OTHER_NPN = "other_npn"
+MOS_CLASSES = (BANK_SWITCH, DIVIDER_SWITCH, VARACTOR, OTHER_MOS)
+NPN_CLASSES = (CORE_PAIR, FOLLOWER, OTHER_NPN)
+# Every vco holds these, so an empty one means the netlist is not read as we expect
+REQUIRED_CLASSES = (BANK_SWITCH, DIVIDER_SWITCH, VARACTOR, CORE_PAIR, FOLLOWER)
+DESCRIPTIONS = {
+    BANK_SWITCH: "bank switch (an sg13_lv device in xbank across the two drain nets of one unit)",
+    DIVIDER_SWITCH: "divider switch (an sg13_lv device in xcore with a channel terminal on switchp, switchn, "
+                    "c1_switchp or c1_switchn)",
+    VARACTOR: "varactor (an sg13_lv device in xvar)",
+    CORE_PAIR: "core pair transistor (an npn13G2 in xcore that is not diode-connected)",
+    FOLLOWER: "follower (an npn13G2 in xbuf that is not diode-connected)",
+}
+
+BANK, CORE, VARACTORS, BUFFER = "xbank", "xcore", "xvar", "xbuf"
+# A bank unit's drain net. The schematic names it xu2_0.drainp, and Magic writes the layout's
+# label xu2_0/drainp as xu2_0_drainp.
+UNIT_DRAIN = re.compile(r"(?P<unit>x\w*?)[./_]drain(?P<side>[pn])")
+# Nets of the core's switched divider sections, as the schematic names them and the layout labels them
+DIVIDER_SWITCH_NETS = frozenset({"switchp", "switchn", "c1_switchp", "c1_switchn"})
+
+
+def local_net(device, node):
+    """A node's name inside the device's block, or None for a net outside it."""
+    prefix = ".".join(device.path.split(".")[:2]) + "."
+    return node[len(prefix):] if node.startswith(prefix) else None
+
+
+def _across_one_unit(first, second):
+    drains = [UNIT_DRAIN.fullmatch(net or "") for net in (first, second)]
+    return all(drains) and drains[0]["unit"] == drains[1]["unit"] and drains[0]["side"] != drains[1]["side"]
+
+
+def stress_class(device):
+    """The stress class of an sg13_lv device or an npn13G2 that is not diode-connected, else None."""
+    where = block(device)
+    if MOS.match(device.model):
+        if not device.model.lower().startswith("sg13_lv"):
+            return None
+        channel = (local_net(device, device.nodes[0]), local_net(device, device.nodes[2]))
+        if where == BANK and _across_one_unit(*channel):
+            return BANK_SWITCH
+        if where == CORE and any(net in DIVIDER_SWITCH_NETS for net in channel):
+            return DIVIDER_SWITCH
+        if where == VARACTORS:
+            return VARACTOR
+        return OTHER_MOS
+    if HBT.match(device.model) and device.nodes[0] != device.nodes[1]:
+        return {CORE: CORE_PAIR, BUFFER: FOLLOWER}.get(where, OTHER_NPN)
+    return None
+
+
+def stress_classes(found):
+    """The devices of each stress class, in class order; every required class must hold one."""
+    classes = {name: [] for name in MOS_CLASSES + NPN_CLASSES}
+    for device in found:
+        name = stress_class(device)
+        if name:
+            classes[name].append(device)
+    missing = [DESCRIPTIONS[name] for name in REQUIRED_CLASSES if not classes[name]]
+    if missing:
+        raise NetlistError("found no " + " and no ".join(missing))
+    return classes
