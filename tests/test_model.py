@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from viecol import model
+from viecol import characterise, model, netlist, waveform
 from viecol.model import Admittance, CoreState, ModelError
 
 GRID = np.linspace(3e9, 7e9, 4001)
@@ -211,3 +211,220 @@ def test_missing_or_garbled_parameter_fails(change, reason):
 def test_band_code_out_of_range_fails():
     with pytest.raises(ModelError, match="band code 16"):
         model.predict(parameters(), 16, 0.6)
+
+
+# frequency modulation by the base bias
+
+def test_fm_term_known_answer():
+    # (76 MHz/V x 35.7 nV/rtHz)^2 / (2 x (1 MHz)^2) = 3.681e-12, -114.34 dBc/Hz
+    assert model.frequency_modulation(1e6, 76e6, 35.7e-9) == pytest.approx(-114.34, abs=0.1)
+
+
+def test_fm_term_grows_with_pushing_and_noise_and_falls_with_offset():
+    base = model.frequency_modulation(1e6, 76e6, 35.7e-9)
+    assert model.frequency_modulation(1e6, 152e6, 35.7e-9) - base == pytest.approx(6.02, abs=0.01)
+    assert model.frequency_modulation(1e6, 76e6, 71.4e-9) - base == pytest.approx(6.02, abs=0.01)
+    assert model.frequency_modulation(1e7, 76e6, 35.7e-9) - base == pytest.approx(-20.0, abs=0.01)
+    assert model.frequency_modulation(1e6, -76e6, 35.7e-9) == pytest.approx(base)
+
+
+def test_pushing_from_two_frequencies():
+    # 1 MHz higher at vb than 10 mV below it is +100 MHz/V, and the other way round -100 MHz/V
+    assert model.pushing(5.001e9, 5.000e9, 0.01) == pytest.approx(100e6)
+    assert model.pushing(5.000e9, 5.001e9, 0.01) == pytest.approx(-100e6)
+
+
+@pytest.mark.parametrize("arguments", [(5.001e9, 5.0e9, 0.0), (5.001e9, math.nan, 0.01), (0.0, 5.0e9, 0.01)])
+def test_pushing_refuses_nonsense(arguments):
+    with pytest.raises(ModelError):
+        model.pushing(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e6, 76e6, math.nan),
+    (1e6, 76e6, -35.7e-9),
+    (1e6, 76e6, 0.0),
+    (1e6, math.nan, 35.7e-9),
+    (0.0, 76e6, 35.7e-9),
+])
+def test_fm_term_refuses_a_missing_or_garbled_input(arguments):
+    with pytest.raises(ModelError):
+        model.frequency_modulation(*arguments)
+
+
+def test_power_sum_of_two_terms():
+    # -107.3 and -114.34 dBc/Hz: 1.862e-11 + 0.368e-11 = 2.230e-11, -106.52 dBc/Hz
+    assert model.power_sum(-107.3, -114.34) == pytest.approx(-106.52, abs=0.02)
+    assert model.power_sum(-114.34, -107.3) == pytest.approx(-106.52, abs=0.02)
+    assert model.power_sum(-110.0, -110.0) == pytest.approx(-106.99, abs=0.01)
+    assert model.power_sum(-110.0, -math.inf) == pytest.approx(-110.0)
+
+
+@pytest.mark.parametrize("levels", [(), (-110.0, math.nan), (-110.0, math.inf)])
+def test_power_sum_refuses_nonsense(levels):
+    with pytest.raises(ModelError):
+        model.power_sum(*levels)
+
+
+def test_phase_noise_terms_add_as_powers():
+    prediction = model.predict(parameters(), 3, 0.6)
+    found = model.phase_noise_terms(prediction, 0.3, 27.0, 76e6, 35.7e-9)
+    assert found.leeson == pytest.approx(model.phase_noise(prediction, 0.3, 27.0))
+    assert found.frequency_modulation == pytest.approx(-114.34, abs=0.1)
+    assert found.total == pytest.approx(model.power_sum(found.leeson, found.frequency_modulation))
+    assert found.total > max(found.leeson, found.frequency_modulation)
+
+
+# the tank's loss by block
+
+def budget_parameters():
+    """The toy VCO whose RF load is the sum of its blocks, with legs in the bank and the core."""
+    found = parameters()
+    zero = np.zeros(len(GRID))
+    conductance = {"bank": 0.2e-3, "legs": 0.05e-3, "varactor": 0.25e-3, "buffer": 0.05e-3}
+    found.load_blocks = {bank: {name: Admittance(GRID, zero + value) for name, value in conductance.items()}
+                         for bank in range(8)}
+    found.core_legs = {0: Admittance(GRID, zero + 0.01e-3), 1: Admittance(GRID, zero + 0.02e-3)}
+    return found
+
+
+def test_loss_budget_adds_up_to_the_model_loss():
+    # RF load 0.5 mS (bank 0.2 with its 0.05 of legs, varactor 0.25, buffer 0.05), coil 0.5 mS,
+    # core with its pair off 0 at 0.6 V, of which the core's legs are 0.01 mS
+    found = budget_parameters()
+    prediction = model.predict(found, 3, 0.6)
+    budget = model.loss_budget(found, 3, prediction.frequency)
+    assert set(budget) == set(model.LOSS_BLOCKS)
+    assert sum(budget.values()) == pytest.approx(prediction.loss_conductance, rel=1e-9)
+    assert budget["coil"] == pytest.approx(0.5e-3)
+    assert budget["bank"] == pytest.approx(0.15e-3)
+    assert budget["legs"] == pytest.approx(0.06e-3)
+    assert budget["core"] == pytest.approx(-0.01e-3)
+    assert budget["varactor"] == pytest.approx(0.25e-3)
+    assert model.loss_budget(found, 11, prediction.frequency)["legs"] == pytest.approx(0.07e-3)
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda found: found.load_blocks.pop(3), "no tank load by block"),
+    (lambda found: found.load_blocks[3].pop("legs"), "no legs"),
+    (lambda found: found.core_legs.pop(0), "no core bias legs"),
+])
+def test_loss_budget_with_a_missing_part_fails(change, reason):
+    found = budget_parameters()
+    change(found)
+    with pytest.raises(ModelError, match=reason):
+        model.loss_budget(found, 3, 5e9)
+
+
+def test_loss_budget_outside_its_table_fails():
+    with pytest.raises(ModelError, match="outside the table"):
+        model.loss_budget(budget_parameters(), 3, 8e9)
+
+
+# netlist edits of the characterisation
+
+CELLS = """* cells
+.subckt vco_core tankp tankn ct vb en band3 vcc vddd gnd
+Xc2bp emitp switchp cap_cmim w=29.5u l=29.5u
+Xrc2tp band3_bar switchp gnd rhigh w=0.5u l=73.5u b=0
+Xrc2bp switchp emitp gnd rhigh w=0.5u l=44.1u b=0
+Xbleedp emitp gnd gnd rppd w=0.5u l=96u b=0
+.ends vco_core
+.subckt vco_bank_unit tankp tankn gate gate_bar lift gnd
+Xrtopp gate_bar drainp gnd rhigh w=0.5u l=73.5u b=0
+Xrbottomp drainp lift gnd rhigh w=0.5u l=44.1u b=0
+.ends vco_bank_unit
+.subckt vco_bank tankp tankn band2 band1 band0 vddd gnd
+Xrlifttop vddd lift gnd rhigh w=0.5u l=9.19u b=0
+Xu0_0 tankp tankn gate0 nb0 lift gnd vco_bank_unit
+Xu1_0 tankp tankn gate1 nb1 lift gnd vco_bank_unit
+.ends vco_bank
+.subckt vco_var_half tank vtune vmid gnd
+Xrbias gate vmid gnd rhigh w=0.5u l=3.68u b=0
+.ends vco_var_half
+"""
+
+
+def test_bias_legs_are_metered_below_core_and_bank(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    text, metered = characterise.metered_legs(path)
+    # the lift divider ends on a supply and the varactor's bias is no tank block's leg
+    assert metered == {"vco_core": ["xrc2tp", "xrc2bp"], "vco_bank_unit": ["xrtopp", "xrbottomp"]}
+    assert "Vxrc2tp_leg_a band3_bar xrc2tp_leg_a 0" in text
+    assert "Xrc2tp xrc2tp_leg_a xrc2tp_leg_b gnd rhigh w=0.5u l=73.5u b=0" in text
+    assert "Xrlifttop vddd lift gnd rhigh" in text and "Xrbias gate vmid gnd rhigh" in text
+
+    (tmp_path / "metered.spice").write_text(text)
+    legs = characterise.legs_below(tmp_path / "metered.spice", metered, "vco_bank", "xvco.xbank")
+    assert [leg.ends[0] for leg in legs] == ["xvco.xbank.xu0_0.xrtopp_leg_a", "xvco.xbank.xu0_0.xrbottomp_leg_a",
+                                             "xvco.xbank.xu1_0.xrtopp_leg_a", "xvco.xbank.xu1_0.xrbottomp_leg_a"]
+    assert legs[0].sources == ("v.xvco.xbank.xu0_0.vxrtopp_leg_a", "v.xvco.xbank.xu0_0.vxrtopp_leg_b")
+
+
+def test_cells_without_bias_legs_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS.replace(" rhigh ", " rppd "))
+    with pytest.raises(netlist.NetlistError, match="no bias leg"):
+        characterise.metered_legs(path)
+    path.write_text(CELLS.replace(".subckt vco_core", ".subckt vco_other").replace(".ends vco_core", ".ends vco_other"))
+    with pytest.raises(netlist.NetlistError, match="no .subckt vco_core"):
+        characterise.metered_legs(path)
+
+
+TOP = """* vco
+.subckt vco vcc vddd gnd iref en band3 band2 band1 band0 amp2 amp1 amp0 vtune outp outn
+Xcore tankp tankn ct vb en band3 vcc vddd gnd vco_core
+Xind tankp tankn ct vco_ind
+Xbank tankp tankn band2 band1 band0 vddd gnd vco_bank
+Xvar tankp tankn vtune vmid gnd vco_var
+Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
+Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf
+Xwire_tankp tankp gnd cparasitic c=12f
+.ends vco
+"""
+
+
+def test_pushed_top_moves_the_bias_output_behind_a_source():
+    text = characterise.pushed_top(TOP)
+    assert "Vpush vb vb_bias {push}" in text
+    assert "Xbias iref amp2 amp1 amp0 vb_bias vbuf vmid vddd gnd vco_bias" in text
+    assert "Xcore tankp tankn ct vb en" in text
+
+
+@pytest.mark.parametrize("top", [TOP.replace("Xbias", "* Xbias"), TOP.replace(" vb vbuf", " vbias vbuf")])
+def test_pushed_top_without_one_bias_output_fails(top):
+    with pytest.raises(netlist.NetlistError):
+        characterise.pushed_top(top)
+
+
+def test_metered_load_passes_each_tank_block_through_sources():
+    text = characterise.load_subcircuit(TOP, metered=True)
+    assert "Vbank_tankp tankp bank_tankp 0" in text and "Vbuffer_tankn tankn buffer_tankn 0" in text
+    assert "Xvar varactor_tankp varactor_tankn vtune vmid gnd vco_var" in text
+    assert "Xwire_tankp tankp gnd cparasitic" in text
+    assert "vco_core" not in text and "vco_ind" not in text
+
+
+@pytest.mark.parametrize("top, reason", [
+    (TOP.replace("Xwire_tankp tankp gnd cparasitic", "Xwire_tankp tankp gnd rppd"), "in no loss block"),
+    (TOP.replace("Xbuf tankp tankn", "Xbuf outp outn"), "tank blocks"),
+])
+def test_metered_load_with_an_unknown_or_missing_block_fails(top, reason):
+    with pytest.raises(netlist.NetlistError, match=reason):
+        characterise.load_subcircuit(top, metered=True)
+
+
+def test_base_noise_is_read_at_the_offset(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum\n 9e5 3.0e-8\n 1e6 2.4e-8\n 1.1e6 2.0e-8\n")
+    assert characterise.base_noise(path) == pytest.approx(2.4e-8)
+    path.write_text(" frequency onoise_spectrum\n 9e5 3.0e-8\n 1.05e6 2.4e-8\n 1.1e6 2.0e-8\n")
+    with pytest.raises(ModelError, match="no noise at"):
+        characterise.base_noise(path)
+    path.write_text(" frequency onoise_spectrum\n 9e5 3.0e-8\n 1e6 -2.4e-8\n 1.1e6 2.0e-8\n")
+    with pytest.raises(ModelError, match="noise density"):
+        characterise.base_noise(path)
+    path.write_text(" frequency onoise_spectrum\n 9e5 3.0e-8\n 1e6 nan\n 1.1e6 2.0e-8\n")
+    with pytest.raises(waveform.MeasureError, match="non-finite"):
+        characterise.base_noise(path)

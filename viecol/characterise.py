@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -34,9 +35,12 @@ class Parameters:
     core_noise: dict      # band3 -> model.Admittance-like table of noise current (A^2/Hz) in .value.real
     flicker_corner: dict  # band3 -> Hz
     core_current: dict    # band3 -> collector current per side at the running bias code (A)
+    base_noise: dict      # band3 -> noise density at vb at the model's offset, core and bias running (V/rtHz)
     knee: dict            # band3 -> amplitude per side at which the base-collector junction conducts (V)
     load: dict            # (bank code, vtune) -> model.Admittance, varactor quasi-static
     load_rf: dict         # bank code -> model.Admittance at mid tuning, varactor RF model
+    load_blocks: dict     # bank code -> {block: conductance table (S) in .value.real}, parts of load_rf
+    core_legs: dict       # band3 -> conductance table (S) of the core's bias legs, pair off
     coil: model.Admittance
     inductance: float     # differential, at 1 GHz
     divider: dict         # name -> capacitance (F): c1, c2, c2_section
@@ -66,10 +70,10 @@ def _admittance(path):
 
 # core
 
-def _core_lines(signoff, band3, base_voltage_line):
+def _core_lines(signoff, band3, base_voltage_line, cells=None):
     return [
         f"Viecol core characterisation, band3 {band3}",
-        f".include {signoff.header}", f".include {signoff.netlist}",
+        f".include {signoff.header}", f".include {cells or signoff.netlist}",
         *_supplies(),
         "Ven en_drive 0 {vddd}", "Ren en_drive en 1k",
         f"Vband3 band3_drive 0 {{vddd*{band3}}}", "Rband3 band3_drive band3 1k",
@@ -146,16 +150,31 @@ def core_noise(signoff, band3, amp):
         "echo \"ct_run = $&v(ct)\"", "echo \"vb_run = $&v(vb)\"",
         f"noise v(tankp,tankn) Iprobe lin {GRID_POINTS} {GRID_START_HZ:g} {GRID_STOP_HZ:g}",
         "setplot noise1", f"wrdata noise_{band3}_rf.txt inoise_spectrum",
+        f"noise v(vb) Iprobe lin 3 {0.9 * model.OFFSET_HZ:g} {1.1 * model.OFFSET_HZ:g}",
+        "setplot noise3", f"wrdata noise_{band3}_vb.txt onoise_spectrum",
     ]
     name = f"noise_{band3}"
     log = sim.run_text("\n".join(lines + _control(control)), signoff, name)
 
     rf = waveform.read_wrdata(signoff.folder / f"noise_{band3}_rf.txt", scale="frequency")
     density = model.Admittance(rf["frequency"], rf["inoise_spectrum"] ** 2)
+    base = base_noise(signoff.folder / f"noise_{band3}_vb.txt")
     current = sim.measured(log, "ic_run")
     corner = pair_flicker_corner(signoff, band3, sim.measured(log, "ib_run"), sim.measured(log, "ct_run"))
     knee = sim.measured(log, "ct_run") - sim.measured(log, "vb_run") + BASE_COLLECTOR_ON
-    return density, corner, current, knee
+    return density, corner, current, knee, base
+
+
+def base_noise(path):
+    """The noise density (V/rtHz) at the model's offset from a .noise spectrum written around it."""
+    table = waveform.read_wrdata(path, scale="frequency")
+    at_offset = np.flatnonzero(np.isclose(table["frequency"], model.OFFSET_HZ, rtol=1e-6))
+    if len(at_offset) != 1:
+        raise model.ModelError(f"{path}: no noise at {model.OFFSET_HZ:g} Hz")
+    density = table["onoise_spectrum"][at_offset[0]]
+    if not np.isfinite(density) or density <= 0:
+        raise model.ModelError(f"{path}: noise density {density:g} V/rtHz")
+    return float(density)
 
 
 def pair_flicker_corner(signoff, band3, base_current, collector_voltage):
@@ -191,10 +210,21 @@ BASE_COLLECTOR_ON = 0.45
 
 # everything else at the tank
 
-def load_subcircuit(top_text):
-    """The vco top level without its core and coil: bank, varactor, buffer, bias and wiring."""
+# The blocks at the tank other than core and coil, by the names that the loss budget gives them
+TANK_BLOCKS = {"vco_bank": "bank", "vco_var": "varactor", "vco_buf": "buffer"}
+TANK_NODES = ("tankp", "tankn")
+WIRING = "cparasitic"
+
+
+def load_subcircuit(top_text, metered=False):
+    """The vco top level without its core and coil: bank, varactor, buffer, bias and wiring.
+
+    Metered, each block's tank nodes pass through 0 V sources V<block>_tankp and V<block>_tankn,
+    so that a run can read the power that the block takes.
+    """
     kept = []
     inside = False
+    placed = []
     for line in top_text.splitlines():
         words = line.split()
         head = words[0].lower() if words else ""
@@ -207,13 +237,157 @@ def load_subcircuit(top_text):
             nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
             if cell in ("vco_core", "vco_ind") or "ct" in nodes:
                 continue
+            if metered and set(nodes) & set(TANK_NODES) and cell != WIRING:
+                if cell not in TANK_BLOCKS:
+                    raise netlist.NetlistError(f"{sim.TOP}: {words[0]} ({cell}) at the tank is in no loss block")
+                block = TANK_BLOCKS[cell]
+                placed.append(block)
+                for node in TANK_NODES:
+                    kept.append(f"V{block}_{node} {node} {block}_{node} 0")
+                words = [words[0], *(f"{block}_{word.lower()}" if word.lower() in TANK_NODES else word for word in words[1:])]
+                line = " ".join(words)
         if head == ".ends":
             inside = False
         kept.append(line)
     text = "\n".join(kept)
     if f".subckt {LOAD_CELL}" not in text:
         raise netlist.NetlistError(f"{sim.TOP}: no .subckt vco")
+    if metered and sorted(placed) != sorted(TANK_BLOCKS.values()):
+        raise netlist.NetlistError(f"{sim.TOP}: tank blocks {sorted(placed)}, expected each of {sorted(TANK_BLOCKS.values())} once")
     return text + "\n"
+
+
+def _placement(top_text, cell):
+    """Line number and words of the one instance of a cell in .subckt vco."""
+    found = []
+    inside = False
+    for index, line in enumerate(top_text.splitlines()):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "vco"
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and _cell(words) == cell:
+            found.append((index, words))
+    if len(found) != 1:
+        raise netlist.NetlistError(f"{sim.TOP}: {cell} is placed {len(found)} times in .subckt vco, expected once")
+    return found[0]
+
+
+def pushed_top(top_text):
+    """The vco top level with a source Vpush of {push} volts from the bias block's vb output to vb."""
+    lines = top_text.splitlines()
+    index, words = _placement(top_text, "vco_bias")
+    if [word.lower() for word in words[1:]].count("vb") != 1:
+        raise netlist.NetlistError(f"{sim.TOP}: {words[0]} does not drive vb exactly once")
+    words = [words[0], *("vb_bias" if word.lower() == "vb" else word for word in words[1:])]
+    lines[index:index + 1] = ["Vpush vb vb_bias {push}", " ".join(words)]
+    return "\n".join(lines) + "\n"
+
+
+# bias legs
+
+LEG_MODEL = "rhigh"
+SUPPLIES = {"0", "gnd", "vcc", "vddd"}
+LEG_CELLS = ("vco_core", "vco_bank")
+
+
+@dataclass(frozen=True)
+class Leg:
+    """One metered leg: the nodes of its two ends and the 0 V sources that feed them, as ngspice names them."""
+
+    ends: tuple
+    sources: tuple
+
+
+def metered_legs(path):
+    """The cells of a netlist with a 0 V source at each end of every bias leg of the core and bank.
+
+    A bias leg is an rhigh in vco_core, vco_bank or a cell that they place, with neither end on a
+    supply, so that the lift divider and any later switched section are handled alike. Returns the
+    text and, per subcircuit, its metered instances.
+    """
+    cells = netlist.read_subcircuits([path])
+    missing = [cell for cell in LEG_CELLS if cell not in cells]
+    if missing:
+        raise netlist.NetlistError(f"{path}: no .subckt {', '.join(missing)}")
+    below = set()
+    pending = list(LEG_CELLS)
+    while pending:
+        name = pending.pop()
+        if name in below:
+            continue
+        below.add(name)
+        pending += [cell for cell in (_cell(words) for words in cells[name][1]) if cell in cells]
+
+    metered = {}
+    lines = []
+    inside = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1].lower() if len(words) > 1 and words[1].lower() in below else None
+        elif head == ".ends":
+            inside = None
+        elif inside and head.startswith("x") and _cell(words) == LEG_MODEL:
+            ends = [word for word in words[1:] if "=" not in word][:2]
+            if not {end.lower() for end in ends} & SUPPLIES:
+                name = head
+                for suffix, end in zip("ab", ends):
+                    lines.append(f"V{name}_leg_{suffix} {end} {name}_leg_{suffix} 0")
+                line = " ".join([words[0], f"{name}_leg_a", f"{name}_leg_b", *words[3:]])
+                metered.setdefault(inside, []).append(name)
+        lines.append(line)
+    expected = {name: [words[0].lower() for words in cells[name][1] if _cell(words) == LEG_MODEL
+                       and not {end.lower() for end in [word for word in words[1:] if "=" not in word][:2]} & SUPPLIES]
+                for name in below}
+    expected = {name: found for name, found in expected.items() if found}
+    if not expected:
+        raise netlist.NetlistError(f"{path}: no bias leg ({LEG_MODEL}) in {', '.join(LEG_CELLS)}")
+    if expected != metered:
+        raise netlist.NetlistError(f"{path}: metered legs {metered} where the netlist holds {expected}")
+    return "\n".join(lines) + "\n", metered
+
+
+def _cell(words):
+    return [word for word in words[1:] if "=" not in word][-1].lower()
+
+
+def legs_below(path, metered, cell, instance):
+    """Every metered leg below an instance path of a cell in a netlist that metered_legs wrote."""
+    cells = netlist.read_subcircuits([path])
+    found = []
+
+    def walk(name, prefix):
+        for leg in metered.get(name, []):
+            found.append(Leg(ends=tuple(f"{prefix}.{leg}_leg_{suffix}" for suffix in "ab"),
+                             sources=tuple(f"v.{prefix}.v{leg}_leg_{suffix}" for suffix in "ab")))
+        for words in cells[name][1]:
+            inner = _cell(words)
+            if inner in cells:
+                walk(inner, f"{prefix}.{words[0].lower()}")
+
+    walk(cell, instance.lower())
+    return found
+
+
+def _power(node, source):
+    """Real power into a branch times two, from its node voltage and the current through its source."""
+    return f"real(v({node}))*real(i({source})) + imag(v({node}))*imag(i({source}))"
+
+
+def _conductance_lines(name, terms, plus, minus):
+    """Control lines for let {name} = 2 P / |v(plus) - v(minus)|^2, the branch's share of the tank's loss."""
+    lines = [f"let {name} = 0 * real(v({plus}))"]
+    for node, source in terms:
+        lines.append(f"let {name} = {name} + {_power(node, source)}")
+    return lines + [f"let {name} = {name} / (real(v({plus}) - v({minus}))^2 + imag(v({plus}) - v({minus}))^2)"]
+
+
+def _leg_terms(legs):
+    return [(end, source) for leg in legs for end, source in zip(leg.ends, leg.sources)]
 
 
 def load_fixture(fixture_text):
@@ -246,21 +420,45 @@ def radio_frequency_netlist(text):
     return "\n".join(lines) + "\n"
 
 
-def _load_deck(signoff, cells, name, cases):
+def _load_deck(signoff, cells, name, cases, legs=None):
+    """The tank load per case, and with the legs of metered cells each block's and the legs' conductance too."""
     lines = [f"Viecol tank load {name}", f".include {signoff.header}", f".include {cells}"]
-    (signoff.folder / f"{LOAD_CELL}.spice").write_text(load_subcircuit(sim.TOP.read_text()))
+    load_file = f"{LOAD_CELL}_metered.spice" if legs is not None else f"{LOAD_CELL}.spice"
+    (signoff.folder / load_file).write_text(load_subcircuit(sim.TOP.read_text(), metered=legs is not None))
     (signoff.folder / "load_fixture.spice").write_text(load_fixture(sim.FIXTURE.read_text()))
-    lines += [f".include {LOAD_CELL}.spice", ".param band=0 amp=4 vtune=0.6 en_start=1 ten=1n",
+    lines += [f".include {load_file}", ".param band=0 amp=4 vtune=0.6 en_start=1 ten=1n",
               ".include load_fixture.spice", "Iprobe xvco.tankn xvco.tankp dc 0 ac 1"]
     control = []
     for code, vtune, output in cases:
         control += [f"alterparam band={code}", f"alterparam vtune={vtune}", "reset",
                     *_ac(output, "v(xvco.tankp)", "v(xvco.tankn)")]
+        if legs is not None:
+            control += _block_lines(legs, f"blocks_{output}")
     sim.run_text("\n".join(lines + _control(control)), signoff, name)
 
 
+def _block_lines(legs, output):
+    """Control lines that write each tank block's and the legs' conductance (S) after an .ac run."""
+    plus, minus = "xvco.tankp", "xvco.tankn"
+    control = []
+    for block in TANK_BLOCKS.values():
+        terms = [(f"xvco.{node}", f"v.xvco.v{block}_{node}") for node in TANK_NODES]
+        control += _conductance_lines(f"g_{block}", terms, plus, minus)
+    control += _conductance_lines("g_legs", _leg_terms(legs), plus, minus)
+    names = " ".join(f"g_{block}" for block in (*TANK_BLOCKS.values(), "legs"))
+    return control + [f"wrdata {output} {names}"]
+
+
+def _conductance(path, name):
+    table = waveform.read_wrdata(path, scale="frequency")
+    return model.Admittance(table["frequency"], table[name])
+
+
 def tank_load(signoff):
-    """Admittance of everything at the tank but core and coil, per bank code and tuning voltage."""
+    """Admittance of everything at the tank but core and coil, per bank code and tuning voltage.
+
+    The RF run also gives the conductance of bank, varactor, buffer and the bank's bias legs apart.
+    """
     cases = [(code, vtune, f"load_{code}_{index}.txt") for code in BANK_CODES for index, vtune in enumerate(VTUNE_POINTS)]
     _load_deck(signoff, signoff.netlist, "load", cases)
     load = {(code, vtune): _admittance(signoff.folder / output)
@@ -268,11 +466,33 @@ def tank_load(signoff):
 
     rf_cells = signoff.folder / "cells_rf.spice"
     rf_cells.write_text(radio_frequency_netlist(signoff.netlist.read_text()))
+    metered_cells = signoff.folder / "cells_rf_metered.spice"
+    metered_text, metered = metered_legs(rf_cells)
+    metered_cells.write_text(metered_text)
+    bank = _placement(sim.TOP.read_text(), "vco_bank")[1][0]
+    legs = legs_below(metered_cells, metered, "vco_bank", f"xvco.{bank}")
+
     rf_cases = [(code, MID_TUNING, f"load_rf_{code}.txt") for code in BANK_CODES]
-    _load_deck(signoff, rf_cells, "load_rf", rf_cases)
+    _load_deck(signoff, metered_cells, "load_rf", rf_cases, legs=legs)
     load_rf = {code: _admittance(signoff.folder / output)
                for code, _, output in rf_cases}
-    return load, load_rf
+    blocks = {code: {name: _conductance(signoff.folder / f"blocks_{output}", f"g_{name}")
+                     for name in (*TANK_BLOCKS.values(), "legs")}
+              for code, _, output in rf_cases}
+    return load, load_rf, blocks
+
+
+def core_legs(signoff, band3):
+    """Conductance (S) that the core's bias legs put on the tank with the pair off, from the power that they take."""
+    cells = signoff.folder / "cells_metered.spice"
+    metered_text, metered = metered_legs(signoff.netlist)
+    cells.write_text(metered_text)
+    legs = legs_below(cells, metered, "vco_core", "xcore")
+    lines = _core_lines(signoff, band3, ["* Base voltage of the pair off", f"Vbase vb 0 {BASE_VOLTAGES[0]}"], cells=cells)
+    control = ["op", *_ac(f"core_off_{band3}.txt"), *_conductance_lines("g_legs", _leg_terms(legs), "tankp", "tankn"),
+               f"wrdata core_legs_{band3}.txt g_legs"]
+    sim.run_text("\n".join(lines + _control(control)), signoff, f"core_legs_{band3}")
+    return _conductance(signoff.folder / f"core_legs_{band3}.txt", "g_legs")
 
 
 def coil(signoff):
@@ -323,7 +543,7 @@ def divider(signoff):
 def characterise(signoff, amp):
     core = {band3: core_states(signoff, band3) for band3 in (0, 1)}
     noise = {band3: core_noise(signoff, band3, amp) for band3 in (0, 1)}
-    load, load_rf = tank_load(signoff)
+    load, load_rf, load_blocks = tank_load(signoff)
     coil_admittance, inductance = coil(signoff)
     return Parameters(
         temperature_c=signoff.temp,
@@ -332,7 +552,9 @@ def characterise(signoff, amp):
         flicker_corner={band3: found[1] for band3, found in noise.items()},
         core_current={band3: found[2] for band3, found in noise.items()},
         knee={band3: found[3] for band3, found in noise.items()},
-        load=load, load_rf=load_rf,
+        base_noise={band3: found[4] for band3, found in noise.items()},
+        load=load, load_rf=load_rf, load_blocks=load_blocks,
+        core_legs={band3: core_legs(signoff, band3) for band3 in (0, 1)},
         coil=coil_admittance, inductance=inductance,
         divider=divider(signoff),
     )

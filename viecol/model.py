@@ -1,4 +1,4 @@
-"""Frequency, amplitude and Leeson phase noise of the VCO from its blocks' admittances."""
+"""Frequency, amplitude, phase noise and tank loss of the VCO from its blocks' admittances."""
 
 from __future__ import annotations
 
@@ -293,3 +293,80 @@ def phase_noise(prediction, amplitude_per_side, temperature_c, offset=OFFSET_HZ)
     power = signal_power(amplitude_per_side, prediction.loss_conductance)
     return leeson(offset, prediction.frequency, prediction.q, prediction.noise_factor, power,
                   temperature_c, prediction.flicker_corner)
+
+
+# frequency modulation by the base bias
+
+def pushing(frequency, lowered_frequency, step):
+    """df/dvb (Hz/V) from the steady frequencies at vb and at vb lowered by step (V)."""
+    if not step > 0 or not all(math.isfinite(value) and value > 0 for value in (frequency, lowered_frequency)):
+        raise ModelError(f"pushing from {frequency:g} and {lowered_frequency:g} Hz over {step:g} V")
+    return (frequency - lowered_frequency) / step
+
+
+def frequency_modulation(offset, pushing, density):
+    """Phase noise (dBc/Hz) of a noise density (V/rtHz) at the offset on a node that pushes the frequency (Hz/V).
+
+    The noise moves the frequency by K v_n per rtHz, and narrow-band FM puts
+    L = (K v_n)^2 / (2 fm^2) into each sideband.
+    """
+    if not offset > 0 or not density > 0 or not math.isfinite(density) or not math.isfinite(pushing):
+        raise ModelError(f"FM term from a pushing of {pushing:g} Hz/V, {density:g} V/rtHz and an offset of {offset:g} Hz")
+    if pushing == 0:
+        return -math.inf
+    return 10 * math.log10((pushing * density) ** 2 / (2 * offset ** 2))
+
+
+def power_sum(*levels):
+    """Noise levels in dB added as powers."""
+    if not levels or any(math.isnan(level) or level == math.inf for level in levels):
+        raise ModelError(f"power sum of {levels}")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+@dataclass(frozen=True)
+class PhaseNoise:
+    """Leeson's term, the FM term of the base bias, and their power sum (dBc/Hz)."""
+
+    leeson: float
+    frequency_modulation: float
+    total: float
+
+
+def phase_noise_terms(prediction, amplitude_per_side, temperature_c, pushing, base_noise, offset=OFFSET_HZ):
+    """Both terms at an offset, with base_noise the density (V/rtHz) at vb at that offset."""
+    leeson_term = phase_noise(prediction, amplitude_per_side, temperature_c, offset)
+    fm_term = frequency_modulation(offset, pushing, base_noise)
+    return PhaseNoise(leeson_term, fm_term, power_sum(leeson_term, fm_term))
+
+
+# the tank's loss by block
+
+LOSS_BLOCKS = ("coil", "core", "bank", "varactor", "buffer", "legs")
+
+
+def loss_budget(parameters, code, frequency):
+    """The tank's loss (S, differential) by block at a band code and frequency.
+
+    The core is the one with its pair off and the varactor is on the kit's RF model, as in
+    predict(). The rhigh bias legs of the bank and of the core's switched sections are taken
+    out of their blocks and counted as legs.
+    """
+    if code not in range(16):
+        raise ModelError(f"band code {code!r}, 0 to 15 needed")
+    band3, bank = code >> 3, code & 7
+    pair_off = min(_entry(parameters.core, band3, "core at band3"), key=lambda state: state.base_voltage)
+    blocks = _entry(parameters.load_blocks, bank, "tank load by block at bank code")
+
+    def block(name):
+        return _entry(blocks, name, f"{name} in the tank load at bank code {bank}").at(frequency).real
+
+    core_legs = _entry(parameters.core_legs, band3, "core bias legs at band3").at(frequency).real
+    return {
+        "coil": parameters.coil.at(frequency).real,
+        "core": pair_off.admittance.at(frequency).real - core_legs,
+        "bank": block("bank") - block("legs"),
+        "varactor": block("varactor"),
+        "buffer": block("buffer"),
+        "legs": block("legs") + core_legs,
+    }
