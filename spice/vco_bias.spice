@@ -8,6 +8,12 @@ Xreplica iref iref emitter gnd npn13G2 Nx=1
 Xrlink iref vb gnd rppd w=4u l=0.5u b=0
 * 3.8 pF on vb
 Xcvb vb gnd cap_cmim w=50u l=50u
+* 250 pF PMOS capacitor on vb, gate to ground
+* The reference's noise reaches vb through the replica's 3 kohm, and the core's pushing turns
+* it into FM. This capacitor puts the corner near 200 kHz, 13 dB down at 1 MHz. A PMOS gate
+* leaks a quarter of what an NMOS gate of the same area does, 0.7 uA at 1 V, and the replica
+* gives up that current.
+Xcvbmos vb gnd vb vb sg13_lv_pmos w=2000u l=10u ng=40 as=390p ad=390p ps=2116u pd=2116u
 
 * Amplitude trim, 2.5 k + 250 x code ohm
 * Each 250 ohm rppd unit is lengthened by its share of the switch that shorts it, so the
