@@ -12,16 +12,19 @@ BAND_CODES = range(16)
 # oscillator does. In kicked runs of the extracted circuit at slow_hot band 7 and tt band 0 this
 # backward difference read 2 to 3 % above the one centred on vb.
 PUSHING_STEP_V = 0.01
+# Pushed runs at three codes of each divider state, since a parabola through them came within 5 %
+# (0.43 dB of the FM term) of the pushing that runs at all 16 codes read at tt and slow_hot.
+PUSHING_CODES = ((0, 3, 7), (8, 11, 15))
 
 
-def transients(signoff, amp, name="model", push=0.0):
-    """Frequency (Hz) and tank amplitude per side (V) of every band code at mid tuning, vb moved by push (V)."""
+def transients(signoff, amp, name="model", push=0.0, codes=BAND_CODES):
+    """Frequency (Hz) and tank amplitude per side (V) of band codes at mid tuning, vb moved by push (V)."""
     deck = sim.Deck("Viecol model comparison", params={"amp": amp, "vtune": characterise.MID_TUNING},
                     lines=[sim.KICK])
     if push:
         deck.title = "Viecol model pushing"
         deck.params["push"] = push
-    for code in BAND_CODES:
+    for code in codes:
         deck.control += [f"alterparam band={code}", "reset", *sim.kick_transient(f"{name}_{code}.txt", tank=True)]
     text = deck.text(signoff)
     if push:
@@ -34,7 +37,7 @@ def transients(signoff, amp, name="model", push=0.0):
 
     start, stop = (time * 1e-9 for time in sim.KICK_WINDOW_NS)
     found = {}
-    for code in BAND_CODES:
+    for code in codes:
         trace = waveform.read_wrdata(signoff.folder / f"{name}_{code}.txt")
         running = measure.oscillation(trace.time, waveform.differential(trace), start, stop)
         found[code] = (running.frequency, procedure.tank_amplitude(trace, *sim.KICK_WINDOW_NS))
@@ -43,14 +46,18 @@ def transients(signoff, amp, name="model", push=0.0):
 
 def main():
     signoff = sim.Signoff.from_environment()
-    amp = procedure.amplitude_trim(procedure.amplitude_sweep(signoff, "trim", at_trim=True))
+    amp = procedure.tester_trim(signoff).amplitude
     parameters = characterise.characterise(signoff, amp)
     predicted = {code: model.predict(parameters, code, characterise.MID_TUNING) for code in BAND_CODES}
     measured = transients(signoff, amp)
-    lowered = transients(signoff, amp, "pushed", push=-PUSHING_STEP_V)
+    lowered = transients(signoff, amp, "pushed", push=-PUSHING_STEP_V,
+                         codes=[code for codes in PUSHING_CODES for code in codes])
 
     errors = {code: 100 * (predicted[code].frequency / measured[code][0] - 1) for code in BAND_CODES}
-    pushing = {code: model.pushing(measured[code][0], lowered[code][0], PUSHING_STEP_V) for code in BAND_CODES}
+    pushing = {}
+    for band3, codes in enumerate(PUSHING_CODES):
+        known = {code: model.pushing(measured[code][0], lowered[code][0], PUSHING_STEP_V) for code in codes}
+        pushing |= model.pushing_over_codes(known, [code for code in BAND_CODES if code >> 3 == band3])
     noise = {code: model.phase_noise_terms(predicted[code], measured[code][1], signoff.temp, pushing[code],
                                            parameters.base_noise[code >> 3])
              for code in BAND_CODES}

@@ -428,3 +428,24 @@ def test_base_noise_is_read_at_the_offset(tmp_path):
     path.write_text(" frequency onoise_spectrum\n 9e5 3.0e-8\n 1e6 nan\n 1.1e6 2.0e-8\n")
     with pytest.raises(waveform.MeasureError, match="non-finite"):
         characterise.base_noise(path)
+
+
+def test_pushing_over_codes_gives_back_a_parabola():
+    def parabola(code):
+        return 14e6 + 16e6 * code - 0.75e6 * code ** 2
+
+    found = model.pushing_over_codes({code: parabola(code) for code in (0, 3, 7)}, range(8))
+    assert found == {code: pytest.approx(parabola(code)) for code in range(8)}
+    # the same in the upper divider state, given in another order
+    found = model.pushing_over_codes({15: parabola(7), 8: parabola(0), 11: parabola(3)}, range(8, 16))
+    assert found[12] == pytest.approx(parabola(4))
+
+
+@pytest.mark.parametrize("known, codes", [
+    ({0: 1e6, 7: 2e6}, range(8)),
+    ({0: 1e6, 3: math.nan, 7: 2e6}, range(8)),
+    ({0: 1e6, 3: 1.5e6, 7: 2e6}, range(9)),
+])
+def test_pushing_over_codes_refuses_what_it_cannot_fit(known, codes):
+    with pytest.raises(model.ModelError):
+        model.pushing_over_codes(known, codes)

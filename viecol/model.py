@@ -304,6 +304,22 @@ def pushing(frequency, lowered_frequency, step):
     return (frequency - lowered_frequency) / step
 
 
+def pushing_over_codes(known, codes):
+    """Pushing (Hz/V) at every code of one divider state, from a parabola through three codes of it.
+
+    known maps three band codes to their pushing. The pushing grows smoothly with the bank's
+    capacitance, so a parabola through both ends and one code between them stands in for runs
+    at every code.
+    """
+    if len(known) != 3 or not all(math.isfinite(value) for value in known.values()):
+        raise ModelError(f"pushing at {sorted(known)}, three finite codes needed")
+    ends = min(known), max(known)
+    if not all(ends[0] <= code <= ends[1] for code in codes):
+        raise ModelError(f"codes {list(codes)} lie outside the measured {ends[0]} to {ends[1]}")
+    coefficients = np.polyfit(list(known), list(known.values()), 2)
+    return {code: float(np.polyval(coefficients, code)) for code in codes}
+
+
 def frequency_modulation(offset, pushing, density):
     """Phase noise (dBc/Hz) of a noise density (V/rtHz) at the offset on a node that pushes the frequency (Hz/V).
 

@@ -61,10 +61,6 @@ def swings_mvpp(readings):
     return {code: 1e3 * (reading.swing or 0.0) for code, reading in readings.items()}
 
 
-def amplitude_trim(readings):
-    return trim.amplitude_code(swings_mvpp(readings))
-
-
 class TesterTrim(NamedTuple):
     """Band and amplitude codes, the band 8 frequency (GHz) they came from, and the readings at the picked band."""
 
