@@ -9,17 +9,13 @@ from dataclasses import dataclass
 from viecol import measure, netlist, sim
 
 # CI cases as (amplitude code, band, vtune)
-# The first eight are the ends of the code range and of tuning. The design review of the whole
-# circuit found band 8 at vtune 1.2 V worse than all of them at fast_cold, at the trimmed code 1
-# and at the reset word's code 4, since the swing at the knee grows as the code falls and bands 8
-# to 15 run at the other feedback ratio. The sweep (--sweep) at fast_cold on the extracted circuit
-# of 5ab5646 then found band 8 at vtune 1.2 V the worst band of every class but the follower, at
-# code 2 for the bank switch and the varactor, code 0 for the core pair and code 7 for the divider
-# switch and the drivers. The follower's worst, code 0 in band 0 at vtune 1.2 V, is among the
-# first eight. The sweep is to be run again on every change of the divider or the bias, and its
-# worst case of each class belongs here.
-CASES = ([(amp, band, vtune) for amp in (0, 7) for band in (0, 15) for vtune in (0.0, 1.2)]
-         + [(amp, 8, 1.2) for amp in (0, 1, 2, 4, 7)])
+# These are the worst case of each device class in the sweep at fast_cold (--sweep, design failure
+# notes under "Stress cases that the bench did not run"): band 8 at vtune 1.2 V at code 2 for the bank
+# switch and the varactor, code 0 for the core pair and code 7 for the divider switch and the
+# drivers, and band 0 at vtune 1.2 V at code 0 for the follower. The swing at the knee grows as the
+# code falls, so neither end of the code range is the worst for the bank switch. The sweep is run
+# again on every change of the divider, the knee or the bias, and its worst cases replace these.
+CASES = [(2, 8, 1.2), (0, 8, 1.2), (7, 8, 1.2), (0, 0, 1.2)]
 STOP_NS = 10.0
 
 # Peaks are read over the whole run, where the benches' 8 mA kick would set them itself.
