@@ -96,13 +96,20 @@ def phase_noise(run, output):
             noise_factor=10 ** (figure(values, f"noise_factor_db_{code}", corner) / 10),
             flicker_corner=figure(values, f"flicker_corner_khz_band3_{code >> 3}", corner) * 1e3, amplitude=math.nan)
         amplitude = figure(values, f"amplitude_v_{code}", corner)
-        curve = [model.phase_noise(prediction, amplitude, TEMPERATURES[corner], offset) for offset in OFFSETS]
-        axes.semilogx(OFFSETS, curve, label=f"{corner}, band {code}")
+        pushing = figure(values, f"pushing_mhz_per_v_{code}", corner) * 1e6
+        base_noise = figure(values, f"vb_noise_nv_band3_{code >> 3}", corner) * 1e-9
+        leeson = [model.phase_noise(prediction, amplitude, TEMPERATURES[corner], offset) for offset in OFFSETS]
+        # The noise at vb is known at 1 MHz only, so the FM term is drawn with that density at every offset.
+        total = [model.power_sum(level, model.frequency_modulation(offset, pushing, base_noise))
+                 for level, offset in zip(leeson, OFFSETS)]
+        line, = axes.semilogx(OFFSETS, total, label=f"{corner}, band {code}, with FM")
+        axes.semilogx(OFFSETS, leeson, color=line.get_color(), linestyle="dashed", linewidth=0.8,
+                      label=f"{corner}, band {code}, Leeson term")
     axes.axhline(-106, color="tab:red", linestyle="dashed", linewidth=0.8)
     axes.axvline(1e6, color="gray", linestyle="dotted", linewidth=0.8)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("Leeson estimate from the model, worst band code", fontsize=9)
+    axes.set_title("Leeson estimate with the FM of the bias noise (model), worst band code", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
@@ -124,7 +131,8 @@ def amplitude(run, output):
     other.set_ylabel("vcc current (mA)", color="tab:orange")
     trimmed = int(figure(values, "trim_code", "amplitude bench at tt"))
     axes.axvline(trimmed, color="gray", linestyle="dotted", linewidth=0.8)
-    axes.set_title("band 8, mid tuning, tt: extracted core and bank", fontsize=9)
+    band = int(figure(values, "band_code", "amplitude bench at tt"))
+    axes.set_title(f"band {band}, mid tuning, tt: extracted core and bank", fontsize=9)
     fig.tight_layout()
     fig.savefig(output, dpi=DPI)
     plt.close(fig)
