@@ -12,8 +12,9 @@ BAND_CODES = range(16)
 # oscillator does. In kicked runs of the extracted circuit at slow_hot band 7 and tt band 0 this
 # backward difference read 2 to 3 % above the one centred on vb.
 PUSHING_STEP_V = 0.01
-# Pushed runs at three codes of each divider state, since a parabola through them came within 5 %
-# (0.43 dB of the FM term) of the pushing that runs at all 16 codes read at tt and slow_hot.
+# Pushed runs at three codes of each divider state, with a parabola through them for the others.
+# Against runs at all 16 codes at tt and slow_hot it moved the sum of the two terms by 0.44 dB at
+# most and the worst code not at all, though single FM terms at the knee moved by up to 4.5 dB.
 PUSHING_CODES = ((0, 3, 7), (8, 11, 15))
 
 
