@@ -178,3 +178,67 @@ The first whole circuit was read block by block, with single runs on the schemat
      - Both admittances are read where the enabled tank's susceptance crosses zero.
      - startup bench
      - in place
+
+Review of the whole circuit
+---------------------------
+
+Once every row had been signed off on the extracted core and bank, the whole circuit was read again as a designer would, with single runs at one corner to settle doubts. Five findings show a signed-off row resting on cases that are not the worst, or on a netlist that leaves out what sets the figure. Three of them come from one cause: band3 switches only C2, so the core runs at two feedback ratios, about 0.65 in bands 0 to 7 and 0.40 in bands 8 to 15. The state column gives the figures of the sign-off run quoted in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - W1
+     - mos_stress and vce_peak in band 8 at fast_cold, which the stress bench never ran. The open switch of the bank's bit-0 unit sees 1.58 V drain to drain and the core pair's Vce reaches 1.58 V.
+     - serious
+     - One feedback ratio in every band, so that the knee sets the swing alike in all bands, and a knee that the open units and the pair can take at fast_cold. The stress bench runs the cases that a recorded sweep at fast_cold found worst for each device class.
+     - mos_stress and vce_peak rows, whose descriptions now name every band and amplitude code; ``make stress-sweep``
+     - the bench reaches the case; mos_stress open, 1.585 V on the bit-0 unit's open switch and 1.339 V on a varactor at fast_cold, band 8, vtune 1.2 V, code 2; vce_peak met, 1.596 V; one feedback ratio is not built (design failure notes, "One feedback ratio, first attempts")
+   * - W2
+     - Coverage under mismatch at slow_cold. Four of the 16 seeds leave gaps, because vmid comes from two small rhigh legs and moves the band ends by about 15 MHz.
+     - serious
+     - A vmid that mismatch cannot move, and a nominal overlap that leaves room for it at every corner.
+     - coverage_mismatch row, now at every corner
+     - open, -24.7 MHz at slow_cold and -7.6 MHz at slow_hot
+   * - W3
+     - The amplitude trim read its knee in band 8 while the part runs in bands 0 to 7, where the swing has no knee.
+     - serious
+     - The trim reads the band 8 frequency first, picks the band code, and then sweeps the amplitude at that band code, as the specification orders the readings. One feedback ratio is to give every band its knee.
+     - swing and phase_noise rows; the trim's tests
+     - the order is in place; the tt die trims to band 4 and code 5 and the slow dies to band 2 and code 5, where the swing has no knee, so the trim reads no limiting there
+   * - W4
+     - The phase-noise estimate leaves out the bias noise that the pushing turns into FM.
+     - serious
+     - The model adds the FM term from .noise on the bias at vb and the pushing from its own core states at two base voltages.
+     - phase_noise row
+     - phase_noise met with the FM term; a 250 pF capacitor on vb holds the FM term 2.9 dB under the Leeson term at tt and 17.9 dB at slow_hot, but it is 2.7 dB over it at fast_cold in band 8, where the trimmed code sits at the knee
+   * - W5
+     - The rhigh bias legs are lumped, though at 5 GHz each is an RC line.
+     - serious
+     - Every long rhigh leg written as a few series segments, and the band plan re-centred against it.
+     - coverage rows
+     - open
+   * - W6
+     - The tank is loaded to about half the coil's Q in every band, and the worst Leeson figure sits 1.3 dB from the limit.
+     - serious
+     - A loss budget by block from the model's own .ac runs, and a divider and tails that hold the loaded Q at 8 or more in every band at tt.
+     - phase_noise and phase_noise_stretch rows; the model bench prints the budget
+     - the budget is printed; the loaded Q at tt reads 5.8 to 7.2, short of 8 until the core has one feedback ratio
+   * - W7
+     - Band codes do not fall monotonically in frequency, since band 8 sits above band 7.
+     - minor
+     - A divider section whose step equals eight bank steps at mid band.
+     - coverage rows; the model bench prints the 16 frequencies
+     - open; attempts 4 and 5 of one feedback ratio read band 8 below band 7 at tt on the schematic
+   * - W8
+     - Coverage runs at amplitude code 6, not at the trimmed code.
+     - minor
+     - The coverage bench runs at the code that the trim picks on that die.
+     - coverage rows
+     - open; the coverage rows still read code 6

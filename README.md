@@ -94,7 +94,7 @@ Pass the tests:
 
     make test
 
-`make layout` draws every layout into `build/gds/`, `make rules` measures LU.b and the wide-line spaces on them with the project's own script, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws and measures the layouts, runs signoff, and prints `signoff/pending`, its own wall time and its CPU time. `make blocks` runs the block benches at typical, and `make function CORNER=slow_hot` runs another corner. `make logic` runs the trim register's Icarus benches, `make flow` takes it through the stock flow into `build/flow/`, and `make datasheet` draws the datasheet's plots from the last `make signoff`. `make band-table` runs the model bench at typical and rewrites `viecol/band_table.py`, the one table that the tester's band trim uses.
+`make layout` draws every layout into `build/gds/`, `make rules` measures LU.b and the wide-line spaces on them with the project's own script, and `make signoff` runs signoff on every configuration. `.ci/run` installs what it needs, runs the tests, draws and measures the layouts, runs signoff, and prints `signoff/pending`, its own wall time and its CPU time. `make blocks` runs the block benches at typical, and `make function CORNER=slow_hot` runs another corner. `make logic` runs the trim register's Icarus benches, `make flow` takes it through the stock flow into `build/flow/`, and `make datasheet` draws the datasheet's plots from the last `make signoff`. `make band-table` runs the model bench at typical and rewrites `viecol/band_table.py`, the one table that the tester's band trim uses. `make stress-sweep` runs the stress bench's sweep at fast_cold, which picks the stress cases that CI runs.
 
 ## Layout
 
@@ -157,15 +157,17 @@ At typical the function bench reads 5.038 GHz and 1407 mVpp on the schematics an
 | bench | kind | what it does |
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing read from 8 to 14 ns |
-| startup | command | amplitude trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 26 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
+| startup | command | the tester's trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 26 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
 | coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 4 to 9 ns |
 | bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
-| stress | command | amplitude codes 0 and 7, bands 0 and 15, vtune 0 and 1.2 V over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected (it fails if it finds fewer than four), also per block, and the largest voltage across any sg13_lv device |
-| amplitude | command | amplitude trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed code (at typical, all 8 codes of the trim sweep) |
-| drift | command | amplitude trim and the model's band trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
-| model | command | amplitude trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise, pair flicker corner, tank load per bank code and vtune, varactor RF model, coil, divider), the model's figures, and kicked transients of all 16 band codes at mid tuning for comparison |
+| stress | command | the worst case of each device class from a recorded sweep at fast_cold (`make stress-sweep`), over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected and the largest voltage between two terminals of any sg13_lv device, also per class (bank switch, divider switch, varactor, other, core pair, follower); it fails if a class is empty |
+| amplitude | command | the tester's trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed band and amplitude code (at typical, all 8 codes of the trim sweep) |
+| drift | command | the tester's trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
+| model | command | the tester's trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise with its replica bias for the noise at vb, pair flicker corner, tank load per bank code and vtune and by block, varactor RF model, coil, divider), the model's figures with the Leeson and FM terms and the loss by block, kicked transients of all 16 band codes at mid tuning for the comparison, and of six of them with vb lowered by 10 mV for the pushing |
 | logic | command | Icarus bench of vco_trim against a behavioural model, random and directed frames, and the reset test |
 | flow | command | the kit's stock OpenROAD flow on vco_trim, then route violations and setup and hold slack at the slow and fast corners |
+
+The tester's trim reads the frequency at band 8, amplitude code 4 (the trim register's reset word) and mid tuning, maps it through the model to the band code nearest 5.15 GHz, and then reads the buffer swing at all eight amplitude codes at that band code and picks the lowest code within 1 dB of the largest, as the specification orders the readings.
 
 A frequency, swing or start-up time counts only where a late window holds at least 300 mVpp at the buffer with an envelope steady within 2 %. Otherwise the measure fails, so a tank that rings down from its kick or a start-up stuck at the noise level cannot pass. The drift figure is half the local band step, plus any part of the trim residual beyond it, plus the largest shift from the 27 C, 1.5 V frequency, so it holds for any die, not only for the residual that this one happens to have. The kicked and start-up runs were shortened after comparison runs, which the design failure notes give under "Shorter kicked transients" and "Shorter start-up runs".
 

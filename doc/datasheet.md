@@ -67,8 +67,8 @@ Inputs need 8 ns of setup and 2 ns of hold at sclk's rising edge, and sdo is val
 
 The tester trims every part at 27 C, vcc 1.5 V and vddd 1.2 V, with vtune at 0.6 V. The Python procedure in `viecol/trim.py` takes its readings.
 
-1. At band code 8, read the buffer swing at all eight amplitude codes. The amplitude code is the lowest one whose swing is within 1 dB of the largest reading, which is where the swing starts to limit.
-2. At that amplitude code, read the frequency at band code 8. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`) are scaled by the ratio of this reading to the table's band 8 value, and one table serves every part.
+1. At band code 8 and amplitude code 4, the register's reset word, read the frequency. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`) are scaled by the ratio of this reading to the table's band 8 value, and one table serves every part.
+2. At that band code, read the buffer swing at all eight amplitude codes. The amplitude code is the lowest one whose swing is within 1 dB of the largest reading, which is where the swing starts to limit in the band that the part will run in.
 3. Load en 1 with the two codes.
 
 The procedure stops with an error on readings of the wrong count, order or unit, on a NaN, and on an amplitude code that does not oscillate. The drift row is tested on the five corners and on four skewed dies (ss and ff transistors against the other passives, and sf and fs) that the table was never fitted to.

@@ -161,3 +161,49 @@ The CI run that the README quotes, of commit 1e1c290 on the same machine, still 
 The function bench did not change, yet its runs took 38 % longer, and the model bench's took 47 % longer per simulated nanosecond. So the same runs went that much slower on this machine from one CI run to the next, which hides a cut of 15 %. Running on two cores does not help either. We started one CI run with its CPU affinity set to two cores of this machine and stopped it after the skewed configuration, whose runs took 1653 s there against 1722 s with eight at once. The estimate of about 14,000 s on 2 cores that we gave before, from one function run timed alone, was therefore wrong. On this machine a 2-core CI run would take about 24,000 s of CPU time, more than three hours.
 
 The next cuts would change what the benches show, so we have not made them. One amplitude sweep shared by the benches that trim would save about a sixth of the kicked runs, but each bench would no longer stand on its own runs. A maximum step above 2 ps moves the frequency by more than the model agreement's margin (see "Larger time steps move the frequency"). The small_pair fault needs only slow_hot, but a fault runs its row at every corner.
+
+## Stress cases that the bench did not run
+
+The stress bench ran amplitude codes 0 and 7 in bands 0 and 15 at both tuning ends. With the feedback ratio at 0.40 in bands 8 to 15, band 8 swings more than any of those cases at fast_cold, so we swept the extracted circuit at fast_cold once (`make stress-sweep`): bands 0, 7, 8 and 15 at both tuning ends and all eight amplitude codes, then every band code at the code and tuning end that gave the most. The worst case of each device class:
+
+| class | largest voltage | case |
+|---|---|---|
+| bank switch | 1.585 V, drain to drain of the bit-0 unit | band 8, vtune 1.2 V, amplitude code 2 |
+| varactor | 1.339 V, vtune to gate | band 8, vtune 1.2 V, amplitude code 2 (bands 8 to 10 all exceed 1.3 V) |
+| divider switch | 1.294 V, gate to bulk | band 8, vtune 1.2 V, amplitude code 7 |
+| other sg13_lv (band3 driver) | 1.294 V | band 8, vtune 1.2 V, amplitude code 7 |
+| core pair Vce | 1.596 V | band 8, vtune 1.2 V, amplitude code 0 |
+| follower Vce | 1.493 V | band 0, vtune 1.2 V, amplitude code 0 |
+
+The swing at the knee grows as the code falls, so neither end of the code range is the worst for the bank switch. The divider switch and its driver read the band3 gate 34 mV above vddd, which the tank swing does not set. The CI cases are these worst cases, four runs where there were eight, and the bench's comment says why. The sweep took 1418 s of CPU time on two workers for its 88 cases. mos_stress now fails at fast_cold and stays open until the core has one feedback ratio (see "One feedback ratio, first attempts").
+
+## One feedback ratio, first attempts
+
+This one is open. The core switches only C2 on band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at about 0.40. We tried a C1 section switched with the C2 section. The C2 section keeps its switch across both sides. The C1 section (tankp to c1_switchp) needs a switch of its own on each side, between its lower plate and the emitter, because the section's two plates carry the tank and the emitter swing. The attempts below are single runs of the schematic with the kicked 9 ns transients of the benches, read from 4 to 9 ns. The ratio n is the emitter's swing over the tank's, the loop gain is read as the start-up bench reads it (band 15, vtune 0, 105 C on the slow die at the trimmed code unless given), Q is that of the tank with the pair off and the tails on, with the varactor on its quasi-static model, and the stress figure is the bit-0 unit's open switch, drain to drain, at fast_cold, band 0, vtune 1.2 V and the amplitude code that gives the most. The runs of the present core use its schematic, so they differ from the extracted figures above.
+
+| attempt | change | n, bands 0 to 7 / 8 to 15 | Q at tt, band 7 | loop gain | tank per side at slow_hot, band 7 | bank switch at fast_cold |
+|---|---|---|---|---|---|---|
+| present core | C1 28.5 um, C2 21 um, C2 section 29.5 um, Rct 48 ohm | 0.51 / 0.36 | 7.1 | 1.49 (vtune 0.6, code 2) | 0.20 V | 0.80 V (band 8: 1.75 V) |
+| 1 | C1 21.5 um and C2 27.3 um fixed, sections of 18.6 and 23.7 um, a 240 um C1 switch with a 110 kohm gate resistor, Rct 48 ohm | 0.31 / 0.34 | 9.8 | 1.32 (vtune 0.6, code 2) | 0.42 V | 1.96 V |
+| 2 | sections of 20.5 and 26.1 um, Rct 100 and 120 ohm | 0.31 / 0.34 | | 1.23 (vtune 0.6, code 2) | 0.41 and 0.39 V | 1.70 and 1.61 V |
+| 3 | C2 25.5 um, Rct 150 and 180 ohm | 0.32 / 0.35 | | 1.24 and 1.22 (vtune 0.6, code 2) | 0.32 and 0.26 V | 1.43 and 1.32 V |
+| 4 | C2 21 um for n near 0.38, sections of 19.6 and 24 um, Rct 150 ohm | 0.36 / 0.39 | 8.7 | 1.31 (vtune 0.6, code 2) | 0.28 V | 1.28 V |
+| 5 | fixed divider of 25.3 and 27.6 um for the band plan, Rct 160 and 170 ohm | 0.37 / 0.39 | 9.0 | 1.29 (vtune 0.6, code 2, at 160 ohm) | 0.29 and 0.26 V | 1.28 and 1.23 V |
+| 6 | attempt 5 at 170 ohm with 190 and 240 ohm tails | 0.38 / 0.39 | 10.0 (band 3) | 1.07 and 1.02 | 0.22 and 0.20 V | 1.28 and 1.27 V |
+| 7 | fixed divider of 23.8 and 25.3 um, a 480 um C1 switch, Rct 180 ohm, 135 and 160 ohm tails | 0.37 / 0.38 | | 1.29 and 1.21 | 0.26 and 0.24 V | 1.20 and 1.24 V |
+
+One ratio does what it should for the tank. The tails' loss on the tank falls with n squared, and the loaded Q in bands 0 to 7 rises from 7.1 to between 8.7 and 10 at tt. With the 48 ohm knee of today, though, bands 0 to 7 then swing like band 8, 1.27 V per side at fast_cold, and every sg13_lv limit is far exceeded. The knee has to come down until the tank swings 0.81 V per side at most at fast_cold, since an open bank unit passes 0.77 of the tank's swing to each drain.
+
+A resistor at the center tap cannot place one knee for both ends of the corners. At fast_cold the collector falls to about 0.09 V before the swing stops growing, so the swing there is about V(ct) - 0.09 V, while at slow_hot it stops near V(ct) - 0.3 V, with 0.3 V less supply. An Rct of 170 ohm or more, which holds fast_cold to 0.8 V, leaves slow_hot at 0.2 to 0.3 V per side. Three further faults showed up on the way.
+
+- With the knee that low, the swing falls as the amplitude code rises at every corner (attempt 5), so the trim's 1 dB rule picks code 0 and has nothing left to trim. At tt, codes 6 and 7 did not settle within the 4 to 9 ns window (2.3 and 2.8 % growth), and the model bench refused that die. The saturating pair draws base current, which flows from vb through the replica's output impedance of about 3 kohm (its 1/gm and its emitter string), with about 8 pF on vb and the bases, so the swing settles with a time constant near 20 ns. With vb held by a stiff source the same case settled within 0.6 %.
+- Larger tails move the knee into the code range (attempt 6), but then the trimmed code leaves too little current for start-up in band 15 at slow_hot, where the loop gain falls to about 1.0 and band 15 swings only 206 mVpp.
+- A switch of the C1 section whose gate is fed through a large resistor adds little capacitance to bands 0 to 7 when open. When it is closed, its gate follows the emitter's swing on top of vddd and reached 1.69 V against the substrate at fast_cold in band 8. A gate tied to its driver avoids that, but the open switch's capacitance then lowered the top band by 3.6 %.
+
+The next attempt needs a vb that the base current cannot move, so that the knee acts within a nanosecond or two, and a start-up current that does not depend on where the knee sits.
+
+## FM of the bias noise
+
+The model now adds the FM that the noise at vb makes through the core's pushing. The reference mirror's noise reaches vb through the replica's output impedance of about 3 kohm, at 24 to 34 nV/rtHz at 1 MHz over the corners. With the trim reading its swings at the band code it picks, the tt die runs at amplitude code 5, where bands 8 to 10 sit at their knee and push the frequency by about 240 MHz/V. The FM term there is 11.8 dB above the Leeson term, and the estimate at tt read -105.4 dBc/Hz, against the specification's -106. A 250 pF PMOS capacitor on vb (2000 by 10 um, gate to ground) puts a corner near 200 kHz and cuts vb's noise by 13 to 15 dB at 1 MHz. A PMOS gate leaks about a quarter of what an NMOS gate of the same area does (0.7 uA at 1 V), and the trim's step error stays at 4.8 % at tt, where an NMOS took it to 19 %. The capacitor takes about 20,000 um2, as much as the drawn core, and makes vb slow. A bias whose output impedance is low enough to keep the knee from pulling vb (see "One feedback ratio, first attempts") would also lower the noise at vb, so the capacitor may go again with that work.
+
+The pushing comes from kicked transients with vb lowered by 10 mV through a source in the bench's own copy of the top level, because the small-signal resonance of the model's core states moves 6 to 60 times as much with vb as the running oscillator does. The pushed runs cover three band codes of each divider state (0, 3 and 7, and 8, 11 and 15), and a parabola through them gives the others, for 6 runs where there were 16. Against pushed runs at all 16 codes at tt and slow_hot at the earlier trim's codes 1 and 2, the parabola came within 5 % (0.43 dB of the FM term). At code 5, which the trim now picks on the tt and slow dies, bands 8 to 10 sit at the knee and the pushing no longer follows a parabola. There the parabola missed single codes' FM terms by up to 4.5 dB at tt, mostly too high, and the power sum by 0.44 dB at most. It read 0.30 dB optimistic in band 10, 2 dB away from the worst code, and the worst code's figure came out the same to 1 mdB at both corners, since the worst codes are measured ones.
