@@ -65,11 +65,22 @@ band-table: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The small configurations run on two cores each beside the whole circuit's, whose long runs
+# would otherwise leave most cores idle while they wait. Each log is printed once all have ended.
 signoff: layout
+	mkdir -p build/signoff; \
+	pids=""; names=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		case $$name in viecol) cores="";; *) cores="-j 2";; esac; \
+		$(SIGNOFF) run $$cores $$config > build/signoff/$$name.log 2>&1 & \
+		pids="$$pids $$!"; names="$$names $$name"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$names; do echo "== signoff $$name"; cat build/signoff/$$name.log; done; \
+	exit $$status
 
 # Latch-up (LU.b) and wide-line spaces on the drawn layouts
 rules:
