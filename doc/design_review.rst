@@ -21,31 +21,31 @@ Faults in the plan
      - serious
      - The coil is 1.8 nH. C1 and C2 were raised to 2 pF in all, because the emitter's 1/gm shunts C2 and the negative conductance peaks at gm near w (C1 + C2). Start-up is measured at the code that the trim picks.
      - startup row at every corner, bands 0 and 15
-     - met; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every case starts within 12.56 ns
+     - met; band 15 at vtune 0 reads a loop gain of 1.53 at slow_hot and 1.71 at fast_hot, and every case starts within 11.01 ns
    * - R2
      - Supply current after trim. A resistor tail follows the swing, so the running current is well above the start-up current, and with no knee the 1 dB rule climbs to code 6.
      - serious
      - Budgets use the running current. Rct (150 ohm) drops vcc at the center tap so that the knee falls inside the trim range.
      - supply_current row; the amplitude bench prints swing and current at all 8 codes
-     - met, 7.06 mA at code 1 at tt, where the swing flattens from code 2 on
+     - met, 7.49 mA at code 5 at tt; the trim now reads its swings in band 4, where they do not flatten (W3)
    * - R3
      - sg13_lv stress at fast_cold, band 0, code 7. Without a placed limit an off switch drain or a varactor gate sees 1.4 V or more.
      - serious
      - Rct places the knee. The bank and the varactor reach the tank through a capacitive divider, so that about 0.6 V of the swing reaches an sg13_lv node.
      - mos_stress row; stress bench at codes 0 and 7, bands 0 and 15, vtune 0 and 1.2
-     - met, 1.291 V at fast_cold
+     - missed at fast_cold, 1.585 V in band 8, a case that the old bench did not run (W1); 1.285 V at fast_hot
    * - R4
      - Vce peak at the fast corners. With the emitters at 0.1 to 0.2 V the plan's 1.5 V target could not be met.
      - serious
      - Rct lowers every Vce. n is 0.35, so the swing adds only (1 - 2n) of the amplitude.
      - vce_peak row at both fast corners, codes 0 and 7
-     - met, 1.527 V at fast_cold
+     - met, 1.597 V at fast_cold in band 8 at code 0 (W1)
    * - R5
      - Low coverage edge at the fast corners. cap_bcs raises every frequency by 5.4 %.
      - serious
      - Band plan of 4.38 to 5.70 GHz at typical.
      - coverage_low and coverage_high at all five corners
-     - met at every corner; lowest frequency 4.661 GHz at fast_hot, highest 5.347 GHz at slow_cold
+     - met at every corner; lowest frequency 4.658 GHz at fast_hot, highest 5.347 GHz at slow_cold
    * - R6
      - Benches pass an oscillator that does not run. A tank below unity loop gain rings down from its initial conditions and still gives zero crossings.
      - serious
@@ -63,7 +63,7 @@ Faults in the plan
      - serious
      - Drift trims once per corner and reads its four extremes in the same bench. Kicked runs are 9 ns long and read from 4 to 9 ns.
      - CI wall time printed by .ci/run and quoted in the README
-     - open; 4840 s of wall time on 8 cores and 23,869 s of CPU time in signoff, see the design failure notes under "CPU time with the model and the skewed dies"
+     - 3573 s of wall time on 8 cores and 14,781 s of CPU time in signoff; 8,732 ns of simulated transient time, counted by bench in the README
    * - R9
      - Tail current at slow_hot. The core bases take 7 to 14 % of the reference from vb.
      - minor
@@ -95,7 +95,7 @@ Second review of the plan
      - serious
      - The inductor model couples its halves with k = 0.5, so the common mode sees a quarter of the differential inductance per side. Rct and a 30 ohm rppd in series with Cct make the common mode's tank resistance a few tens of ohms.
      - startup runs seeded mainly in common mode, bands 0 and 15
-     - in place; the common-mode seeded runs settle in antiphase, a little later than the differential ones (9.09 ns against 7.46 ns in band 15 at vtune 0 at tt)
+     - in place; the common-mode seeded runs settle in antiphase, and band 15 at vtune 0 with the common-mode seed is the slowest case at every corner (7.89 ns at tt)
    * - S2
      - One frame of the wrong length locks the trim register until reset, because the bit count is never cleared after a rejected frame.
      - serious
@@ -107,7 +107,7 @@ Second review of the plan
      - serious
      - The model-based trim uses one fixed parameter set for all dies and scales the band step from the measured frequency. The drift bench runs at skewed corners with that set.
      - drift bench with the model-based trim, skewed-corner configuration
-     - met; 1.04 to 1.69 % on the four skewed dies, 1.18 % at worst on the five corners
+     - met; 1.04 to 1.22 % on the four skewed dies, 1.20 % at worst on the five corners
    * - S4
      - The drift row samples a few band-code residuals, not the worst one. A die between the corners can land at +0.9 % and miss.
      - serious
@@ -135,43 +135,43 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.42 at slow_hot and 1.74 at fast_hot, and every start-up case settles within 12.56 ns
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.53 at slow_hot and 1.71 at fast_hot, and every start-up case settles within 11.01 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
      - The PTAT share and the stronger core. The model then found band 7 the worst for phase noise at slow_hot, and the pair went from Nx 8 to Nx 16 for its base resistance and flicker corner.
      - amplitude bench (tank amplitude per side at every code); phase_noise row
-     - met; -107.3 dBc/Hz at slow_hot in band 7 (model, Leeson estimate), with 0.48 V per side in band 8 and 0.21 V in band 7 at the trimmed code 2
+     - met; -108.6 dBc/Hz at slow_hot in band 7 (model, Leeson estimate with FM) at the trimmed code 5, with 0.37 V per side in band 2
    * - V3
      - The buffer followers reach a Vce of 1.65 V at fast_cold, band 0, code 7, and the stress bench measured only the core pair.
      - serious
      - A shared 100 ohm collector resistor with decoupling holds the followers' Vce near vcc - 0.2 V even where one side cuts off. The stress bench takes every npn13G2 that is not diode-connected and fails if it finds fewer than four.
      - vce_peak row
-     - met, 1.527 V at fast_cold on the core pair, 1.493 V on the followers
+     - met, 1.597 V at fast_cold on the core pair in band 8, 1.493 V on the followers
    * - V4
      - The trim finds no knee, so the 1 dB rule returns code 6 on every die.
      - serious
      - The 45 ohm Rct and the larger current move the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens. Rct is 48 ohm since the Nx 16 pair.
      - amplitude bench at every corner, swing and mos_stress rows
-     - the trim picks code 1 at tt and at the fast corners and code 2 at the slow ones
+     - the trim now reads its swings at the band it picks (W3): code 5 at tt and on the slow dies, where bands 2 and 4 show no knee, and code 1 on the fast dies in band 8
    * - V5
      - Band 15 at vtune 0 has the least loop gain and no bench started it from noise.
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - met, 12.56 ns at worst (slow_hot)
+     - met, 11.01 ns at worst (fast_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor
      - The probe is reversed, and the resonance is read where the tank's susceptance rises through zero.
      - coverage_mismatch row
-     - met, 10.6 MHz at worst
+     - met at tt, 13.0 MHz; the row now runs at every corner and misses at the slow ones (W2)
    * - V7
      - The drift bench tied vddd to vcc.
      - minor
      - vcc and vddd are crossed at both temperatures, eight extremes.
      - drift row
-     - met, 1.18 % at worst (tt)
+     - met, 1.20 % at worst (tt)
    * - V8
      - The loop-gain read compared two frequencies.
      - minor
@@ -199,13 +199,13 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - One feedback ratio in every band, so that the knee sets the swing alike in all bands, and a knee that the open units and the pair can take at fast_cold. The stress bench runs the cases that a recorded sweep at fast_cold found worst for each device class.
      - mos_stress and vce_peak rows, whose descriptions now name every band and amplitude code; ``make stress-sweep``
-     - the bench reaches the case; mos_stress open, 1.585 V on the bit-0 unit's open switch and 1.339 V on a varactor at fast_cold, band 8, vtune 1.2 V, code 2; vce_peak met, 1.596 V; one feedback ratio is not built (design failure notes, "One feedback ratio, first attempts")
+     - the bench reaches the case; mos_stress open, 1.585 V on the bit-0 unit's open switch and 1.339 V on a varactor at fast_cold, band 8, vtune 1.2 V, code 2; vce_peak met, 1.597 V; one feedback ratio is not built (design failure notes, "One feedback ratio, first attempts")
    * - W2
      - Coverage under mismatch at slow_cold. Four of the 16 seeds leave gaps, because vmid comes from two small rhigh legs and moves the band ends by about 15 MHz.
      - serious
      - A vmid that mismatch cannot move, and a nominal overlap that leaves room for it at every corner.
      - coverage_mismatch row, now at every corner
-     - open, -24.7 MHz at slow_cold and -7.6 MHz at slow_hot
+     - open, -10.8 MHz at slow_cold (3 of 16 seeds) and -2.9 MHz at slow_hot (2 of 16)
    * - W3
      - The amplitude trim read its knee in band 8 while the part runs in bands 0 to 7, where the swing has no knee.
      - serious

@@ -17,7 +17,8 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
  vco_var   --+  vtune   +--   sg13_lv varactors behind cap_cmim, gate bias from vmid
  vco_buf   --+----------+--   emitter followers --> outp, outn (50 fF and 2 kohm each)
                  vb | vmid | vbuf
- vco_bias  iref, amp2..0 --> replica npn13G2 with rsil and rppd trim string, vmid divider, buffer bias
+ vco_bias  iref, amp2..0 --> replica npn13G2 with rsil and rppd trim string, 250 pF on vb,
+                             vmid divider, buffer bias
 ```
 
 Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. vco_core and vco_bank are drawn (see Layout), and every bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads. The trim register `rtl/vco_trim.sv` sets band, amp and en, and the Python package `viecol/` holds the measurements, the model with its Leeson phase-noise estimate and the tester's trim. The datasheet is `doc/datasheet.md`.
@@ -25,6 +26,10 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 ## How the core starts at 105 C
 
 The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 29.5 um switched C2 section in bands 8 to 15, which moves Cs from 0.43 to 0.76 pF and takes the place of the bank's eight top-bit units. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 135 ohm rppd, and the 48 ohm center-tap resistor keeps ct above vb at 1.35 V and 105 C. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
+
+## What is open
+
+The core switches only C2 with band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at 0.40. The stress bench now runs the worst case of each device class from a sweep at fast_cold, and there band 8 swings far enough to put 1.585 V across an open bank switch and 1.339 V on a varactor, over the specification's 1.3 V. One feedback ratio is the fix, and the design failure notes give seven attempts at it under "One feedback ratio, first attempts". None of them yet holds the stress at fast_cold, start-up at slow_hot and the trim's knee together, because a resistor knee at the center tap moves about 0.5 V per side between fast_cold and slow_hot. `signoff/pending` lists this and every other open item, with its figure.
 
 ## Ports
 
@@ -42,45 +47,65 @@ The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider'
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 1e1c290, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on all four configurations (viecol, skewed, vco_core and vco_bank), with every planted fault caught and `signoff/pending` empty. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit a3e132d, on 8 cores. Later commits change only documents and the wording of `signoff/pending`. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: mos_stress at fast_cold, coverage_mismatch at the slow corners and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
 | oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | met |
-| oscillates, buffer swing, mVpp | 300 min | 1487 | 1350 | 954 | 1979 | 1498 | met |
-| startup, t90, ns | 50 max | 9.09 | 8.84 | 12.56 | 8.70 | 10.67 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.645 | 4.661 | met |
-| coverage_high, highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.347 | 5.748 | 5.754 | met |
-| coverage_overlap, MHz | 0 min | 20.8 | 3.6 | 15.5 | 29.7 | 40.1 | met |
-| coverage_mismatch, 16 samples, MHz | 0 min | 10.6 | | | | | met |
-| drift, % | 2 max | 1.18 | 1.16 | | | 1.05 | met |
-| vce_peak, V | 1.6 max | 1.352 | 1.234 | 1.220 | 1.527 | 1.482 | met |
-| mos_stress, V | 1.3 max | 1.224 | 1.219 | 1.216 | 1.291 | 1.285 | met |
-| swing after trim, mVpp | 300 min | 1349 | 1330 | 890 | 1959 | 1293 | met |
-| supply_current after trim, mA | 8 max at tt | 7.06 | | | | | met |
-| phase_noise, Leeson estimate at 1 MHz, dBc/Hz | -106 max | -111.5 | -113.7 | -107.3 | -114.3 | -109.0 | met (model) |
-| phase_noise_stretch, dBc/Hz | -112 at tt | -111.5 | | | | | missed, stretch |
-| model_agreement, % | 1 max | 0.59 | 0.50 | 0.32 | 0.89 | 0.64 | met |
+| oscillates, buffer swing, mVpp | 300 min | 1487 | 1349 | 955 | 1979 | 1467 | met |
+| startup, t90, ns | 50 max | 7.89 | 7.97 | 10.57 | 8.80 | 11.01 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.643 | 4.658 | met |
+| coverage_high, highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.348 | 5.746 | 5.753 | met |
+| coverage_overlap, MHz | 0 min | 20.6 | 3.5 | 15.4 | 29.6 | 40.6 | met |
+| coverage_mismatch, 16 samples, MHz | 0 min | 13.0 | -10.8 | -2.9 | 26.4 | 24.1 | missed at the slow corners |
+| drift, % | 2 max | 1.20 | 1.18 | | | 1.05 | met |
+| vce_peak, V | 1.6 max | 1.352 | 1.234 | 1.217 | 1.597 | 1.479 | met |
+| mos_stress, V | 1.3 max | 1.226 | 1.216 | 1.212 | 1.585 | 1.285 | missed at fast_cold |
+| swing after trim, mVpp | 300 min | 970 | 1043 | 727 | 1956 | 1265 | met |
+| supply_current after trim, mA | 8 max at tt | 7.49 | | | | | met |
+| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -113.5 | -115.3 | -108.6 | -113.7 | -108.5 | met (model) |
+| phase_noise_stretch, dBc/Hz | -112 at tt | -113.5 | | | | | met (model), stretch |
+| model_agreement, % | 1 max | 0.79 | 0.62 | 0.43 | 0.87 | 0.61 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack 0 min | 0, 3.560 ns, 0.120 ns | | | | | met |
 
-The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.21 % (sf), 1.15 % (fs), 1.04 % (ss transistors, fast passives) and 1.69 % (ff transistors, slow passives). The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, and its worst band code is 7 at every corner. The stretch row at typical misses by 0.5 dB.
+The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.22 % (sf), 1.17 % (fs), 1.04 % (ss transistors, fast passives) and 1.19 % (ff transistors, slow passives).
 
-The run took 4840 s of wall time and 23,916 s of CPU time (user and system, children included), 23,869 s of it in signoff. That is well over the 9,000 s that lets a 2-core machine finish CI in about 80 minutes. The benches simulate 15 % less than in the run before, but the same runs took up to 47 % longer on this machine, and a 2-core run there would need more than three hours. The design failure notes give the shares per bench under "CPU time with the model and the skewed dies".
+The stress rows now cover every band code, amplitude code and tuning end. The stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases that the bench did not run"). Band 8 at vtune 1.2 V puts 1.585 V across an open bank switch at amplitude code 2 and 1.597 V on the core pair's Vce at code 0, where the earlier cases read 1.291 and 1.527 V. mos_stress is therefore missed at fast_cold and stays open until the core has one feedback ratio. vce_peak is met with 3 mV to spare.
 
-The start-up bench trims the amplitude at 27 C and 1.5 V on each corner's die, then starts each case from noise. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
+The mismatch row now runs at every corner. Three of the 16 seeds leave a gap at slow_cold and two at slow_hot, because vmid comes from two small rhigh legs whose mismatch moves the band ends by about 15 MHz against a nominal overlap of 3.5 MHz at slow_cold. The capacitor that this revision adds on vb draws its own mismatch, so every later device in the netlist draws another sample than before, and the row's figures moved from those of the earlier run at the same circuit. The band plan is the next piece of work after one feedback ratio.
+
+The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. Its worst band code is 7 at every corner. A 250 pF capacitor on vb holds the FM term 2.9 dB under the Leeson term at tt and 17.9 dB under at slow_hot. At fast_cold it is 2.7 dB over it in band 8, where the trimmed code sits at the knee and pushes the frequency by 333 MHz/V, but that band's sum, -117.0 dBc/Hz, is still 3.2 dB under the corner's worst band. The design failure notes give the FM term under "FM of the bias noise".
+
+The run took 3573 s of wall time and 14,816 s of CPU time (user and system, children included), 14,781 s of it in signoff, where the run before took 4840 s and 23,869 s on the same machine. The three small configurations now run on two cores each beside the whole circuit's, where they ran one after another, and that hid their 17 minutes inside the whole circuit's run. The CPU time fell by more than the work did, so this machine ran faster than in the run before as well. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
+
+| bench | ns a corner or die | runs | ns, this run | ns, run before |
+|---|---|---|---|---|
+| function, with the weak_tail and wide_c1 faults | 14 | 15 | 210 | 210 |
+| startup | 237 | 5 | 1,185 | 1,140 |
+| coverage | 288 | 5 | 1,440 | 1,440 |
+| stress | 40 | 5 | 200 | 400 |
+| amplitude | 81 at tt, 90 elsewhere | 5 | 441 | 396 |
+| drift | 153 | 3 | 459 | 459 |
+| drift on the skewed dies | 153 | 4 | 612 | 612 |
+| model | 279 | 5 | 1,395 | 1,080 |
+| small_pair fault (model bench) | 279 | 5 | 1,395 | 1,080 |
+| no_vb_filter fault (model bench) | 279 | 5 | 1,395 | |
+| total | | | 8,732 | 6,817 |
+
+The trim's band 8 reading adds 9 ns to every bench that trims, and the model bench's pushed runs 54 ns a corner. The new fault, which runs the model bench at all five corners though tt alone catches it, is most of the growth. The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples at four more corners cost CPU time but no transient time.
+
+The tester's trim at 27 C and 1.5 V picks band 4 and amplitude code 5 on the tt die, band 2 and code 5 on the slow dies, and band 8 and code 1 on the fast dies. The start-up bench then starts each case from noise at the trimmed amplitude code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
 | corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
 |---|---|---|---|---|---|
-| tt | 1 | 3.37 | 2.18 | 2.12 | band 15, 0 V, common-mode seed, 9.09 ns |
-| slow_cold | 2 | 4.52 | 2.66 | 2.60 | band 15, 0 V, common-mode seed, 8.84 ns |
-| slow_hot | 2 | 2.42 | 1.45 | 1.42 | band 15, 0 V, common-mode seed, 12.56 ns |
-| fast_cold | 1 | 4.57 | 3.19 | 3.10 | band 15, 0 V, common-mode seed, 8.70 ns |
-| fast_hot | 1 | 2.62 | 1.79 | 1.74 | band 15, 0 V, common-mode seed, 10.67 ns |
+| tt | 5 | 3.98 | 2.51 | 2.44 | band 15, 0 V, common-mode seed, 7.89 ns |
+| slow_cold | 5 | 5.10 | 2.91 | 2.85 | band 15, 0 V, common-mode seed, 7.97 ns |
+| slow_hot | 5 | 2.67 | 1.56 | 1.53 | band 15, 0 V, common-mode seed, 10.57 ns |
+| fast_cold | 1 | 4.52 | 3.16 | 3.07 | band 15, 0 V, common-mode seed, 8.80 ns |
+| fast_hot | 1 | 2.56 | 1.76 | 1.71 | band 15, 0 V, common-mode seed, 11.01 ns |
 
-The amplitude bench runs band 8 at mid tuning. At 27 C and 1.5 V the swing flattens from code 2 on (1349, 1426, 1469, 1486, 1491, 1492 and 1490 mVpp at codes 1 to 7 at tt), so the 1 dB rule picks code 1 there. At slow_hot the trimmed code 2 swings 0.48 V per side on the tank.
-
-Two design aims of the stress rows are not reached, although both rows are met. The largest sg13_lv voltage, 1.291 V at fast_cold, band 0 and amplitude code 7, is on a device of the extracted bank, 9 mV under the specification's 1.3 V and 91 mV over the 1.2 V aim. The largest Vce, 1.527 V at fast_cold, is the core pair's, 27 mV over the 1.5 V aim.
+The amplitude bench reads the swing at the band code that the trim picks. In band 4 at tt the swing does not flatten (736, 787, 835, 882, 927, 970, 1012 and 1052 mVpp at codes 0 to 7), so the 1 dB rule picks code 5, where the vcc current is 7.49 mA. Bands 0 to 7 run at a feedback ratio of about 0.65 and have no knee inside the trim range, which is the design review's W3, and one feedback ratio is to give them one. At slow_hot the trimmed code 5 swings 0.37 V per side on the tank in band 2.
 
 ## Use
 

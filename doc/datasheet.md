@@ -50,7 +50,7 @@ The tank's coil is not part of the macro. The top level `spice/vco.spice` places
 | temperature coefficient of the series loss | 3.5e-3 per K, as for copper |
 | winding capacitance | 15 fF from each end to the substrate |
 
-No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 1.3 dB at slow_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.42 at vtune 0.
+No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 2.5 dB at fast_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.53 at vtune 0.
 
 ## Trim register
 
@@ -75,34 +75,59 @@ The procedure stops with an error on readings of the wrong count, order or unit,
 
 ## Performance
 
-The figures come from the run of `.ci/run` on a clean clone of commit 1e1c290, on 8 cores, which ended in SIGNOFF PASS on every configuration. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer as schematics with estimated wire loads and the coil as its lumped model. signoff's own table labels these rows "met on the schematic", since not every block is drawn. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit a3e132d, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with two rows missed at some corners (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
 | band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | extracted |
-| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1487 | 1350 | 954 | 1979 | 1498 | extracted |
-| start-up, enable to 90 %, ns | 50 max | 9.09 | 8.84 | 12.56 | 8.70 | 10.67 | extracted |
-| lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.645 | 4.661 | extracted |
-| highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.347 | 5.748 | 5.754 | extracted |
-| smallest overlap of adjacent bands, MHz | 0 min | 20.8 | 3.6 | 15.5 | 29.7 | 40.1 | extracted |
-| smallest overlap under bank mismatch, 16 samples, MHz | 0 min | 10.6 | | | | | extracted, small-signal resonance |
-| drift after trim, % | 2 max | 1.18 | 1.16 | | | 1.05 | extracted |
-| peak Vce, V | 1.6 max | 1.352 | 1.234 | 1.220 | 1.527 | 1.482 | extracted |
-| largest sg13_lv terminal voltage, V | 1.3 max | 1.224 | 1.219 | 1.216 | 1.291 | 1.285 | extracted |
-| buffer swing after trim, mVpp | 300 min | 1349 | 1330 | 890 | 1959 | 1293 | extracted |
-| vcc current after trim, mA | 8 max at tt | 7.06 | | | | | extracted |
-| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -111.5 | -113.7 | -107.3 | -114.3 | -109.0 | model (Leeson), extracted blocks |
-| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -111.5 | | | | | model (Leeson), missed |
-| model frequency against the transient, worst band code, % | 1 max | 0.59 | 0.50 | 0.32 | 0.89 | 0.64 | model against extracted |
+| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1487 | 1349 | 955 | 1979 | 1467 | extracted |
+| start-up, enable to 90 %, ns | 50 max | 7.89 | 7.97 | 10.57 | 8.80 | 11.01 | extracted |
+| lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.643 | 4.658 | extracted |
+| highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.348 | 5.746 | 5.753 | extracted |
+| smallest overlap of adjacent bands, MHz | 0 min | 20.6 | 3.5 | 15.4 | 29.6 | 40.6 | extracted |
+| smallest overlap under mismatch, 16 samples, MHz | 0 min | 13.0 | -10.8, missed | -2.9, missed | 26.4 | 24.1 | extracted, small-signal resonance |
+| drift after trim, % | 2 max | 1.20 | 1.18 | | | 1.05 | extracted |
+| peak Vce, V | 1.6 max | 1.352 | 1.234 | 1.217 | 1.597 | 1.479 | extracted |
+| largest sg13_lv terminal voltage, V | 1.3 max | 1.226 | 1.216 | 1.212 | 1.585, missed | 1.285 | extracted |
+| buffer swing after trim, mVpp | 300 min | 970 | 1043 | 727 | 1956 | 1265 | extracted |
+| vcc current after trim, mA | 8 max at tt | 7.49 | | | | | extracted |
+| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -113.5 | -115.3 | -108.6 | -113.7 | -108.5 | model (Leeson with FM), extracted blocks |
+| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -113.5 | | | | | model (Leeson with FM) |
+| model frequency against the transient, worst band code, % | 1 max | 0.79 | 0.62 | 0.43 | 0.87 | 0.61 | model against extracted |
 | trim register bench failures | 0 | 0 | | | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus |
 | violations after detailed routing | 0 | 0 | | | | | routed layout, stock flow |
 | setup slack, slow and fast corners, 5 % derate, ns | 0 min | 3.560 | | | | | routed layout, stock flow |
 | hold slack, slow and fast corners, 5 % derate, ns | 0 min | 0.120 | | | | | routed layout, stock flow |
 
-The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.21 % (sf), 1.15 % (fs), 1.04 % (ss transistors with fast passives) and 1.69 % (ff transistors with slow passives). The last die reads 4.76 GHz at band 8, and its trim lands on band 1 with a mapping error of 0.49 %.
+The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.22 % (sf), 1.17 % (fs), 1.04 % (ss transistors with fast passives) and 1.19 % (ff transistors with slow passives).
 
-The trim picks amplitude code 1 at tt and at the fast corners and code 2 at the slow ones. At slow_hot the tank then swings 0.48 V per side in band 8 and 0.21 V in band 7, the worst band for phase noise. There the model gives a loaded Q of 5.5, a noise factor of 3.8 dB and a flicker corner of 309 kHz.
+The largest sg13_lv voltage is across an open bank switch in band 8 at vtune 1.2 V and amplitude code 2 at fast_cold, where bands 8 to 15 run at a feedback ratio of 0.40 and swing 1.1 V per side. A varactor reads 1.339 V in the same case. Every other corner stays under 1.3 V. The core is to get one feedback ratio in every band, with a knee that holds fast_cold.
+
+The trim picks band 4 and amplitude code 5 at tt, band 2 and code 5 on the slow dies, and band 8 and code 1 on the fast ones. At slow_hot the tank then swings 0.37 V per side in band 2. Band 7 is the worst for phase noise at every corner. There the model gives a loaded Q of 5.5 at slow_hot and 5.9 at tt, where the loaded Q over all bands reads 5.8 to 7.2.
+
+### Loss budget
+
+The model splits the tank's loss at its resonance by block, from the power that each block takes in its own .ac runs, with the varactor on the kit's RF model. The blocks add up to the model's loss. In mS, differential:
+
+| band | corner | coil | core, pair off | bank | varactor | buffer | bias legs | total | loaded Q |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | tt | 0.979 | 1.050 | 0.000 | 0.769 | 0.012 | 0.027 | 2.837 | 5.8 |
+| 3 | tt | 1.090 | 1.041 | 0.140 | 0.697 | 0.013 | 0.015 | 2.996 | 5.8 |
+| 7 | tt | 1.232 | 1.031 | 0.253 | 0.623 | 0.014 | 0.001 | 3.154 | 5.9 |
+| 8 | tt | 1.208 | 0.630 | 0.000 | 0.635 | 0.014 | 0.026 | 2.512 | 7.2 |
+| 15 | tt | 1.466 | 0.597 | 0.212 | 0.531 | 0.015 | 0.001 | 2.823 | 7.1 |
+| 0 | slow_hot | 1.320 | 0.860 | 0.000 | 0.741 | 0.007 | 0.026 | 2.954 | 5.7 |
+| 3 | slow_hot | 1.470 | 0.850 | 0.212 | 0.671 | 0.009 | 0.015 | 3.227 | 5.5 |
+| 7 | slow_hot | 1.663 | 0.839 | 0.382 | 0.600 | 0.010 | 0.001 | 3.494 | 5.5 |
+| 8 | slow_hot | 1.642 | 0.530 | 0.000 | 0.607 | 0.010 | 0.025 | 2.813 | 6.7 |
+| 15 | slow_hot | 1.994 | 0.487 | 0.319 | 0.507 | 0.012 | 0.001 | 3.319 | 6.3 |
+
+Bands 0 to 7 lose about 1.0 mS in the core with its pair off, against 0.6 mS in bands 8 to 15, because their feedback ratio of 0.65 puts the tails' conductance on the tank with n squared. The varactor on its RF model takes 0.5 to 0.8 mS. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
+
+### Phase noise and the bias
+
+The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.7 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb. In band 7, the worst, the FM term is 9.5 dB under the Leeson term at fast_cold and 13 to 23 dB under it at the other corners. In bands 8 to 11 the trimmed code on the tt and fast dies sits at the knee, where the pushing reaches 250 to 330 MHz/V, and there the FM term comes within 2.9 dB of the Leeson term at tt and exceeds it by 2.7 dB at fast_cold.
 
 ## Plots
 
@@ -121,7 +146,7 @@ The trim picks amplitude code 1 at tt and at the fast corners and code 2 at the 
 | vco_core | 212 by 108 um | 22,854 um2 |
 | vco_bank | 75 by 173 um | 12,894 um2 |
 
-The varactor, bias and buffer blocks are schematics with estimated wire loads, and have no drawn area yet.
+The varactor, bias and buffer blocks are schematics with estimated wire loads, and have no drawn area yet. The bias block's 250 pF capacitor on vb alone has 20,000 um2 of gate, about as much as the drawn core.
 
 ![vco_core layout](vco_core.png)
 
@@ -129,7 +154,9 @@ The varactor, bias and buffer blocks are schematics with estimated wire loads, a
 
 ## Limitations
 
-ngspice has no periodic steady-state or periodic noise analysis, so every phase-noise figure here is a Leeson estimate at 1 MHz offset, which sits 2 to 5 dB from a Floquet result. The estimate takes the tank's loaded Q from .ac with the varactors on the kit's RF model, the signal power from the transient's tank amplitude, and the noise factor from .noise on the running core. The transient benches use the varactor's quasi-static model, since the RF one is too slow for them. The pair's flicker corner comes from .noise on one pair transistor at the core's bias.
+ngspice has no periodic steady-state or periodic noise analysis, so every phase-noise figure here is a Leeson estimate at 1 MHz offset, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The estimate takes the tank's loaded Q from .ac with the varactors on the kit's RF model, the signal power from the transient's tank amplitude, and the noise factor from .noise on the running core. The transient benches use the varactor's quasi-static model, since the RF one is too slow for them. The pair's flicker corner comes from .noise on one pair transistor at the core's bias. The FM term takes the noise density at vb at 1 MHz from .noise on the core with its replica bias and the bench's reference mirror, and the pushing from kicked transients with vb lowered by 10 mV at three band codes of each divider state, with a parabola between them.
+
+About nine tenths of the noise at vb comes from the two PMOS devices of the bench's reference mirror (100 um by 1 um each, at 100 uA), not from the macro. A noisier reference raises the FM term in step with its noise current, so the radio's bias generator should be no noisier than that mirror at 1 MHz.
 
 The model takes the varactor's small-signal capacitance at each tuning voltage. The gate swings a few hundred millivolts and averages the C(V) curve, so the model overstates each band's tuning range at the ends of vtune (137.5 MHz against 105.6 MHz in band 0 at slow_cold). It is held to the transients at mid tuning only, and the tuning plot shows the transients' band ends beside the model's curves.
 

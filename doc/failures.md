@@ -162,6 +162,8 @@ The function bench did not change, yet its runs took 38 % longer, and the model 
 
 The next cuts would change what the benches show, so we have not made them. One amplitude sweep shared by the benches that trim would save about a sixth of the kicked runs, but each bench would no longer stand on its own runs. A maximum step above 2 ps moves the frequency by more than the model agreement's margin (see "Larger time steps move the frequency"). The small_pair fault needs only slow_hot, but a fault runs its row at every corner.
 
+The CI run of a3e132d simulated 8,732 ns, 28 % more than the 6,817 ns above, mostly for the planted fault no_vb_filter, which runs the model bench at five corners. It still took only 3573 s of wall time and 14,781 s of CPU time in signoff on this machine, because the three small configurations now run beside the whole circuit's and because the machine ran faster than in the run of 1e1c290. The README gives the simulated time by bench.
+
 ## Stress cases that the bench did not run
 
 The stress bench ran amplitude codes 0 and 7 in bands 0 and 15 at both tuning ends. With the feedback ratio at 0.40 in bands 8 to 15, band 8 swings more than any of those cases at fast_cold, so we swept the extracted circuit at fast_cold once (`make stress-sweep`): bands 0, 7, 8 and 15 at both tuning ends and all eight amplitude codes, then every band code at the code and tuning end that gave the most. The worst case of each device class:
