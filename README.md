@@ -73,7 +73,7 @@ The band 8 frequency is held to the band at typical only, since the trim moves i
 
 The stress rows now cover every band code, amplitude code and tuning end. The stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases that the bench did not run"). Band 8 at vtune 1.2 V puts 1.585 V across an open bank switch at amplitude code 2 and 1.597 V on the core pair's Vce at code 0, where the earlier cases read 1.291 and 1.527 V. mos_stress is therefore missed at fast_cold and stays open until the core has one feedback ratio. vce_peak is met with 3 mV to spare.
 
-The mismatch row now runs at every corner. Three of the 16 seeds leave a gap at slow_cold and two at slow_hot, because vmid comes from two small rhigh legs whose mismatch moves the band ends by about 15 MHz against a nominal overlap of 3.5 MHz at slow_cold. The capacitor that this revision adds on vb draws its own mismatch, so every later device in the netlist draws another sample than before, and the row's figures moved from those of the earlier run at the same circuit. The band plan is the next piece of work after one feedback ratio.
+The mismatch row now runs at every corner. Three of the 16 seeds leave a gap at slow_cold and two at slow_hot, because vmid comes from two small rhigh legs whose mismatch moves the band ends by about 15 MHz against a nominal overlap of 3.5 MHz at slow_cold. A run of the same bench before the capacitor on vb was added read -24.7 MHz at slow_cold and -7.6 MHz at slow_hot. The capacitor is a device with mismatch of its own, and we take it to change the draws of the devices that follow it, but we have not compared the same seeds with and without it. The band plan is the next piece of work after one feedback ratio.
 
 The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. Its worst band code is 7 at every corner. A 250 pF capacitor on vb holds the FM term 2.9 dB under the Leeson term at tt and 17.9 dB under at slow_hot. At fast_cold it is 2.7 dB over it in band 8, where the trimmed code sits at the knee and pushes the frequency by 333 MHz/V, but that band's sum, -117.0 dBc/Hz, is still 3.2 dB under the corner's worst band. The design failure notes give the FM term under "FM of the bias noise".
 
