@@ -34,7 +34,7 @@ def test_schematic_naming():
 
 
 def test_extraction_naming():
-    classes = classes_of("stress_extracted.spice")
+    classes = classes_of("stress_layout_names.spice")
     assert classes[netlist.BANK_SWITCH] == ["xvco.xbank.x0", "xvco.xbank.x1"]
     # one channel end on c1_switchn is enough
     assert classes[netlist.DIVIDER_SWITCH] == ["xvco.xcore.x1", "xvco.xcore.x2"]

@@ -1,4 +1,4 @@
-* Stress classes, named as in a Magic extraction: flat blocks, numbered devices, and the
+* Hand-written test netlist with the naming of a Magic extraction: flat blocks, numbered devices, and the
 * layout's labels xu0_0/drainp and c1_switchn written with underscores
 .subckt core tankp tankn ct vb en band3 vcc vddd gnd
 X0 gnd enable_gate tailn gnd sg13_lv_nmos ad=8.16p pd=48.68u as=4.56p ps=24.38u w=24u l=0.13u
