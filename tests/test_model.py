@@ -183,7 +183,8 @@ def parameters():
         flicker_corner={0: 1e5, 1: 1e5}, core_current={0: 1e-3, 1: 1e-3}, knee={0: 0.7, 1: 0.7},
         load=load, load_rf={bank: tank(0.5e-3, capacitance=0, inductance=1e3) for bank in range(8)},
         coil=Admittance(GRID, 0.5e-3 + zero.value), inductance=L_TANK,
-        divider={"c1": 1.4e-12, "c2": 0.7e-12, "c2_section": 1.3e-12},
+        divider={"c1": 1.4e-12, "c2": 0.7e-12, "c1_section": 0.6e-12, "c2_section": 1.3e-12},
+        large_signal={0: 0.0, 1: 0.0},
     )
 
 
@@ -194,7 +195,28 @@ def test_prediction_of_the_toy_vco():
     assert found.noise_factor > 1
 
 
+def test_large_signal_capacitance_moves_the_toy_vco():
+    # 10 fF less across 0.97 pF raises the resonance by half of 1.03 %
+    found = parameters()
+    found.large_signal = {0: -0.01e-12, 1: -0.01e-12}
+    plain = 1 / (2 * math.pi * math.sqrt(L_TANK * 0.97e-12))
+    assert model.predict(found, 3, 0.6).frequency == pytest.approx(plain * (1 + 0.5 * 0.01 / 0.97), rel=2e-4)
+    assert model.frequency(found, 3, 0.6) == pytest.approx(plain * (1 + 0.5 * 0.01 / 0.97), rel=2e-4)
+
+
+def test_large_signal_capacitance_from_two_frequencies():
+    # a running frequency 1 % above the linear one, slope 2 w C
+    slope = 2 * 2 * math.pi * 1e-12
+    found = model.large_signal_capacitance(5.05e9, 5e9, slope)
+    assert found == pytest.approx(-slope * 0.05e9 / (2 * math.pi * 5.05e9))
+    assert found < 0
+    assert model.large_signal_capacitance(4.95e9, 5e9, slope) > 0
+    with pytest.raises(ModelError, match="does not rise"):
+        model.large_signal_capacitance(5.05e9, 5e9, -slope)
+
+
 @pytest.mark.parametrize("change, reason", [
+    (lambda found: found.large_signal.pop(0), "no large-signal core at band3"),
     (lambda found: found.load.pop((3, 0.6)), "no tank load"),
     (lambda found: found.core.pop(0), "no core at band3"),
     (lambda found: found.divider.pop("c1"), "no divider capacitor"),

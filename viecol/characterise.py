@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from viecol import model, netlist, sim, waveform
+from viecol import measure, model, netlist, sim, waveform
 
 # Frequency grid of every admittance table
 GRID_START_HZ = 3.0e9
@@ -36,14 +36,15 @@ class Parameters:
     flicker_corner: dict  # band3 -> Hz
     core_current: dict    # band3 -> collector current per side at the running bias code (A)
     base_noise: dict      # band3 -> noise density at vb at the model's offset, core and bias running (V/rtHz)
-    knee: dict            # band3 -> amplitude per side at which the base-collector junction conducts (V)
+    knee: dict            # band3 -> amplitude per side at which a base-collector junction or a clamp conducts (V)
+    large_signal: dict    # band3 -> capacitance (F) by which the running core departs from its state at balance
     load: dict            # (bank code, vtune) -> model.Admittance, varactor quasi-static
     load_rf: dict         # bank code -> model.Admittance at mid tuning, varactor RF model
     load_blocks: dict     # bank code -> {block: conductance table (S) in .value.real}, parts of load_rf
     core_legs: dict       # band3 -> conductance table (S) of the core's bias legs, pair off
     coil: model.Admittance
     inductance: float     # differential, at 1 GHz
-    divider: dict         # name -> capacitance (F): c1, c2, c2_section
+    divider: dict         # name -> capacitance (F): c1, c2, c1_section, c2_section
 
 
 def _supplies():
@@ -132,8 +133,8 @@ def core_states(signoff, band3):
     return states
 
 
-def core_noise(signoff, band3, amp):
-    """Differential noise current of the core on its own replica bias, at RF and at low frequency."""
+def _running_bias(amp):
+    """The bias block on its reference at an amplitude code, driving vb."""
     bits = [(amp >> bit) & 1 for bit in (2, 1, 0)]
     bias = [
         "* Reference current from a PMOS mirror on vcc, as in the whole-circuit fixture",
@@ -144,6 +145,12 @@ def core_noise(signoff, band3, amp):
           for bit, value in zip((2, 1, 0), bits)],
         "Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias",
     ]
+    return bias
+
+
+def core_noise(signoff, band3, amp):
+    """Differential noise current of the core on its own replica bias, at RF and at low frequency."""
+    bias = _running_bias(amp)
     lines = _core_lines(signoff, band3, bias)
     control = [
         "op", *_echo_pair("run"),
@@ -161,7 +168,9 @@ def core_noise(signoff, band3, amp):
     base = base_noise(signoff.folder / f"noise_{band3}_vb.txt")
     current = sim.measured(log, "ic_run")
     corner = pair_flicker_corner(signoff, band3, sim.measured(log, "ib_run"), sim.measured(log, "ct_run"))
-    knee = sim.measured(log, "ct_run") - sim.measured(log, "vb_run") + BASE_COLLECTOR_ON
+    collector = sim.measured(log, "ct_run")
+    knee = min(collector - sim.measured(log, "vb_run") + BASE_COLLECTOR_ON,
+               collector - signoff.vdd + clamp_on(signoff.temp))
     return density, corner, current, knee, base
 
 
@@ -203,9 +212,63 @@ def pair_flicker_corner(signoff, band3, base_current, collector_voltage):
     return model.flicker_corner(table["frequency"], table["onoise_spectrum"] ** 2)
 
 
+# large-signal core
+
+# Bank code of the equivalent tank in the large-signal runs, mid-band in each divider state
+LARGE_SIGNAL_BANK = 3
+
+
+def core_large_signal(signoff, band3, amp, core, load, coil_admittance):
+    """Capacitance (F, differential) by which the running core's susceptance departs from that of its
+    state at balance, from a kicked transient of the core on its own bias with an equivalent tank.
+
+    The clamps and the pair's class-C pulses hold the swing, and the current above what balances the
+    loss moves the frequency, which the small-signal states cannot show. The coil is its own block.
+    A capacitor and a resistor across the tank stand in for bank, varactor and buffer at one code,
+    so that the run is of the core alone.
+    """
+    if (LARGE_SIGNAL_BANK, MID_TUNING) not in load:
+        raise model.ModelError(f"no tank load at bank code {LARGE_SIGNAL_BANK} and mid tuning")
+    tank = load[(LARGE_SIGNAL_BANK, MID_TUNING)]
+    linear = model.balance(core, tank + coil_admittance)
+    at_balance = tank.at(linear.frequency)
+    capacitance = at_balance.imag / (2 * np.pi * linear.frequency)
+    if capacitance <= 0 or at_balance.real <= 0:
+        raise model.ModelError(f"tank load of {at_balance} S at {linear.frequency / 1e9:.4f} GHz is not a lossy capacitor")
+    equivalent = model.Admittance(tank.frequency, at_balance.real + 2j * np.pi * tank.frequency * capacitance)
+    linear = model.balance(core, equivalent + coil_admittance)
+
+    lines = [f"Viecol large-signal core, band3 {band3}", f".include {signoff.header}", f".include {signoff.netlist}",
+             *_supplies(), "Ven en_drive 0 {vddd}", "Ren en_drive en 1k",
+             f"Vband3 band3_drive 0 {{vddd*{band3}}}", "Rband3 band3_drive band3 1k",
+             *_running_bias(amp),
+             "Xcore tankp tankn ct vb en band3 vcc vddd 0 vco_core",
+             "Xind tankp tankn ct vco_ind",
+             "* Bank, varactor and buffer at the reference code",
+             f"Cequivalent tankp tankn {capacitance:.6g}", f"Requivalent tankp tankn {1 / at_balance.real:.6g}",
+             sim.KICK.replace("xvco.", "")]
+    output = f"large_signal_{band3}.txt"
+    control = [f"tran 2p {sim.KICK_STOP_NS:g}n 0 2p", f"wrdata {output} v(tankp) v(tankn)"]
+    sim.run_text("\n".join(lines + _control(control)), signoff, f"large_signal_{band3}")
+    trace = waveform.read_wrdata(signoff.folder / output)
+    start, stop = (time * 1e-9 for time in sim.KICK_WINDOW_NS)
+    running = measure.oscillation(trace.time, trace["v(tankp)"] - trace["v(tankn)"], start, stop)
+    return model.large_signal_capacitance(running.frequency, linear.frequency, linear.slope)
+
+
 # The collector's lowest point forward-biases the base-collector junction near this voltage
 # (Viecol architecture, "Operation").
 BASE_COLLECTOR_ON = 0.45
+
+# The swing clamps conduct once the tank falls this far below vcc. The values are the swing plus
+# vcc - ct, read from kicked transients of the schematic in band 0 at tt, fast_cold and slow_hot.
+CLAMP_ON_27C = 0.88
+CLAMP_TEMPCO = -1.0e-3
+
+
+def clamp_on(temperature_c):
+    """Voltage (V) below vcc at which the swing clamps conduct."""
+    return CLAMP_ON_27C + CLAMP_TEMPCO * (temperature_c - 27)
 
 
 # everything else at the tank
@@ -506,11 +569,12 @@ def coil(signoff):
 
 # divider capacitors, for the lossless equations
 
-DIVIDER_NODES = {"c1": {"tankp", "emitp"}, "c2": {"emitp", "gnd"}, "c2_section": {"emitp", "switchp"}}
+DIVIDER_NODES = {"c1": {"tankp", "emitp"}, "c2": {"emitp", "gnd"},
+                 "c1_section": {"tankp", "c1_switchp"}, "c2_section": {"emitp", "switchp"}}
 
 
 def divider(signoff):
-    """C1, C2 and the switched C2 section of the core's tankp side, as drawn, at the corner."""
+    """C1, C2 and their switched sections on the core's tankp side, as drawn, at the corner."""
     cells = netlist.read_subcircuits([signoff.netlist])
     if "vco_core" not in cells:
         raise netlist.NetlistError(f"{signoff.netlist}: no .subckt vco_core")
@@ -557,4 +621,6 @@ def characterise(signoff, amp):
         core_legs={band3: core_legs(signoff, band3) for band3 in (0, 1)},
         coil=coil_admittance, inductance=inductance,
         divider=divider(signoff),
+        large_signal={band3: core_large_signal(signoff, band3, amp, core[band3], load, coil_admittance)
+                      for band3 in (0, 1)},
     )

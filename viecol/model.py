@@ -243,16 +243,30 @@ def _entry(table, key, what):
         raise ModelError(f"no {what} for {key!r}") from None
 
 
+def large_signal_capacitance(running_frequency, linear_frequency, slope):
+    """Capacitance (F) that moves a resonance of susceptance slope `slope` (S/Hz) from the
+    small-signal frequency to the running one, slope (f - f_linear) + w dC = 0 at f = f_running."""
+    if slope <= 0:
+        raise ModelError(f"susceptance slope of {slope:g} S/Hz does not rise")
+    return -slope * (running_frequency - linear_frequency) / (2 * math.pi * running_frequency)
+
+
+def running_frequency(steady, capacitance):
+    """Frequency (Hz) at balance moved by the running core's large-signal capacitance (F)."""
+    return steady.frequency - 2 * math.pi * steady.frequency * capacitance / steady.slope
+
+
 def frequency(parameters, code, vtune):
     """Steady-state frequency (Hz) of a band code at a tuning voltage."""
     load = _entry(parameters.load, (code & 7, vtune), "tank load (bank code, vtune)") + parameters.coil
-    return balance(_entry(parameters.core, code >> 3, "core at band3"), load).frequency
+    steady = balance(_entry(parameters.core, code >> 3, "core at band3"), load)
+    return running_frequency(steady, _entry(parameters.large_signal, code >> 3, "large-signal core at band3"))
 
 
 def predict(parameters, code, vtune):
     """Frequency, loaded Q, noise factor and amplitude of a band code at a tuning voltage.
 
-    band3 picks the core's switched C2 section and the lower three bits the bank.
+    band3 picks the core's switched divider sections and the lower three bits the bank.
     The loss is that of the varactor on the kit's RF model, and of the core with its pair off,
     which still loads the tank through C1 and the tails.
     """
@@ -262,7 +276,7 @@ def predict(parameters, code, vtune):
     load = _entry(parameters.load, (bank, vtune), "tank load (bank code, vtune)") + parameters.coil
     core = _entry(parameters.core, band3, "core at band3")
     steady = balance(core, load)
-    f0 = steady.frequency
+    f0 = running_frequency(steady, _entry(parameters.large_signal, band3, "large-signal core at band3"))
 
     pair_off = min(core, key=lambda state: state.base_voltage)
     loss = (_entry(parameters.load_rf, bank, "RF tank load at bank code") + parameters.coil + pair_off.admittance).at(f0).real
@@ -274,7 +288,7 @@ def predict(parameters, code, vtune):
     omega = 2 * math.pi * f0
     winding = parameters.coil.at(f0).imag + 1 / (omega * parameters.inductance)
     c_collector = 2 * (load.at(f0).imag - parameters.coil.at(f0).imag + winding) / omega
-    c1 = _entry(parameters.divider, "c1", "divider capacitor")
+    c1 = _entry(parameters.divider, "c1", "divider capacitor") + band3 * _entry(parameters.divider, "c1_section", "divider capacitor")
     c2 = _entry(parameters.divider, "c2", "divider capacitor") + band3 * _entry(parameters.divider, "c2_section", "divider capacitor")
     lossless = lossless_frequency(parameters.inductance / 2, c1, c2,
                                   steady.c_pi, steady.c_mu, steady.c_cs, c_collector)
