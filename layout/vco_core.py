@@ -3,19 +3,22 @@ import os
 import pya
 
 # Device sizes, as in spice/vco_core.spice
-C1 = {"w": "28.5u", "l": "28.5u"}
+C1 = {"w": "22u", "l": "22u"}
 C2 = {"w": "21u", "l": "21u"}
-C2_SWITCHED = {"w": "29.5u", "l": "29.5u"}
+C1_SWITCHED = {"w": "20.3u", "l": "20.3u"}
+C2_SWITCHED = {"w": "27.2u", "l": "27.2u"}
+C_BAND3 = {"w": "25u", "l": "25u"}
 C_BASE = {"w": "36u", "l": "36u"}
 C_CENTER = {"w": "50u", "l": "50u"}
 R_BASE = {"w": "1u", "l": "3.85u", "b": "0"}
-R_TAIL = {"w": "4u", "l": "2u", "b": "0"}
+R_TAIL = {"w": "4u", "l": "1.5u", "b": "0"}
 R_BLEED = {"w": "0.5u", "l": "96u", "b": "0"}
 R_LEG_BAND3 = {"w": "0.5u", "l": "73.5u", "b": "0"}
 R_LEG_EMITTER = {"w": "0.5u", "l": "44.1u", "b": "0"}
-R_CENTER = {"w": "12u", "l": "2.15u", "b": "0"}
+R_CENTER = {"w": "12u", "l": "2.7u", "b": "0"}
 R_DAMP = {"w": "12u", "l": "1.4u", "b": "0"}
 SWITCH_TAIL = {"w": "48u", "l": "0.13u", "ng": "2"}
+SWITCH_C1 = {"w": "240u", "l": "0.13u", "ng": "8"}
 # Odd finger count, so that switchp and switchn get three strips each
 SWITCH_C2 = {"w": "320u", "l": "0.13u", "ng": "5"}
 # drivers, left to right: input, output, nmos (w, ng), pmos (w, ng), left edge
@@ -28,9 +31,12 @@ INVERTERS = [
 
 # Devices of the tankp half at their lower left corners, um; the tankn half is its mirror image about x = 0
 HALF = {
-    "c1": ("cmim", C1, (-59.0, 77.5)),
+    # C1 sections in a column above the pair under the tank bus, the switched one nearer the pair, so that
+    # C1 has the top edge to itself
+    "c1": ("cmim", C1, (-55.0, 105.0)),
     "c2": ("cmim", C2, (-87.0, 25.0)),
-    "c2_switched": ("cmim", C2_SWITCHED, (-58.5, 13.0)),
+    "c1_switched": ("cmim", C1_SWITCHED, (-54.15, 77.5)),
+    "c2_switched": ("cmim", C2_SWITCHED, (-58.5, 15.3)),
     "c_base": ("cmim", C_BASE, (-102.0, 62.0)),
     "r_base": ("rppd", R_BASE, (-78.0, 48.0)),
     "r_tail": ("rppd", R_TAIL, (-75.0, 19.5)),
@@ -38,12 +44,22 @@ HALF = {
     "r_bleed": ("rppd", R_BLEED, (-63.25, 2.5)),
     "leg_band3": ("rhigh", R_LEG_BAND3, (-9.25, 24.0)),
     "leg_emitter": ("rhigh", R_LEG_EMITTER, (-7.25, 24.0)),
+    # C1 section legs on both sides of the bleed, where only crossing wires pass
+    "leg_c1_band3": ("rhigh", R_LEG_BAND3, (-65.2, 19.3)),
+    "leg_c1_emitter": ("rhigh", R_LEG_EMITTER, (-61.2, 48.7)),
     "tie_tail": ("ptap1", {"w": "1u", "l": "24u"}, (-91.9, 11.0)),
     "tie_pair_inner": ("ptap1", {"w": "0.8u", "l": "16u"}, (-28.2, 47.0)),
     "tie_pair_outer": ("ptap1", {"w": "0.8u", "l": "8u"}, (-55.6, 45.8)),
     "tie_pair_top": ("ptap1", {"w": "19u", "l": "0.8u"}, (-51.2, 76.2)),
     "tie_switch": ("ptap1", {"w": "0.86u", "l": "62.5u"}, (-5.83, 25.5)),
+    "tie_c1_switch": ("ptap1", {"w": "20u", "l": "0.5u"}, (-52.5, 98.1)),  # LU.b for the C1 section switch
 }
+# C1 section switch, turned and laid in the gap between the two bottom plates that it joins, so that every
+# finger reaches both plates through short stripes: right end of its Activ, lower edge
+SWITCH_C1_AT = (-27.5, 99.3)
+STRIPES_C1 = (-54.5, 21)  # Metal2 stripes over it, left edge and count, on a 1 um pitch
+# Clamp beside C1, between the tank bus and the vcc route from the center tap
+CLAMP = (-28.0, 110.0)
 # pair: sixteen fixed Nx 1 cells in four rows, rings shared; in each two rows the lower is mirrored so that the
 # bases face, and the two middle rows share one collector bar
 NPN_COLUMNS = [-33.0, -38.8, -44.6, -50.4]
@@ -53,6 +69,8 @@ NPN_ROWS = [y for rows in NPN_ROW_PAIRS for y in rows]
 
 CENTER = {
     "c_center": ("cmim", C_CENTER, (-25.0, 48.0)),
+    # Cband3 on the axis above its driver, over the C2 switch and below Cct
+    "c_band3": ("cmim", C_BAND3, (-12.5, 20.5)),
     "r_center": ("rppd", R_CENTER, (-14.0, 101.5)),
     "r_damp": ("rppd", R_DAMP, (2.0, 101.5)),
     "switch_c2": ("nmos", SWITCH_C2, (-1.425, 24.0)),
@@ -63,7 +81,8 @@ NMOS_TOP = 12.0
 PMOS_BOTTOM = 13.6
 
 # Routing, um
-TOP = 108.0
+TOP = 129.0
+CT_TOP = 108.0
 EDGE = 106.0
 TANK_BUS = (-49.0, -39.0)  # TopMetal2
 SPINE = (-58.5, -55.5)  # emitter node, Metal3 to TopMetal1
@@ -71,6 +90,9 @@ SPINE_BOTTOM = (43.8, 45.6)  # its joint with the top plates of C2 and the switc
 BASE_RISER = (-68.5, -66.0)
 EMITTER_FEED = (-73.5, -72.5)  # Metal2 down to Rtail
 SWITCH_ROUTE = (23.3, 23.9)  # Metal2 from the legs to the switched C2's bottom plate
+EMITTER_LEG_RISER = (-30.0, -28.5)  # Metal2 from the C2 section's emitter leg to the top strap
+C1_SWITCH_STUB = (92.9, 93.5)  # Metal2 from the C1 section's legs to its bottom plate
+BAND3_GATE_ROUTE = (102.6, 103.4)  # Metal4 across to the C1 section's switch gates
 BAND3_BAR_RISER = (-10.3, -9.7)  # Metal3 up to the leg's far end
 BAND3_BAR_ROUTE = (18.2, 18.8)
 VB_TRACK = (5.0, 5.6)  # Metal3 across the cell
@@ -118,8 +140,8 @@ class Drawing:
     def box(self, name, x1, y1, x2, y2):
         top.shapes(layout.layer(*LAYERS[name])).insert(self.trans * pya.DBox(x1, y1, x2, y2))
 
-    def place(self, index, x, y, mirror=False):
-        top.insert(pya.DCellInstArray(index, self.trans * pya.DTrans(0, mirror, x, y)))
+    def place(self, index, x, y, mirror=False, rotation=0):
+        top.insert(pya.DCellInstArray(index, self.trans * pya.DTrans(rotation, mirror, x, y)))
 
     def devices(self, table):
         for device, params, (x, y) in table.values():
@@ -154,6 +176,12 @@ class Drawing:
         top.shapes(pin).insert(self.trans * pya.DBox(x1, y1, x2, y2))
         middle = self.trans * pya.DPoint((x1 + x2) / 2, (y1 + y2) / 2)
         top.shapes(pin).insert(pya.DText(name.replace("*", self.side), pya.DTrans(middle - pya.DPoint())))
+
+    def name(self, metal, name, x, y):
+        """Net name only, not a port."""
+        text = layout.layer(LAYERS[metal][0], 25)
+        at = self.trans * pya.DPoint(x, y)
+        top.shapes(text).insert(pya.DText(name.replace("*", self.side), pya.DTrans(at - pya.DPoint())))
 
 
 def fingers(params, at):
@@ -199,11 +227,13 @@ def draw_half(half):
             for y in (upper, lower):
                 half.cuts("Via2", 0.19, 0.29, x - 0.85, y - 0.7, x + 0.85, y + 0.7)
 
-    # tankp: collector bars, TopMetal1 over the pair, TopMetal2 bus to the edge
-    # Magic joins a 30 um cap_cmim's top plate only through TopVia2 from above, since its
+    # tankp: collector bars, TopMetal1 over the pair, TopMetal2 bus to the edge over the switched C1 and C1
+    # Magic joins a large cap_cmim's top plate only through TopVia2 from above, since its
     # Vmim array leaves a border that TopMetal1 from the side does not cross.
     c1_x, c1_y = at["c1"]
     c1_size = float(C1["l"][:-1])
+    c1b_x, c1b_y = at["c1_switched"]
+    c1b_size = float(C1_SWITCHED["l"][:-1])
     bars = [(bottom - 4.2, bottom - 3.0), (top_row + 3.0, top_row + 4.2)]
     bars += [(lower - 4.2, upper + 4.2) for (upper, _), (_, lower) in zip(NPN_ROW_PAIRS, NPN_ROW_PAIRS[1:])]
     for y1, y2 in bars:
@@ -212,14 +242,17 @@ def draw_half(half):
     half.box("TopMetal1", left - 0.5, bottom - 4.7, right + 0.5, top_row + 4.7)
     half.box("TopMetal2", TANK_BUS[0], bottom - 4.7, TANK_BUS[1], TOP)
     half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, bottom - 4.2, TANK_BUS[1] - 0.5, top_row + 4.2)
-    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, c1_y + 1.0, TANK_BUS[1] - 0.5, c1_y + c1_size - 1.0)
+    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, c1b_y + 1.0, TANK_BUS[1] - 0.5, c1b_y + c1b_size - 1.0)
+    half.cuts("TopVia2", 0.9, 1.06, TANK_BUS[0] + 0.5, c1_y + 1.0, TANK_BUS[1] - 0.5, min(c1_y + c1_size, TOP) - 1.0)
     half.label("TopMetal2", "tank*", TANK_BUS[0], TOP - 2, TANK_BUS[1], TOP)
 
-    # emitp: straps to the spine, which runs from C1's bottom plate down to the top plates of C2 and the switched C2
+    # emitp: straps to the spine, which runs past the switched C1 from C1's bottom plate down to the top plates
+    # of C2 and the switched C2
     for y in NPN_ROWS:
         half.box("Metal3", SPINE[0], y - 0.7, right, y + 0.7)
     for metal in ("Metal3", "Metal4", "Metal5"):
-        half.box(metal, SPINE[0], SPINE_BOTTOM[0], SPINE[1], c1_y)
+        half.box(metal, SPINE[0], SPINE_BOTTOM[0], SPINE[1], c1_y + 2.0)
+    half.box("Metal5", SPINE[0], c1_y - 0.6, c1_x + 1.0, c1_y + 2.0)
     for cut in ("Via3", "Via4"):
         half.cuts(cut, 0.19, 0.29, SPINE[0] + 0.05, 46.0, SPINE[1] - 0.05, 76.0)
     half.stack(SPINE[0], SPINE_BOTTOM[0], SPINE[1], SPINE_BOTTOM[1], "Metal2", "TopMetal1")
@@ -270,10 +303,10 @@ def draw_half(half):
     half.stack(x - 0.3, ENABLE_TRACK[0], x + 0.3, ENABLE_TRACK[1], "Metal2", "Metal3")
     half.box("Metal3", x - 0.3, ENABLE_TRACK[0], 0, ENABLE_TRACK[1])
 
-    # Emitter bleed: C1's bottom plate to the gnd rail
+    # Emitter bleed: spine to the gnd rail
     x, y = at["r_bleed"]
-    half.stack(x - 0.1, y + 96.0, SPINE[0] - 1.0, y + 96.6, "Metal1", "Metal5")
-    half.box("Metal5", x - 0.1, y + 96.0, c1_x + 0.5, y + 96.6)
+    half.stack(x - 0.1, y + 96.0, x + 0.6, y + 96.6, "Metal1", "Metal5")
+    half.box("Metal5", x - 0.1, y + 96.0, SPINE[1], y + 96.6)
     half.box("Metal1", x + 0.02, GND_RAIL[0], x + 0.48, y - 0.15)
 
     # gnd: bottom plates of Cb and C2 to the outer edge, ties beside the pair to Cct's bottom plate
@@ -298,26 +331,99 @@ def draw_half(half):
         half.via(x + 0.25, y - 0.42)
     half.box("Metal2", -30.5, SWITCH_ROUTE[0], at["leg_emitter"][0] + 0.6, SWITCH_ROUTE[1])
     half.stack(-30.5, 22.6, -28.6, 24.6, "Metal2", "Metal5")
+    half.box("Metal5", -32.0, 22.6, -28.6, 24.6)
     x, y = at["leg_band3"]
     length = float(R_LEG_BAND3["l"][:-1])
     half.stack(x - 0.1, y + length + 0.1, x + 0.6, y + length + 0.7, "Metal1", "Metal3")
     half.box("Metal3", BAND3_BAR_RISER[0], y + length + 0.1, x + 0.6, y + length + 0.7)
     half.box("Metal3", BAND3_BAR_RISER[0], BAND3_BAR_ROUTE[0], BAND3_BAR_RISER[1], y + length + 0.7)
 
-    # emitp: leg to a stack below C1's bottom plate
+    # emitp: leg to the top strap of the pair
     x, y = at["leg_emitter"]
     end = y + float(R_LEG_EMITTER["l"][:-1])
     half.stack(x - 0.2, end + 0.1, x + 0.7, end + 0.9, "Metal1", "Metal2")
-    # The stack lands beside C1, clear of the pair's top collector bar, and joins the bottom plate from the side.
-    half.box("Metal2", c1_x + 29.0, end + 0.1, x + 0.7, end + 0.9)
-    half.box("Metal2", c1_x + 29.0, end + 0.1, c1_x + 30.5, c1_y + 2.5)
-    half.stack(c1_x + 29.0, c1_y + 0.5, c1_x + 30.5, c1_y + 2.5, "Metal2", "Metal5")
-    half.box("Metal5", c1_x + c1_size - 1.0, c1_y + 0.5, c1_x + 30.5, c1_y + 2.5)
+    # The riser passes beside the pair's ring, clear of its collector bars, and the strap reaches out to it.
+    riser_x1, riser_x2 = EMITTER_LEG_RISER
+    half.box("Metal2", riser_x1, end + 0.1, x + 0.7, end + 0.9)
+    half.box("Metal2", riser_x1, min(top_row - 0.7, end + 0.1), riser_x2, max(top_row + 0.7, end + 0.9))
+    half.stack(riser_x1, top_row - 0.5, riser_x2, top_row + 0.5, "Metal2", "Metal3")
+    half.box("Metal3", right, top_row - 0.7, riser_x2, top_row + 0.7)
 
-    # Ties beside the shared switch, up to Cct's gnd plate
+    # Ties beside the shared switch, up to the gnd plates of Cct and Cband3
     x, y = at["tie_switch"]
     half.box("Metal1", x + 0.08, y, x + 0.93, 46.5)
-    half.stack(x - 0.07, 46.0, x + 1.13, 48.2, "Metal1", "Metal5")
+    half.stack(x - 0.07, 45.4, x + 1.13, 48.2, "Metal1", "Metal5")
+
+    draw_c1_section(half, at)
+    draw_clamp(half)
+
+
+def draw_c1_section(half, at):
+    c1_x, c1_y = at["c1"]
+    c1b_x, c1b_y = at["c1_switched"]
+    c1b_top = c1b_y + float(C1_SWITCHED["l"][:-1])
+
+    # Switch between the two bottom plates, sources up to C1 and drains down to the switched C1
+    sx, sy = SWITCH_C1_AT
+    switch = layout.create_cell("nmos", "SG13_dev", SWITCH_C1)
+    half.place(switch.cell_index(), sx, sy, rotation=1)
+    strips, gates, _ = fingers(SWITCH_C1, (sy, 0))
+    stripe_x, count = STRIPES_C1
+    for k in range(count):
+        x1 = stripe_x + k
+        x2 = x1 + 0.5
+        if k % 2 == 0:
+            for y in strips[0::2]:
+                half.via((x1 + x2) / 2, y)
+            half.box("Metal2", x1, strips[0] - 0.15, x2, c1_y)
+            half.stack(x1, c1_y - 0.9, x2, c1_y, "Metal2", "Metal5")
+        else:
+            for y in strips[1::2]:
+                half.via((x1 + x2) / 2, y)
+            half.box("Metal2", x1, c1b_top + 0.1, x2, strips[-2] + 0.15)
+            half.stack(x1, c1b_top + 0.1, x2, c1b_top + 1.0, "Metal2", "Metal5")
+
+    # band3_gate: poly bar at the right end, up to Metal4 and across to the centre
+    half.box("GatPoly", sx + 0.18, gates[0] - 0.15, sx + 0.66, gates[-1] + 0.15)
+    for y in gates:
+        half.box("Cont", sx + 0.34, y - 0.08, sx + 0.5, y + 0.08)
+    half.box("Metal1", sx + 0.25, gates[0] - 0.13, sx + 0.55, gates[-1] + 0.13)
+    y1, y2 = BAND3_GATE_ROUTE
+    half.box("Metal1", sx + 0.25, y1 - 0.05, sx + 1.9, y2 + 0.05)
+    half.stack(sx + 1.0, y1 - 0.05, sx + 1.9, y2 + 0.05, "Metal1", "Metal4")
+    half.box("Metal4", sx + 1.0, y1, 0, y2)
+
+    # c1_switchp: legs beside the bleed, joined under the spine to the switched C1's bottom plate
+    y1, y2 = C1_SWITCH_STUB
+    for name in ("leg_c1_band3", "leg_c1_emitter"):
+        x, _ = at[name]
+        half.stack(x - 0.1, y1, x + 0.6, y2, "Metal1", "Metal2")
+    half.box("Metal2", at["leg_c1_band3"][0] - 0.1, y1, c1b_x - 0.05, y2)
+    half.stack(c1b_x - 0.55, y1, c1b_x - 0.05, y2, "Metal2", "Metal5")
+    half.name("Metal2", "c1_switch*", at["leg_c1_emitter"][0] + 2.0, (y1 + y2) / 2)
+
+    # band3_bar: the long leg's far end down to the driver's route
+    x, y = at["leg_c1_band3"]
+    half.stack(x + 0.02, y - 0.7, x + 0.48, y - 0.15, "Metal1", "Metal3")
+    half.box("Metal3", x + 0.05, BAND3_BAR_ROUTE[0], x + 0.45, y - 0.27)
+    half.box("Metal3", x + 0.05, BAND3_BAR_ROUTE[0], BAND3_BAR_RISER[0], BAND3_BAR_ROUTE[1])
+
+    # emitp: the short leg's far end across to the spine
+    x, y = at["leg_c1_emitter"]
+    half.stack(x + 0.02, y - 0.7, SPINE[0] + 0.5, y - 0.15, "Metal1", "Metal3")
+
+
+def draw_clamp(half):
+    # Emitter up to the tank bus, collector and base joined round the emitter and out to vcc
+    x, y = CLAMP
+    half.place(npn.cell_index(), x, y)
+    half.cuts("Via2", 0.19, 0.29, x - 0.85, y - 0.7, x + 0.85, y + 0.7)
+    half.stack(x - 1.2, y - 1.2, x + 1.2, y + 1.2, "Metal3", "TopMetal2")
+    half.box("TopMetal2", TANK_BUS[1] - 1.0, y - 1.2, x + 1.2, y + 1.2)
+    half.box("Metal1", x - 0.975, y + 1.01, x + 2.2, y + 1.9)
+    half.box("Metal1", x - 0.975, y - 1.9, x + 2.2, y - 1.02)
+    half.box("Metal1", x + 1.6, y - 1.9, x + 2.2, y + 1.9)
+    half.stack(x + 1.6, y - 0.4, x + 2.2, y + 0.4, "Metal1", "Metal3")
 
 
 def draw_center():
@@ -336,8 +442,14 @@ def draw_center():
     center.box("TopMetal1", x + 0.5, 97.5, x + 11.5, CT_PADS[1])
     left, right = at["r_center"][0], at["r_damp"][0] + 12
     center.box("Metal1", left + 0.02, 103.03, right - 0.02, 104.4)
-    center.stack(left, 104.2, right, TOP, "Metal1", "TopMetal2")
-    center.label("TopMetal2", "ct", left, TOP - 2, right, TOP)
+    center.stack(left, 104.2, right, CT_TOP, "Metal1", "TopMetal2")
+    center.label("TopMetal2", "ct", left, CT_TOP - 2, right, CT_TOP)
+
+    # vcc: pad out past ct and up to the clamps
+    x, y = CLAMP
+    center.box("Metal3", x + 1.6, y - 0.4, -x - 1.6, y + 0.4)
+    center.box("Metal3", -16.0, CT_PADS[0], -15.0, y + 0.4)
+    center.box("Metal3", -16.0, CT_PADS[0], at["r_center"][0] + 0.5, CT_PADS[1])
 
     # Shared C2 switch, centred on the axis so that the mirror takes the switchp strips onto the switchn strips.
     # Both sides get the same comb and route, and we draw the switchn comb 0.7 um higher, clear of the switchp comb.
@@ -398,6 +510,17 @@ def draw_center():
     center.box("Metal2", x - 0.15, y, x + 0.15, 21.0)
     center.box("Metal2", -0.15, 20.7, x + 0.15, 21.0)
     center.box("Metal2", -0.15, 20.7, 0.15, y0 - 0.25)
+
+    # band3_gate: Cband3's top plate from TopMetal2, riser under Cct to the C1 section switches
+    x, y = at["c_band3"]
+    size = float(C_BAND3["l"][:-1])
+    center.box("TopMetal2", x - 3.5, y, -x + 3.5, y + size)
+    center.cuts("TopVia2", 0.9, 1.06, x + 1.0, y + 1.0, -x - 1.0, y + size - 1.0)
+    for x1, x2 in ((x - 3.5, x - 1.5), (-x + 1.5, -x + 3.5)):
+        center.stack(x1, y + 0.7, x2, y + 2.7, "Metal4", "TopMetal2")
+    center.box("Metal4", x - 3.5, y + 1.1, -x + 3.5, y + 1.7)
+    center.stack(-0.3, y + 1.1, 0.3, y + 1.7, "Metal2", "Metal4")
+    center.box("Metal4", -0.3, y + 1.1, 0.3, BAND3_GATE_ROUTE[1])
 
     # Tracks and rail
     center.label("Metal3", "vb", -1.0, VB_TRACK[0], 1.0, VB_TRACK[1])

@@ -127,7 +127,7 @@ Each drawn block has one KLayout script in `layout/`, which places the kit's PCe
 
 | cell | size | drawn area | configuration |
 |---|---|---|---|
-| vco_core | 212 by 108 um | 22,854 um2 | `signoff/vco_core.toml` |
+| vco_core | 212 by 129 um | 27,306 um2 | `signoff/vco_core.toml` |
 | vco_bank | 75 by 173 um | 12,894 um2 | `signoff/vco_bank.toml` |
 
 Each configuration runs signoff's DRC and LVS on its cell and one bench on its extraction, with the other blocks as schematics, and carries a planted layout fault. Both end in SIGNOFF PASS with no DRC error and a matching netlist.
