@@ -10,12 +10,13 @@ from viecol import measure, netlist, sim
 
 # CI cases as (amplitude code, band, vtune)
 # These are the worst case of each device class in the sweep at fast_cold (--sweep, design failure
-# notes under "Stress cases that the bench did not run"): band 8 at vtune 1.2 V at code 2 for the bank
-# switch and the varactor, code 0 for the core pair and code 7 for the divider switch and the
-# drivers, and band 0 at vtune 1.2 V at code 0 for the follower. The swing at the knee grows as the
-# code falls, so neither end of the code range is the worst for the bank switch. The sweep is run
-# again on every change of the divider, the knee or the bias, and its worst cases replace these.
-CASES = [(2, 8, 1.2), (0, 8, 1.2), (7, 8, 1.2), (0, 0, 1.2)]
+# notes under "Stress cases with one feedback ratio"): code 7 at vtune 1.2 V in band 8 for the
+# divider switch and its gate driver, in band 4 for the bank switch and in band 7 for the varactor,
+# and code 0 at vtune 1.2 V in band 0 for the core pair and in band 13 for the follower. The clamps
+# hold the swing alike in every band, so the largest MOS voltages are the gate rails' ripple over
+# vddd, which grows with the tail current, while the pair's Vce falls as the code rises. The sweep is
+# run again on every change of the divider, the knee or the bias, and its worst cases replace these.
+CASES = [(7, 8, 1.2), (7, 4, 1.2), (7, 7, 1.2), (0, 0, 1.2), (0, 13, 1.2)]
 STOP_NS = 10.0
 
 # Peaks are read over the whole run, where the benches' 8 mA kick would set them itself.
@@ -23,7 +24,7 @@ STOP_NS = 10.0
 GENTLE_KICK = "Ikick xvco.tankn xvco.tankp PULSE(0 2m 10p 10p 10p 100p 1)"
 
 # Sweep, run at fast_cold outside CI
-# Bands 0 and 7 have the bank open and closed with the divider section off, 8 and 15 with it on.
+# Bands 0 and 7 have the bank open and closed with the divider sections off, 8 and 15 with them on.
 SWEEP_BANDS = (0, 7, 8, 15)
 SWEEP_VTUNES = (0.0, 1.2)
 SWEEP_AMPS = tuple(range(8))

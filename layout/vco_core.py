@@ -7,7 +7,7 @@ C1 = {"w": "22u", "l": "22u"}
 C2 = {"w": "21u", "l": "21u"}
 C1_SWITCHED = {"w": "20.3u", "l": "20.3u"}
 C2_SWITCHED = {"w": "27.2u", "l": "27.2u"}
-C_BAND3 = {"w": "25u", "l": "25u"}
+C_BAND3 = {"w": "40u", "l": "25u"}
 C_BASE = {"w": "36u", "l": "36u"}
 C_CENTER = {"w": "50u", "l": "50u"}
 R_BASE = {"w": "1u", "l": "3.85u", "b": "0"}
@@ -70,7 +70,7 @@ NPN_ROWS = [y for rows in NPN_ROW_PAIRS for y in rows]
 CENTER = {
     "c_center": ("cmim", C_CENTER, (-25.0, 48.0)),
     # Cband3 on the axis above its driver, over the C2 switch and below Cct
-    "c_band3": ("cmim", C_BAND3, (-12.5, 20.5)),
+    "c_band3": ("cmim", C_BAND3, (-20.0, 20.5)),
     "r_center": ("rppd", R_CENTER, (-14.0, 101.5)),
     "r_damp": ("rppd", R_DAMP, (2.0, 101.5)),
     "switch_c2": ("nmos", SWITCH_C2, (-1.425, 24.0)),

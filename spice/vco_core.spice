@@ -66,8 +66,8 @@ Xband3n band3_bar band3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p
 Xband3p band3_bar band3 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xband3gn band3_gate band3_bar gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xband3gp band3_gate band3_bar vddd vddd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 0.9 pF holds the switch gates against the emitters' second harmonic
-Xcband3 band3_gate gnd cap_cmim w=25u l=25u
+* 1.5 pF holds the switch gates against the emitters' second harmonic, 40 mV over vddd with 0.9 pF
+Xcband3 band3_gate gnd cap_cmim w=40u l=25u
 
 * Enable driver on vddd
 Xinv1n en_bar en gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

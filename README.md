@@ -1,17 +1,17 @@
 # Viecol
 
-Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, the local oscillator of a point-to-point radio transceiver. Two npn13G2 transistors in common base drive a center-tapped 1.8 nH tank through a C1/C2 divider at their emitters. The band code's top bit switches a section of C2, and a 3-bit MIM bank with one switch across both sides of each unit sets the rest of the coarse frequency. A MOS varactor pair on vtune sets the fine one. A replica biases the bases, and its 3-bit trim lets the tester set the amplitude near the onset of voltage limiting. A resistor drop at the center tap places that limit. Emitter followers drive the prescaler input.
+Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, the local oscillator of a point-to-point radio transceiver. Two npn13G2 transistors in common base drive a center-tapped 1.8 nH tank through a C1/C2 divider at their emitters. The band code's top bit switches a section of C1 and a section of C2 together, so the divider keeps one feedback ratio in all 16 bands, and a 3-bit MIM bank with one switch across both sides of each unit sets the rest of the coarse frequency. A MOS varactor pair on vtune sets the fine one. A replica biases the bases, and its 3-bit trim lets the tester set the amplitude near the onset of voltage limiting. A diode from vcc to each side of the tank places that limit. Emitter followers drive the prescaler input.
 
 ```
                  vcc
                   |
-                 Rct 48 ohm, Cct with its damping resistor      (vco_core)
+                 Rct 64 ohm, Cct with its damping resistor      (vco_core)
                   |
              +----ct----+          vco_ind: lumped, 1.8 nH differential, Q 15 at 5 GHz, k 0.5
              |          |
        tankp +          + tankn
- vco_core  --+----------+--   npn13G2 pair, C1/C2 divider, C2 section switched by band3,
-             |          |     rppd tails, enable switches, emitter bleeds
+ vco_core  --+----------+--   npn13G2 pair, C1/C2 divider, C1 and C2 sections switched by band3,
+             |          |     rppd tails, enable switches, emitter bleeds, clamps from vcc
  vco_bank  --+ band2..0 +--   7 cap_cmim unit pairs, one sg13_lv switch across each pair,
              |          |     bias legs to a 0.16 V lift rail
  vco_var   --+  vtune   +--   sg13_lv varactors behind cap_cmim, gate bias from vmid
@@ -25,7 +25,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 ## How the core starts at 105 C
 
-The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 29.5 um switched C2 section in bands 8 to 15, which moves Cs from 0.43 to 0.76 pF and takes the place of the bank's eight top-bit units. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 135 ohm rppd, and the 48 ohm center-tap resistor keeps ct above vb at 1.35 V and 105 C. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
+The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 20.3 um C1 section and a 27.2 um C2 section in bands 8 to 15, which take the place of the bank's eight top-bit units. Switching both keeps the emitter's share of the tank swing near a third in every band, where switching C2 alone gave 0.51 in bands 0 to 7 and 0.36 in bands 8 to 15. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 115 ohm rppd, sized for a start-up loop gain of 1.3 in band 7 at slow_hot on amplitude code 0. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
 
 ## What is open
 

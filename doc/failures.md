@@ -134,6 +134,8 @@ The model takes the varactor's small-signal capacitance at each tuning voltage. 
 
 ## Wide C1 stops the core
 
+With one feedback ratio the core starts with C1 doubled as well, at a ratio of about 0.43 on the schematic, and band code 8 then runs at 4.53 GHz at tt. The entry names the oscillates_tt row, which holds band code 8 at tt inside 4.7 to 5.3 GHz. The earlier note follows.
+
 The planted fault wide_c1 doubles C1. With the new pair it no longer leaves the core running at a low frequency, as it did before. The core does not start at band 8 at all, neither at tt nor at 27 C on the slow die in the model bench's trim. Its entry now names the oscillates row, which reads 0 mVpp at tt. A dead oscillator is no catch for the model bench, whose run then stops. The model's fault is small_pair, the pair drawn with eight cells per side, which reads -105.4 dBc/Hz at slow_hot.
 
 ## CPU time with the model and the skewed dies
@@ -179,9 +181,24 @@ The stress bench ran amplitude codes 0 and 7 in bands 0 and 15 at both tuning en
 
 The swing at the knee grows as the code falls, so neither end of the code range is the worst for the bank switch. The divider switch and its driver read the band3 gate 34 mV above vddd, which the tank swing does not set. The CI cases are these worst cases, four runs where there were eight, and the bench's comment says why. The sweep took 1418 s of CPU time on two workers for its 88 cases. mos_stress now fails at fast_cold and stays open until the core has one feedback ratio (see "One feedback ratio, first attempts").
 
+## Stress cases with one feedback ratio
+
+We swept the extracted circuit with the one-ratio core at fast_cold once more (`make stress-sweep`), with the same 88 cases. The worst case of each device class:
+
+| class | largest voltage | case |
+|---|---|---|
+| divider switch | 1.302 V, gate to bulk | band 8, vtune 1.2 V, amplitude code 7 |
+| other sg13_lv (band3 driver) | 1.302 V | band 8, vtune 1.2 V, amplitude code 7 |
+| bank switch | 1.277 V, gate to bulk | band 4, vtune 1.2 V, amplitude code 7 |
+| varactor | 1.226 V, vtune to gate | band 7, vtune 1.2 V, amplitude code 7 |
+| core pair Vce | 1.511 V | band 0, vtune 1.2 V, amplitude code 0 |
+| follower Vce | 1.493 V | band 13, vtune 1.2 V, amplitude code 0 |
+
+The clamps hold the swing alike in every band, so the tank no longer sets the largest MOS voltage. The bank switch's drains see at most 1.27 V, and the largest figures are the gate rails' peaks over vddd (1.26 V at fast_cold), which grow with the tail current. The band3 gate read 1.302 V, over the specification's 1.3 V, with 0.9 pF on it. With 1.5 pF (a 40 by 25 um cmim) the stress bench read 1.296 V in the same case. In kicked runs of the schematic the gate swings only 13 mV either side of vddd between 4 and 9 ns, and a PMOS driver four times as wide left its peak unchanged, so most of the rest comes from the extracted wiring and the start of the run, which we have not separated. The pair's Vce falls as the code rises and is largest on code 0, which the trim picks. The CI cases are these worst cases, five runs, and the bench's comment says why. The sweep took 14 minutes of wall time on two workers.
+
 ## One feedback ratio, first attempts
 
-This one is open. The core switches only C2 on band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at about 0.40. We tried a C1 section switched with the C2 section. The C2 section keeps its switch across both sides. The C1 section (tankp to c1_switchp) needs a switch of its own on each side, between its lower plate and the emitter, because the section's two plates carry the tank and the emitter swing. The attempts below are single runs of the schematic with the kicked 9 ns transients of the benches, read from 4 to 9 ns. The ratio n is the emitter's swing over the tank's, the loop gain is read as the start-up bench reads it (band 15, vtune 0, 105 C on the slow die at the trimmed code unless given), Q is that of the tank with the pair off and the tails on, with the varactor on its quasi-static model, and the stress figure is the bit-0 unit's open switch, drain to drain, at fast_cold, band 0, vtune 1.2 V and the amplitude code that gives the most. The runs of the present core use its schematic, so they differ from the extracted figures above.
+The core switches only C2 on band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at about 0.40. We tried a C1 section switched with the C2 section. The C2 section keeps its switch across both sides. The C1 section (tankp to c1_switchp) needs a switch of its own on each side, between its lower plate and the emitter, because the section's two plates carry the tank and the emitter swing. The attempts below are single runs of the schematic with the kicked 9 ns transients of the benches, read from 4 to 9 ns. The ratio n is the emitter's swing over the tank's, the loop gain is read as the start-up bench reads it (band 15, vtune 0, 105 C on the slow die at the trimmed code unless given), Q is that of the tank with the pair off and the tails on, with the varactor on its quasi-static model, and the stress figure is the bit-0 unit's open switch, drain to drain, at fast_cold, band 0, vtune 1.2 V and the amplitude code that gives the most. The runs of the present core use its schematic, so they differ from the extracted figures above.
 
 | attempt | change | n, bands 0 to 7 / 8 to 15 | Q at tt, band 7 | loop gain | tank per side at slow_hot, band 7 | bank switch at fast_cold |
 |---|---|---|---|---|---|---|
@@ -203,6 +220,29 @@ A resistor at the center tap cannot place one knee for both ends of the corners.
 - A switch of the C1 section whose gate is fed through a large resistor adds little capacitance to bands 0 to 7 when open. When it is closed, its gate follows the emitter's swing on top of vddd and reached 1.69 V against the substrate at fast_cold in band 8. A gate tied to its driver avoids that, but the open switch's capacitance then lowered the top band by 3.6 %.
 
 The next attempt needs a vb that the base current cannot move, so that the knee acts within a nanosecond or two, and a start-up current that does not depend on where the knee sits.
+
+## One feedback ratio with swing clamps
+
+The next attempts set the knee with a diode-connected npn13G2 from vcc to each side of the tank. It conducts once the tank falls about a Vbe below vcc, so the swing per side stops near Vbe - (vcc - ct). That follows the clamp's Vbe and the drop across the center-tap resistor, and no longer vcc, which moved the resistor knee by about 0.5 V between fast_cold and slow_hot. The runs are single kicked transients of the schematic, read as in the table above, with n read at tt in bands 7 and 8, the loop gain at slow_hot in band 7 at vtune 0.6 V and in band 15 at vtune 0 on amplitude code 0, and the largest voltage on each device class over bands 0, 7, 8 and 15, both tuning ends and codes 0, 3 and 7 at fast_cold.
+
+| attempt | change | n, band 7 / band 8 | loop gain, band 7 / band 15 | tank per side at slow_hot, band 7 | at fast_cold |
+|---|---|---|---|---|---|
+| 8 | attempt 4's divider and its C1 switch with a gate resistor, Rct 48 ohm, clamps of Nx 1 | 0.37 / 0.40 | 1.38 / 1.25 | 0.28 V | bank switch 1.12 V, but through its gate resistor the C1 switch's gate rode the emitter to 1.69 V (read with attempt 7's divider) |
+| 9 | the C1 switch's gate on band3_gate, 480 um | 0.32 / 0.32 | | 0.29 V | the open switches lowered the top band at slow_cold from 5.32 to 5.06 GHz |
+| 10 | C1 22 um and C2 21 um fixed, sections of 20.3 and 27.2 um, a 240 um C1 switch, 115 ohm tails, Rct 64 ohm, 0.9 pF on band3_gate | 0.33 / 0.34 | 1.37 / 1.33 | 0.32 V | bank switch 1.09 V, Vce 1.50 V, C1 switch 1.20 V |
+
+Attempt 10 is the core. The two C1 switches share band3_gate, whose two sides swing in opposite phase, so the gate stays an RF ground and never rides the emitter above vddd. Their open capacitance then loads bands 0 to 7, which is why the switch is 240 um and not 480. At tt the swing barely changes with the amplitude code in the trim's band (1046 to 1058 mVpp at the buffer in band 3), so the trim picks code 0 on every die, and the 64 ohm center tap is the smallest that keeps the pair's Vce at 1.5 V on that code at fast_cold, where 48 ohm gave 1.55 V. The loaded Q with the pair off rose to 8.5 to 9.0 at tt in bands 3 and 15, where the earlier core read 7.1 in band 7.
+
+Two faults came with it.
+
+- The closed C1 switch has its source on the emitter, whose peak rises with the tail current. At slow_cold on code 7 the gate's overdrive over the higher of source and drain fell to 0.13 V at the emitter's peak (0.51 V on code 0), the switch opened for part of each cycle, and band 8 moved from 4.725 GHz on code 0 to 4.935 GHz on code 7, above band 7. The trim picks code 0, where the frequency still falls with the band code, so we leave the switch as it is. A larger switch would lower the top band, and a gate above vddd would exceed the sg13_lv limit at fast_cold.
+- The model's frequency fell 0.8 to 1.9 % short of the transients at tt (see "Model frequency with the clamped core").
+
+## Model frequency with the clamped core
+
+With the clamps the core runs with more current than it needs to cancel the tank's loss, and the clamps take the rest. The running frequency then rises with that current, by 770 MHz/V of vb in band 0 at tt, while the model's small-signal states give the frequency at the base voltage where the loss is just cancelled. In kicked runs of the schematic with vb lowered by 50, 100 and 130 mV, band 0 at tt fell from 5.818 to 5.780, 5.744 and 5.726 GHz, towards the model's 5.705 GHz. The model's error was -1.95 % in band 0 and -0.79 % in band 15 at tt, over the specification's 1 %.
+
+The model now runs the core on its own bias at the trimmed amplitude code with the coil and an equivalent capacitor and resistor across the tank for bank, varactor and buffer at bank code 3. The kicked run's frequency against the model's for the same equivalent tank gives a capacitance by which the running core departs from its state at balance, one for each divider state. The model subtracts it at every code through the tank's susceptance slope. On the schematic at tt the worst error fell from 1.95 % to 0.22 %, for two more kicked runs of 9 ns at each corner.
 
 ## FM of the bias noise
 
