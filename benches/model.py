@@ -1,9 +1,10 @@
 """Model of the VCO from block simulations at the corner, against transients of the whole circuit."""
 
+import dataclasses
 import math
 import sys
 
-from viecol import characterise, measure, model, procedure, sim, waveform
+from viecol import characterise, measure, model, procedure, sim, trim, waveform
 
 BAND_CODES = range(16)
 
@@ -98,6 +99,14 @@ def main():
         sim.emit(f"amplitude_model_v_{code}", found.amplitude)
     for band3 in (0, 1):
         sim.emit(f"flicker_corner_khz_band3_{band3}", parameters.flicker_corner[band3] / 1e3)
+
+    # Band 8 at the reading's amplitude code, for the tester's band table. The running core's
+    # large-signal capacitance moves with the tail current, so we read it again at that code.
+    reading_core = characterise.core_large_signal(signoff, trim.REFERENCE_BAND >> 3, trim.RESET_AMPLITUDE_CODE,
+                                                  parameters.core[trim.REFERENCE_BAND >> 3], parameters.load,
+                                                  parameters.coil)
+    at_reading = dataclasses.replace(parameters, large_signal=parameters.large_signal | {trim.REFERENCE_BAND >> 3: reading_core})
+    sim.emit("f_reading_model_ghz", model.frequency(at_reading, trim.REFERENCE_BAND, characterise.MID_TUNING) / 1e9)
 
     # tuning curves for the datasheet, from the model alone
     for code in BAND_CODES:

@@ -144,8 +144,18 @@ def test_band_code_scales_the_table_to_the_reading():
 
 
 def test_band_code_uses_the_committed_table():
-    from viecol.band_table import MODEL_GHZ
-    assert band_code(MODEL_GHZ[8]) == band_code_by_search(MODEL_GHZ)
+    # a part that reads the table's band 8 reading runs at the table's frequencies
+    from viecol.band_table import MODEL_GHZ, READING_GHZ
+    assert band_code(READING_GHZ) == band_code_by_search(MODEL_GHZ)
+
+
+def test_band_code_scales_by_the_reading_at_its_own_amplitude_code():
+    # band 8 reads 1 % higher at the reading's code than at the running one, so a part reading
+    # 5.05 GHz runs band 8 at 5.00 GHz and the table's other codes scale with it
+    table = {code: FALLING[code] for code in range(16)}
+    reading = table[8] * 1.01
+    assert band_code(5.05, table, reading_ghz=reading) == band_code(5.00, table)
+    assert band_code(5.05, table, reading_ghz=reading) != band_code(5.05, table)
 
 
 @pytest.mark.parametrize("table, reason", [

@@ -3,7 +3,8 @@ import pytest
 from viecol.trim import TrimError
 from viecol.write_band_table import main, read_model_frequencies
 
-GOOD = "\n".join(f"f_model_ghz_{code} = {5.5 - 0.07 * code:.4f}" for code in range(16)) + "\npn_dbc = -110\n"
+GOOD = ("\n".join(f"f_model_ghz_{code} = {5.5 - 0.07 * code:.4f}" for code in range(16))
+        + "\npn_dbc = -110\nf_reading_model_ghz = 4.9900\n")
 
 
 def test_reads_every_code():
@@ -29,6 +30,18 @@ def test_writes_a_module(tmp_path, capsys):
     namespace = {}
     exec(capsys.readouterr().out, namespace)
     assert namespace["MODEL_GHZ"][8] == pytest.approx(4.94)
+    assert namespace["READING_GHZ"] == pytest.approx(4.99)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("f_reading_model_ghz = 4.9900\n", ""),
+    GOOD + "f_reading_model_ghz = 4.9900\n",
+    GOOD.replace("f_reading_model_ghz = 4.9900", "f_reading_model_ghz = 4990000000"),
+])
+def test_missing_doubled_or_garbled_reading_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    assert main([str(log)]) == 1
 
 
 def test_missing_log_fails(tmp_path):

@@ -124,44 +124,57 @@ def band_code_from_reading(
     reference_ghz: float,
     model: Callable[[int, float], float],
     target_ghz: float = TARGET_GHZ,
+    reading_model: Callable[[float], float] | None = None,
 ) -> int:
     """Band code nearest the target, from one band 8 reading and a model.
 
     model(code, reference_ghz) gives the frequency in GHz at mid tuning that
     the model predicts for a code, on a part that reads reference_ghz at band 8.
+    reading_model(reference_ghz) gives the band 8 frequency at the reading's own
+    amplitude code, where that differs from the running one.
     """
     reference_ghz = _checked_ghz(reference_ghz, f"band {REFERENCE_BAND} reading")
     predicted = _checked_frequencies(
         {code: model(code, reference_ghz) for code in BAND_CODES}, "model"
     )
 
-    error = predicted[REFERENCE_BAND] / reference_ghz - 1
+    at_reading = predicted[REFERENCE_BAND] if reading_model is None else reading_model(reference_ghz)
+    error = _checked_ghz(at_reading, f"model at the band {REFERENCE_BAND} reading") / reference_ghz - 1
     if abs(error) > MODEL_TOLERANCE:
         raise TrimError(
-            f"model gives {predicted[REFERENCE_BAND]:.4f} GHz at band {REFERENCE_BAND} against a "
+            f"model gives {at_reading:.4f} GHz at band {REFERENCE_BAND} against a "
             f"reading of {reference_ghz:.4f} GHz ({error * 100:+.2f} %)"
         )
     return band_code_by_search(predicted, target_ghz)
 
 
-def scaled_model(table: Mapping[int, float]) -> Callable[[int, float], float]:
-    """A model that scales a fixed table of band frequencies to the part's band 8 reading."""
+def scaled_model(table: Mapping[int, float], reading_ghz: float | None = None) -> Callable[[int, float], float]:
+    """A model that scales a fixed table of band frequencies to the part's band 8 reading.
+
+    reading_ghz is the table's band 8 frequency at the reading's amplitude code, where the part
+    runs at another one. Without it the table's own band 8 entry stands for the reading.
+    """
     table = _checked_frequencies(table, "band table")
+    at_reading = table[REFERENCE_BAND] if reading_ghz is None else _checked_ghz(reading_ghz, "band table's reading")
 
     def predicted(code: int, reference_ghz: float) -> float:
-        return reference_ghz * table[code] / table[REFERENCE_BAND]
+        return reference_ghz * table[code] / at_reading
 
     return predicted
 
 
-def band_code(reference_ghz: float, table: Mapping[int, float] | None = None, target_ghz: float = TARGET_GHZ) -> int:
+def band_code(reference_ghz: float, table: Mapping[int, float] | None = None, target_ghz: float = TARGET_GHZ,
+              reading_ghz: float | None = None) -> int:
     """Band code nearest the target from the band 8 reading (GHz, mid tuning, 27 C, 1.5 V).
 
-    Every part uses the same table, the model's frequencies at the typical corner.
+    Every part uses the same table, the model's frequencies at the typical corner at the amplitude
+    code that the trim picks there, with band 8's frequency at the reading's amplitude code.
     """
     if table is None:
-        from viecol.band_table import MODEL_GHZ as table
-    return band_code_from_reading(reference_ghz, scaled_model(table), target_ghz)
+        from viecol.band_table import MODEL_GHZ as table, READING_GHZ as reading_ghz
+    # the scaled table meets the reading at band 8 by construction
+    reading_model = None if reading_ghz is None else (lambda reference: reference)
+    return band_code_from_reading(reference_ghz, scaled_model(table, reading_ghz), target_ghz, reading_model)
 
 
 # whole trim

@@ -27,6 +27,10 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spic
 
 The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 20.3 um C1 section and a 27.2 um C2 section in bands 8 to 15, which take the place of the bank's eight top-bit units. Switching both keeps the emitter's share of the tank swing near a third in every band, where switching C2 alone gave 0.51 in bands 0 to 7 and 0.36 in bands 8 to 15. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 115 ohm rppd, sized for a start-up loop gain of 1.3 in band 7 at slow_hot on amplitude code 0. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
 
+## How the swing is limited
+
+A diode-connected npn13G2 from vcc to each side of the tank conducts once the tank falls about a Vbe below vcc. The swing per side then stops near Vbe - (vcc - ct), which follows the clamp's Vbe and the drop across the 64 ohm center-tap resistor, but not vcc. The earlier core limited its swing where the collector's lowest point forward-biased the pair's base-collector junction, a knee that followed ct and so vcc, and it moved by about 0.5 V per side between fast_cold and slow_hot. The clamps conduct at the troughs of the tank voltage, where the phase is least sensitive to what they inject. In the trim's band at 27 C the swing is already limited on amplitude code 0, so the trim picks code 0 on every die, and the clamps absorb the current that the hot corners need for start-up. The center-tap resistor is the smallest that keeps the pair's Vce at 1.5 V on code 0 at fast_cold. The two C1 switches take their gates from band3_gate, where the two sides' swings cancel, so the gates stay an RF ground and never ride the emitters above vddd. The design failure notes give the attempts under "One feedback ratio with swing clamps".
+
 ## What is open
 
 The core switches only C2 with band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at 0.40. The stress bench now runs the worst case of each device class from a sweep at fast_cold, and there band 8 swings far enough to put 1.585 V across an open bank switch and 1.339 V on a varactor, over the specification's 1.3 V. One feedback ratio is the fix, and the design failure notes give seven attempts at it under "One feedback ratio, first attempts". None of them yet holds the stress at fast_cold, start-up at slow_hot and the trim's knee together, because a resistor knee at the center tap moves about 0.5 V per side between fast_cold and slow_hot. `signoff/pending` lists this and every other open item, with its figure.
@@ -136,7 +140,7 @@ Each configuration runs signoff's DRC and LVS on its cell and one bench on its e
 
 ![vco_core layout](doc/vco_core.png)
 
-We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider, the switched C2 section, the base feed, the tail and the emitter bleed. The shared C2 switch, the center tap and the drivers sit on the axis. The C2 switch has five fingers, so a half turn maps it onto itself with its two drains exchanged. Each npn13G2 of Nx 16 is sixteen fixed Nx 1 cells in four rows of four, which signoff's LVS matches as one device of Nx 16. The rows share their collector bars, and a Metal1 strap joins the base bars of each side. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings.
+We draw the tankp half once and mirror it about the tank axis into the tankn half: the pair, its divider with both switched sections and the C1 section's switch, the clamp, the base feed, the tail and the emitter bleed. C1 and the switched C1 section stand in a column above the pair under the tank bus, and the C1 switch lies turned in the gap between their lower plates. The shared C2 switch, the center tap, the band3 gate capacitor and the drivers sit on the axis. The C2 switch has five fingers, so a half turn maps it onto itself with its two drains exchanged. Each npn13G2 of Nx 16 is sixteen fixed Nx 1 cells in four rows of four, which signoff's LVS matches as one device of Nx 16. The rows share their collector bars, and a Metal1 strap joins the base bars of each side. Contacted substrate ties keep every N+ area within 20 um, the collectors included, without counting the npn cells' own rings.
 
 | port | layer | place |
 |---|---|---|

@@ -143,10 +143,10 @@ The model adds the FM of the noise at vb, which the core's pushing turns into ph
 
 | cell | size | drawn area |
 |---|---|---|
-| vco_core | 212 by 108 um | 22,854 um2 |
+| vco_core | 212 by 129 um | 27,306 um2 |
 | vco_bank | 75 by 173 um | 12,894 um2 |
 
-The varactor, bias and buffer blocks are schematics with estimated wire loads, and have no drawn area yet. The bias block's 250 pF capacitor on vb alone has 20,000 um2 of gate, about as much as the drawn core.
+The varactor, bias and buffer blocks are schematics with estimated wire loads, and have no drawn area yet. The bias block's 250 pF capacitor on vb alone has 20,000 um2 of gate, about three quarters of the drawn core.
 
 ![vco_core layout](vco_core.png)
 
