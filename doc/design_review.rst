@@ -197,27 +197,27 @@ Once every row had been signed off on the extracted core and bank, the whole cir
    * - W1
      - mos_stress and vce_peak in band 8 at fast_cold, which the stress bench never ran. The open switch of the bank's bit-0 unit sees 1.58 V drain to drain and the core pair's Vce reaches 1.58 V.
      - serious
-     - One feedback ratio in every band, so that the knee sets the swing alike in all bands, and a knee that the open units and the pair can take at fast_cold. The stress bench runs the cases that a recorded sweep at fast_cold found worst for each device class.
+     - One feedback ratio in every band, with a C1 section switched with the C2 section, and swing clamps from vcc that place the knee alike at every corner. The stress bench runs the cases that a recorded sweep at fast_cold found worst for each device class.
      - mos_stress and vce_peak rows, whose descriptions now name every band and amplitude code; ``make stress-sweep``
-     - the bench reaches the case; mos_stress open, 1.585 V on the bit-0 unit's open switch and 1.339 V on a varactor at fast_cold, band 8, vtune 1.2 V, code 2; vce_peak met, 1.597 V; one feedback ratio is not built (design failure notes, "One feedback ratio, first attempts")
+     - met; the largest sg13_lv voltage is 1.296 V, the band3 gate at fast_cold in band 8 on code 7, with 1.277 V on a bank switch's gate and 1.226 V on a varactor; vce_peak 1.511 V on the core pair at fast_cold in band 0 on code 0 (design failure notes, "Stress cases with one feedback ratio")
    * - W2
      - Coverage under mismatch at slow_cold. Four of the 16 seeds leave gaps, because vmid comes from two small rhigh legs and moves the band ends by about 15 MHz.
      - serious
      - A vmid that mismatch cannot move, and a nominal overlap that leaves room for it at every corner.
      - coverage_mismatch row, now at every corner
-     - open, -10.8 MHz at slow_cold (3 of 16 seeds) and -2.9 MHz at slow_hot (2 of 16)
+     - open, -20.4 MHz at slow_hot (13 of 16 seeds), between bands 7 and 8, whose step grows with temperature; met at the other corners, 10.7 MHz at slow_cold
    * - W3
      - The amplitude trim read its knee in band 8 while the part runs in bands 0 to 7, where the swing has no knee.
      - serious
-     - The trim reads the band 8 frequency first, picks the band code, and then sweeps the amplitude at that band code, as the specification orders the readings. One feedback ratio is to give every band its knee.
+     - The trim reads the band 8 frequency first, picks the band code, and then sweeps the amplitude at that band code, as the specification orders the readings. The clamps give every band its knee.
      - swing and phase_noise rows; the trim's tests
-     - the order is in place; the tt die trims to band 4 and code 5 and the slow dies to band 2 and code 5, where the swing has no knee, so the trim reads no limiting there
+     - met; the clamps limit the swing on code 0 already in every band at 27 C, so the trim picks code 0 on every die
    * - W4
      - The phase-noise estimate leaves out the bias noise that the pushing turns into FM.
      - serious
-     - The model adds the FM term from .noise on the bias at vb and the pushing from its own core states at two base voltages.
+     - The model adds the FM term from .noise on the bias at vb and the pushing from kicked runs with vb lowered. A 250 pF capacitor on vb filters the reference's noise.
      - phase_noise row
-     - phase_noise met with the FM term; a 250 pF capacitor on vb holds the FM term 2.9 dB under the Leeson term at tt and 17.9 dB at slow_hot, but it is 2.7 dB over it at fast_cold in band 8, where the trimmed code sits at the knee
+     - phase_noise met with the FM term; the clamped core pushes its frequency by 170 to 1020 MHz/V at the trimmed code, and the FM term comes over the Leeson term at four corners (X5); worst sum -107.35 dBc/Hz at fast_hot
    * - W5
      - The rhigh bias legs are lumped, though at 5 GHz each is an RC line.
      - serious
@@ -229,16 +229,62 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - A loss budget by block from the model's own .ac runs, and a divider and tails that hold the loaded Q at 8 or more in every band at tt.
      - phase_noise and phase_noise_stretch rows; the model bench prints the budget
-     - the budget is printed; the loaded Q at tt reads 5.8 to 7.2, short of 8 until the core has one feedback ratio
+     - open; the loaded Q at tt reads 6.8 to 7.1, where it read 5.8 to 7.2; the core with its pair off takes 0.70 mS in band 0 where it took 1.05, and the coil and the varactor on its RF model take 1.75 of 2.49 mS
    * - W7
      - Band codes do not fall monotonically in frequency, since band 8 sits above band 7.
      - minor
-     - A divider section whose step equals eight bank steps at mid band.
+     - A divider step that equals eight bank steps at mid band.
      - coverage rows; the model bench prints the 16 frequencies
-     - open; attempts 4 and 5 of one feedback ratio read band 8 below band 7 at tt on the schematic
+     - met at the trimmed code 0 in single runs of the schematic at every corner and of the extracted core at slow_cold, slow_hot and fast_hot, where band 8 runs 31, 92 and 94 MHz below band 7 at vtune 0; on code 6, where the coverage bench runs, band 8 sits 74 MHz above band 7 at slow_cold (X3)
    * - W8
      - Coverage runs at amplitude code 6, not at the trimmed code.
      - minor
      - The coverage bench runs at the code that the trim picks on that die.
      - coverage rows
      - open; the coverage rows still read code 6
+
+Review of the one-ratio core
+----------------------------
+
+The one-ratio core changes the architecture, so the whole circuit was read again with single runs at one corner, as for the first circuit. The findings below came out of the attempts that the design failure notes give under "One feedback ratio with swing clamps".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - X1
+     - A C1 switch whose gate is fed through a resistor follows the emitter's swing above vddd, to 1.69 V against the substrate at fast_cold in band 8.
+     - serious
+     - Both C1 switches take their gates from band3_gate itself, where the two sides' swings cancel. Their open capacitance then loads the top band, so the switch is 240 um.
+     - mos_stress row, divider switch class
+     - met; the divider switch class reads 1.296 V at most, at its gate
+   * - X2
+     - The band3 gate's ripple over vddd reads 1.302 V at fast_cold in band 8 on code 7, with 0.9 pF on it.
+     - serious
+     - 1.5 pF on band3_gate. The ripple comes mostly from the extracted wiring and the start of the run, and a wider driver does not lower it.
+     - mos_stress row, case of code 7 in band 8
+     - met with 4 mV to spare, 1.296 V
+   * - X3
+     - The closed C1 switch has its source on the emitter. At slow_cold on code 7 its overdrive falls to 0.13 V at the emitter's peak, and band 8 rises above band 7 from code 3 up.
+     - minor
+     - None in the core. The trim picks code 0, where the frequency still falls with the band code. A larger switch would lower the top band, and a gate above vddd would exceed the sg13_lv limit at fast_cold.
+     - coverage rows at the trimmed code, once the coverage bench runs it (W8)
+     - open; band 8 sits 74 MHz above band 7 at slow_cold on code 6 in the coverage bench
+   * - X4
+     - The model's frequency falls 0.8 to 1.9 % short of the transients at tt, because the clamped core runs with more current than balances the loss and the frequency rises with it.
+     - serious
+     - The model runs the core on its own bias with an equivalent tank and subtracts the large-signal capacitance that this run gives. The tester's band table takes band 8 at the reading's amplitude code from the same runs.
+     - model_agreement row; drift row
+     - met; the worst model error is 0.46 % (slow_cold); drift 1.34 % at tt and 1.19 to 1.54 % on the skewed dies
+   * - X5
+     - The pushing at the trimmed code reaches 500 to 800 MHz/V, so the FM of the noise at vb comes above the Leeson term.
+     - serious
+     - None yet. A larger capacitor on vb or a quieter reference would lower it.
+     - phase_noise row; the model bench prints both terms
+     - open; the FM term is up to 7.6 dB over the Leeson term (slow_cold, band 8); phase_noise met, -107.35 dBc/Hz at fast_hot

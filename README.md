@@ -33,7 +33,7 @@ A diode-connected npn13G2 from vcc to each side of the tank conducts once the ta
 
 ## What is open
 
-The core switches only C2 with band3, so bands 0 to 7 run at a feedback ratio of about 0.65 and bands 8 to 15 at 0.40. The stress bench now runs the worst case of each device class from a sweep at fast_cold, and there band 8 swings far enough to put 1.585 V across an open bank switch and 1.339 V on a varactor, over the specification's 1.3 V. One feedback ratio is the fix, and the design failure notes give seven attempts at it under "One feedback ratio, first attempts". None of them yet holds the stress at fast_cold, start-up at slow_hot and the trim's knee together, because a resistor knee at the center tap moves about 0.5 V per side between fast_cold and slow_hot. `signoff/pending` lists this and every other open item, with its figure.
+The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Three things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 500 to 800 MHz/V of vb at the trimmed code (design review X5). The loaded Q at tt stays under 8, since the coil and the varactor on its RF model now take most of the loss. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and coverage at the trimmed amplitude code, where the slow corners leave gaps (design review W2, W5, W8 and X3).
 
 ## Ports
 

@@ -179,7 +179,7 @@ The stress bench ran amplitude codes 0 and 7 in bands 0 and 15 at both tuning en
 | core pair Vce | 1.596 V | band 8, vtune 1.2 V, amplitude code 0 |
 | follower Vce | 1.493 V | band 0, vtune 1.2 V, amplitude code 0 |
 
-The swing at the knee grows as the code falls, so neither end of the code range is the worst for the bank switch. The divider switch and its driver read the band3 gate 34 mV above vddd, which the tank swing does not set. The CI cases are these worst cases, four runs where there were eight, and the bench's comment says why. The sweep took 1418 s of CPU time on two workers for its 88 cases. mos_stress now fails at fast_cold and stays open until the core has one feedback ratio (see "One feedback ratio, first attempts").
+The swing at the knee grows as the code falls, so neither end of the code range is the worst for the bank switch. The divider switch and its driver read the band3 gate 34 mV above vddd, which the tank swing does not set. The CI cases are these worst cases, four runs where there were eight, and the bench's comment says why. The sweep took 1418 s of CPU time on two workers for its 88 cases. mos_stress then failed at fast_cold until the core had one feedback ratio (see "Stress cases with one feedback ratio").
 
 ## Stress cases with one feedback ratio
 
@@ -237,6 +237,7 @@ Two faults came with it.
 
 - The closed C1 switch has its source on the emitter, whose peak rises with the tail current. At slow_cold on code 7 the gate's overdrive over the higher of source and drain fell to 0.13 V at the emitter's peak (0.51 V on code 0), the switch opened for part of each cycle, and band 8 moved from 4.725 GHz on code 0 to 4.935 GHz on code 7, above band 7. The trim picks code 0, where the frequency still falls with the band code, so we leave the switch as it is. A larger switch would lower the top band, and a gate above vddd would exceed the sg13_lv limit at fast_cold.
 - The model's frequency fell 0.8 to 1.9 % short of the transients at tt (see "Model frequency with the clamped core").
+- The band3 step grows with temperature, since the C1 switch's overdrive does. On the extracted core at code 0, band 7's lowest frequency sits 31 MHz above band 8's at slow_cold and 92 MHz at slow_hot, where band 8 tunes over 87 MHz, so a run of the coverage bench changed to read code 0 left a 5.8 MHz gap between them at slow_hot. The coverage bench still runs code 6 (design review W8), and the band plan is to re-centre the step.
 
 ## Model frequency with the clamped core
 
