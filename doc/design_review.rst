@@ -21,31 +21,31 @@ Faults in the plan
      - serious
      - The coil is 1.8 nH. C1 and C2 were raised to 2 pF in all, because the emitter's 1/gm shunts C2 and the negative conductance peaks at gm near w (C1 + C2). Start-up is measured at the code that the trim picks.
      - startup row at every corner, bands 0 and 15
-     - met; band 15 at vtune 0 reads a loop gain of 1.53 at slow_hot and 1.71 at fast_hot, and every case starts within 11.01 ns
+     - met; band 15 at vtune 0 reads a loop gain of 1.30 at slow_hot and 1.70 at fast_hot, and every case starts within 14.05 ns
    * - R2
      - Supply current after trim. A resistor tail follows the swing, so the running current is well above the start-up current, and with no knee the 1 dB rule climbs to code 6.
      - serious
      - Budgets use the running current. Rct (150 ohm) drops vcc at the center tap so that the knee falls inside the trim range.
      - supply_current row; the amplitude bench prints swing and current at all 8 codes
-     - met, 7.49 mA at code 5 at tt; the trim now reads its swings in band 4, where they do not flatten (W3)
+     - met, 6.71 mA at code 0 at tt, where the swing clamps in band 3 (W3)
    * - R3
      - sg13_lv stress at fast_cold, band 0, code 7. Without a placed limit an off switch drain or a varactor gate sees 1.4 V or more.
      - serious
-     - Rct places the knee. The bank and the varactor reach the tank through a capacitive divider, so that about 0.6 V of the swing reaches an sg13_lv node.
-     - mos_stress row; stress bench at codes 0 and 7, bands 0 and 15, vtune 0 and 1.2
-     - missed at fast_cold, 1.585 V in band 8, a case that the old bench did not run (W1); 1.285 V at fast_hot
+     - A knee placed by Rct, and in the one-ratio core by clamps from vcc. The bank and the varactor reach the tank through a capacitive divider, so that about 0.77 of the swing reaches an sg13_lv node.
+     - mos_stress row; stress bench at the worst cases of a sweep at fast_cold
+     - met, 1.296 V at fast_cold on the band3 gate; the swing clamps hold the tank, and an open bank switch sees at most 1.27 V (W1)
    * - R4
      - Vce peak at the fast corners. With the emitters at 0.1 to 0.2 V the plan's 1.5 V target could not be met.
      - serious
      - Rct lowers every Vce. n is 0.35, so the swing adds only (1 - 2n) of the amplitude.
      - vce_peak row at both fast corners, codes 0 and 7
-     - met, 1.597 V at fast_cold in band 8 at code 0 (W1)
+     - met, 1.511 V at fast_cold in band 0 at code 0 (W1)
    * - R5
      - Low coverage edge at the fast corners. cap_bcs raises every frequency by 5.4 %.
      - serious
      - Band plan of 4.38 to 5.70 GHz at typical.
      - coverage_low and coverage_high at all five corners
-     - met at every corner; lowest frequency 4.658 GHz at fast_hot, highest 5.347 GHz at slow_cold
+     - met at every corner; lowest frequency 4.568 GHz at fast_hot, highest 5.351 GHz at slow_cold
    * - R6
      - Benches pass an oscillator that does not run. A tank below unity loop gain rings down from its initial conditions and still gives zero crossings.
      - serious
@@ -95,7 +95,7 @@ Second review of the plan
      - serious
      - The inductor model couples its halves with k = 0.5, so the common mode sees a quarter of the differential inductance per side. Rct and a 30 ohm rppd in series with Cct make the common mode's tank resistance a few tens of ohms.
      - startup runs seeded mainly in common mode, bands 0 and 15
-     - in place; the common-mode seeded runs settle in antiphase, and band 15 at vtune 0 with the common-mode seed is the slowest case at every corner (7.89 ns at tt)
+     - in place; the common-mode seeded runs settle in antiphase, and band 15 at vtune 0 with the common-mode seed is the slowest case at every corner (8.93 ns at tt)
    * - S2
      - One frame of the wrong length locks the trim register until reset, because the bit count is never cleared after a rejected frame.
      - serious
@@ -107,7 +107,7 @@ Second review of the plan
      - serious
      - The model-based trim uses one fixed parameter set for all dies and scales the band step from the measured frequency. The drift bench runs at skewed corners with that set.
      - drift bench with the model-based trim, skewed-corner configuration
-     - met; 1.04 to 1.22 % on the four skewed dies, 1.20 % at worst on the five corners
+     - met; 1.19 to 1.54 % on the four skewed dies, 1.34 % at worst on the five corners
    * - S4
      - The drift row samples a few band-code residuals, not the worst one. A die between the corners can land at +0.9 % and miss.
      - serious
@@ -135,43 +135,43 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.53 at slow_hot and 1.71 at fast_hot, and every start-up case settles within 11.01 ns
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.30 at slow_hot and 1.70 at fast_hot, and every start-up case settles within 14.05 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
      - The PTAT share and the stronger core. The model then found band 7 the worst for phase noise at slow_hot, and the pair went from Nx 8 to Nx 16 for its base resistance and flicker corner.
      - amplitude bench (tank amplitude per side at every code); phase_noise row
-     - met; -108.6 dBc/Hz at slow_hot in band 7 (model, Leeson estimate with FM) at the trimmed code 5, with 0.37 V per side in band 2
+     - met; -109.1 dBc/Hz at slow_hot in band 15 (model, Leeson estimate with FM) at the trimmed code 0, with 0.47 V per side in band 1
    * - V3
      - The buffer followers reach a Vce of 1.65 V at fast_cold, band 0, code 7, and the stress bench measured only the core pair.
      - serious
      - A shared 100 ohm collector resistor with decoupling holds the followers' Vce near vcc - 0.2 V even where one side cuts off. The stress bench takes every npn13G2 that is not diode-connected and fails if it finds fewer than four.
      - vce_peak row
-     - met, 1.597 V at fast_cold on the core pair in band 8, 1.493 V on the followers
+     - met, 1.511 V at fast_cold on the core pair in band 0, 1.493 V on the followers
    * - V4
      - The trim finds no knee, so the 1 dB rule returns code 6 on every die.
      - serious
-     - The 45 ohm Rct and the larger current move the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens. Rct is 48 ohm since the Nx 16 pair.
+     - The 45 ohm Rct and the larger current moved the onset of limiting to codes 2 and 3 at 27 C and 1.5 V, where the swing flattens. The one-ratio core limits its swing with clamps from vcc instead, and its Rct is 64 ohm.
      - amplitude bench at every corner, swing and mos_stress rows
-     - the trim now reads its swings at the band it picks (W3): code 5 at tt and on the slow dies, where bands 2 and 4 show no knee, and code 1 on the fast dies in band 8
+     - met; the clamps hold the swing on code 0 in the band that the trim picks, so the 1 dB rule returns code 0 on every die (W3)
    * - V5
      - Band 15 at vtune 0 has the least loop gain and no bench started it from noise.
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - met, 11.01 ns at worst (fast_hot)
+     - met, 14.05 ns at worst (slow_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor
      - The probe is reversed, and the resonance is read where the tank's susceptance rises through zero.
      - coverage_mismatch row
-     - met at tt, 13.0 MHz; the row now runs at every corner and misses at the slow ones (W2)
+     - met at tt, 28.0 MHz; the row now runs at every corner and misses at slow_hot (W2)
    * - V7
      - The drift bench tied vddd to vcc.
      - minor
      - vcc and vddd are crossed at both temperatures, eight extremes.
      - drift row
-     - met, 1.20 % at worst (tt)
+     - met, 1.34 % at worst (tt)
    * - V8
      - The loop-gain read compared two frequencies.
      - minor

@@ -51,65 +51,67 @@ The core now has one feedback ratio, and the stress rows are met over every band
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit a3e132d, on 8 cores. Later commits change only documents and the wording of `signoff/pending`. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: mos_stress at fast_cold, coverage_mismatch at the slow corners and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit 72872f7, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | met |
-| oscillates, buffer swing, mVpp | 300 min | 1487 | 1349 | 955 | 1979 | 1467 | met |
-| startup, t90, ns | 50 max | 7.89 | 7.97 | 10.57 | 8.80 | 11.01 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.643 | 4.658 | met |
-| coverage_high, highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.348 | 5.746 | 5.753 | met |
-| coverage_overlap, MHz | 0 min | 20.6 | 3.5 | 15.4 | 29.6 | 40.6 | met |
-| coverage_mismatch, 16 samples, MHz | 0 min | 13.0 | -10.8 | -2.9 | 26.4 | 24.1 | missed at the slow corners |
-| drift, % | 2 max | 1.20 | 1.18 | | | 1.05 | met |
-| vce_peak, V | 1.6 max | 1.352 | 1.234 | 1.217 | 1.597 | 1.479 | met |
-| mos_stress, V | 1.3 max | 1.226 | 1.216 | 1.212 | 1.585 | 1.285 | missed at fast_cold |
-| swing after trim, mVpp | 300 min | 970 | 1043 | 727 | 1956 | 1265 | met |
-| supply_current after trim, mA | 8 max at tt | 7.49 | | | | | met |
-| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -113.5 | -115.3 | -108.6 | -113.7 | -108.5 | met (model) |
-| phase_noise_stretch, dBc/Hz | -112 at tt | -113.5 | | | | | met (model), stretch |
-| model_agreement, % | 1 max | 0.79 | 0.62 | 0.43 | 0.87 | 0.61 | met |
+| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.844 |  |  |  |  | met |
+| oscillates, buffer swing, mVpp | 300 min | 1118 | 1163 | 821 | 1329 | 1065 | met |
+| startup, t90, ns | 50 max | 8.93 | 9.27 | 14.05 | 7.21 | 10.19 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.366 | 4.255 | 4.186 | 4.555 | 4.568 | met |
+| coverage_high, highest frequency, GHz | 5.3 min | 5.574 | 5.351 | 5.365 | 5.769 | 5.805 | met |
+| coverage_overlap, MHz | 0 min | 24.3 | 4.0 | 15.0 | 37.0 | 9.6 | met |
+| coverage_mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -20.4 | 39.0 | 36.1 | missed at slow_hot |
+| drift, % | 2 max | 1.34 | 1.31 |  |  | 1.32 | met |
+| vce_peak, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.511 | 1.481 | met |
+| mos_stress, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | met |
+| swing after trim, mVpp | 300 min | 1059 | 1138 | 866 | 1202 | 928 | met |
+| supply_current after trim, mA | 8 max at tt | 6.71 |  |  |  |  | met |
+| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -110.0 | -108.2 | -109.1 | -110.1 | -107.4 | met (model) |
+| phase_noise_stretch, dBc/Hz | -112 at tt | -110.0 |  |  |  |  | missed (model), stretch |
+| model_agreement, % | 1 max | 0.21 | 0.46 | 0.30 | 0.15 | 0.37 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack 0 min | 0, 3.560 ns, 0.120 ns | | | | | met |
 
-The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.22 % (sf), 1.17 % (fs), 1.04 % (ss transistors, fast passives) and 1.19 % (ff transistors, slow passives).
+The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.44 % (sf), 1.19 % (fs), 1.27 % (ss transistors, fast passives) and 1.54 % (ff transistors, slow passives).
 
-The stress rows now cover every band code, amplitude code and tuning end. The stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases that the bench did not run"). Band 8 at vtune 1.2 V puts 1.585 V across an open bank switch at amplitude code 2 and 1.597 V on the core pair's Vce at code 0, where the earlier cases read 1.291 and 1.527 V. mos_stress is therefore missed at fast_cold and stays open until the core has one feedback ratio. vce_peak is met with 3 mV to spare.
+The stress rows cover every band code, amplitude code and tuning end, and the stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases with one feedback ratio"). The clamps hold the tank's swing alike in every band, so the largest sg13_lv voltage is now the band3 gate's ripple over vddd, 1.296 V at fast_cold in band 8 on code 7, and an open bank switch sees at most 1.27 V. The pair's Vce reads 1.511 V at fast_cold in band 0 on code 0.
 
-The mismatch row now runs at every corner. Three of the 16 seeds leave a gap at slow_cold and two at slow_hot, because vmid comes from two small rhigh legs whose mismatch moves the band ends by about 15 MHz against a nominal overlap of 3.5 MHz at slow_cold. A run of the same bench before the capacitor on vb was added read -24.7 MHz at slow_cold and -7.6 MHz at slow_hot. The capacitor is a device with mismatch of its own, and we take it to change the draws of the devices that follow it, but we have not compared the same seeds with and without it. The band plan is the next piece of work after one feedback ratio.
+The mismatch row misses at slow_hot only, between bands 7 and 8. With one feedback ratio the band3 step grows with temperature, and at slow_hot the small-signal resonance of band 8 sits further below band 7 than band 7 tunes, so 13 of the 16 seeds leave a gap. The band plan is the next piece of work.
 
-The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. Its worst band code is 7 at every corner. A 250 pF capacitor on vb holds the FM term 2.9 dB under the Leeson term at tt and 17.9 dB under at slow_hot. At fast_cold it is 2.7 dB over it in band 8, where the trimmed code sits at the knee and pushes the frequency by 333 MHz/V, but that band's sum, -117.0 dBc/Hz, is still 3.2 dB under the corner's worst band. The design failure notes give the FM term under "FM of the bias noise".
+The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The clamped core runs with more current than it needs to cancel the loss, and its frequency rises with that current by 170 to 1020 MHz/V of vb at the trimmed code, where the earlier core pushed 76 to 333 MHz/V. The FM term is therefore over the Leeson term at four corners, by up to 7.6 dB at slow_cold in band 8, and the stretch row at tt, met before at -113.5 dBc/Hz, now misses. The Leeson term alone reads -114.6 dBc/Hz in its worst band at tt and -109.3 at slow_hot. The design failure notes give the FM term under "FM of the bias noise".
 
-The run took 3573 s of wall time and 14,816 s of CPU time (user and system, children included), 14,781 s of it in signoff, where the run before took 4840 s and 23,869 s on the same machine. The three small configurations now run on two cores each beside the whole circuit's, where they ran one after another, and that hid their 17 minutes inside the whole circuit's run. The CPU time fell by more than the work did, so this machine ran faster than in the run before as well. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
+The model runs the core on its own bias with an equivalent tank to find how far the running core's capacitance departs from its small-signal state, because the current above balance moves the frequency (design failure notes, "Model frequency with the clamped core"). Without that run the model read 1.9 % low at tt on the schematic.
+
+The run took 4735 s of wall time and 19,707 s of CPU time (user and system, children included), 19,663 s of it in signoff, where the run before took 3573 s and 14,816 s on the same machine. The faults took 2722 s of the whole circuit's run and its rows 1961 s. The simulated transient time grew by 5 % and the CPU time by a third, and we have not yet measured where the rest went. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
 
 | bench | ns a corner or die | runs | ns, this run | ns, run before |
 |---|---|---|---|---|
 | function, with the weak_tail and wide_c1 faults | 14 | 15 | 210 | 210 |
-| startup | 237 | 5 | 1,185 | 1,140 |
+| startup | 237 | 5 | 1,185 | 1,185 |
 | coverage | 288 | 5 | 1,440 | 1,440 |
-| stress | 40 | 5 | 200 | 400 |
-| amplitude | 81 at tt, 90 elsewhere | 5 | 441 | 396 |
+| stress | 50 | 5 | 250 | 200 |
+| amplitude | 81 at tt, 90 elsewhere | 5 | 441 | 441 |
 | drift | 153 | 3 | 459 | 459 |
 | drift on the skewed dies | 153 | 4 | 612 | 612 |
-| model | 279 | 5 | 1,395 | 1,080 |
-| small_pair fault (model bench) | 279 | 5 | 1,395 | 1,080 |
-| no_vb_filter fault (model bench) | 279 | 5 | 1,395 | |
-| total | | | 8,732 | 6,817 |
+| model | 306 | 5 | 1,530 | 1,395 |
+| small_pair fault (model bench) | 306 | 5 | 1,530 | 1,395 |
+| no_vb_filter fault (model bench) | 306 | 5 | 1,530 | 1,395 |
+| total | | | 9,187 | 8,732 |
 
-The trim's band 8 reading adds 9 ns to every bench that trims, and the model bench's pushed runs 54 ns a corner. The new fault, which runs the model bench at all five corners though tt alone catches it, is most of the growth. The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples at four more corners cost CPU time but no transient time.
+The model bench's large-signal runs of the core add 18 ns a corner and its band 8 run at the reading's amplitude code 9 ns. The stress bench runs five worst cases where it ran four. The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples cost CPU time but no transient time.
 
-The tester's trim at 27 C and 1.5 V picks band 4 and amplitude code 5 on the tt die, band 2 and code 5 on the slow dies, and band 8 and code 1 on the fast dies. The start-up bench then starts each case from noise at the trimmed amplitude code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
+The tester's trim at 27 C and 1.5 V picks band 3 on the tt die, band 1 on the slow dies and band 6 on the fast dies, and amplitude code 0 on every die. In band 3 at tt the swing reads 1059, 1065, 1068, 1068, 1068, 1066, 1062 and 1059 mVpp at codes 0 to 7, so the clamps already hold it on code 0, where the vcc current is 6.71 mA. The start-up bench then starts each case from noise at the trimmed code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
 | corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
 |---|---|---|---|---|---|
-| tt | 5 | 3.98 | 2.51 | 2.44 | band 15, 0 V, common-mode seed, 7.89 ns |
-| slow_cold | 5 | 5.10 | 2.91 | 2.85 | band 15, 0 V, common-mode seed, 7.97 ns |
-| slow_hot | 5 | 2.67 | 1.56 | 1.53 | band 15, 0 V, common-mode seed, 10.57 ns |
-| fast_cold | 1 | 4.52 | 3.16 | 3.07 | band 15, 0 V, common-mode seed, 8.80 ns |
-| fast_hot | 1 | 2.56 | 1.76 | 1.71 | band 15, 0 V, common-mode seed, 11.01 ns |
+| tt | 0 | 3.08 | 2.11 | 2.06 | band 15, 0 V, common-mode seed, 8.93 ns |
+| slow_cold | 0 | 3.97 | 2.39 | 2.35 | band 15, 0 V, common-mode seed, 9.27 ns |
+| slow_hot | 0 | 2.26 | 1.32 | 1.30 | band 15, 0 V, common-mode seed, 14.05 ns |
+| fast_cold | 0 | 3.91 | 3.09 | 3.01 | band 15, 0 V, common-mode seed, 7.21 ns |
+| fast_hot | 0 | 2.35 | 1.74 | 1.70 | band 15, 0 V, common-mode seed, 10.19 ns |
 
-The amplitude bench reads the swing at the band code that the trim picks. In band 4 at tt the swing does not flatten (736, 787, 835, 882, 927, 970, 1012 and 1052 mVpp at codes 0 to 7), so the 1 dB rule picks code 5, where the vcc current is 7.49 mA. Bands 0 to 7 run at a feedback ratio of about 0.65 and have no knee inside the trim range, which is the design review's W3, and one feedback ratio is to give them one. At slow_hot the trimmed code 5 swings 0.37 V per side on the tank in band 2.
+Band 15 at vtune 0 at slow_hot reads 1.296, just under the design's aim of 1.3, and starts in 14.05 ns. At slow_hot the trimmed code swings 0.47 V per side on the tank in band 1, where the earlier core swung 0.37 V on code 5.
 
 ## Use
 
@@ -177,9 +179,9 @@ The bank block bench at typical, on the bank's schematic and on its extraction:
 | Q per side, code 0 | 39.8 | 69.6 |
 | Q per side, code 7 | 21.2 | 21.5 |
 
-The bank's extraction adds about 2 fF from each drain to gnd, 1.5 fF between the two drains of a switch and 0.7 fF to the gate rails, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 37 fF per side. The two sides differ by 0.04 fF at code 0. The core's extraction adds 32 fF on each tank node, 50 fF on each emitter node and 55 fF on each node of the C2 switch.
+The bank's extraction adds about 2 fF from each drain to gnd, 1.5 fF between the two drains of a switch and 0.7 fF to the gate rails, and 4.3 fF from each bus to gnd with 2.7 fF between the buses, so the off capacitance grows by 37 fF per side. The two sides differ by 0.04 fF at code 0. The core's extraction adds 53 fF on each tank node, 108 fF on each emitter node, 51 fF on each node of a C1 switch and 57 fF on each node of the C2 switch. About 38 fF of each emitter's share lies between it and its C1 switch's drain, in the switch's interleaved strips and the Metal2 over them.
 
-At typical the function bench reads 5.038 GHz and 1407 mVpp on the schematics and 4.891 GHz and 1376 mVpp with both blocks extracted. At slow_hot it reads 4.849 GHz and 869 mVpp against 4.716 GHz and 843 mVpp. The schematic figures come from `signoff sim signoff/viecol.toml function --schematic` on this revision. Neither extraction carries resistance, so neither shows the loss of the bias legs as RC lines at 5 GHz or the via stacks in series with the bank's drains, which the design failure notes give under "Bias legs as RC lines" and "Via stacks in series with the bank's drains".
+At typical the function bench reads 5.012 GHz and 1130 mVpp on the schematics and 4.844 GHz and 1118 mVpp with both blocks extracted. At slow_hot it reads 4.819 GHz and 833 mVpp against 4.663 GHz and 821 mVpp. The schematic figures come from `signoff sim signoff/viecol.toml function --schematic` on commit dd8307e, and the extracted ones from the run under Results. Neither extraction carries resistance, so neither shows the loss of the bias legs as RC lines at 5 GHz or the via stacks in series with the bank's drains, which the design failure notes give under "Bias legs as RC lines" and "Via stacks in series with the bank's drains".
 
 ## Benches
 
@@ -192,7 +194,7 @@ At typical the function bench reads 5.038 GHz and 1407 mVpp on the schematics an
 | stress | command | the worst case of each device class from a recorded sweep at fast_cold (`make stress-sweep`), over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected and the largest voltage between two terminals of any sg13_lv device, also per class (bank switch, divider switch, varactor, other, core pair, follower); it fails if a class is empty |
 | amplitude | command | the tester's trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed band and amplitude code (at typical, all 8 codes of the trim sweep) |
 | drift | command | the tester's trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
-| model | command | the tester's trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise with its replica bias for the noise at vb, pair flicker corner, tank load per bank code and vtune and by block, varactor RF model, coil, divider), the model's figures with the Leeson and FM terms and the loss by block, kicked transients of all 16 band codes at mid tuning for the comparison, and of six of them with vb lowered by 10 mV for the pushing |
+| model | command | the tester's trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise with its replica bias for the noise at vb, pair flicker corner, tank load per bank code and vtune and by block, varactor RF model, coil, divider, kicked runs of the core on its bias with an equivalent tank for its large-signal capacitance, at the trimmed code and at the reading's code 4), the model's figures with the Leeson and FM terms and the loss by block, kicked transients of all 16 band codes at mid tuning for the comparison, and of six of them with vb lowered by 10 mV for the pushing; band 8 at the reading's code for the tester's band table |
 | logic | command | Icarus bench of vco_trim against a behavioural model, random and directed frames, and the reset test |
 | flow | command | the kit's stock OpenROAD flow on vco_trim, then route violations and setup and hold slack at the slow and fast corners |
 

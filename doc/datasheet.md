@@ -67,7 +67,7 @@ Inputs need 8 ns of setup and 2 ns of hold at sclk's rising edge, and sdo is val
 
 The tester trims every part at 27 C, vcc 1.5 V and vddd 1.2 V, with vtune at 0.6 V. The Python procedure in `viecol/trim.py` takes its readings.
 
-1. At band code 8 and amplitude code 4, the register's reset word, read the frequency. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`) are scaled by the ratio of this reading to the table's band 8 value, and one table serves every part.
+1. At band code 8 and amplitude code 4, the register's reset word, read the frequency. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`), at the amplitude code that the trim picks there, are scaled by the ratio of this reading to the model's band 8 frequency at amplitude code 4, and one table serves every part. The model puts band 8 1.2 % higher at code 4 than at code 0 at tt, because the clamped core runs faster with more current, so the table keeps both.
 2. At that band code, read the buffer swing at all eight amplitude codes. The amplitude code is the lowest one whose swing is within 1 dB of the largest reading, which is where the swing starts to limit in the band that the part will run in.
 3. Load en 1 with the two codes.
 
@@ -75,36 +75,36 @@ The procedure stops with an error on readings of the wrong count, order or unit,
 
 ## Performance
 
-The figures come from the run of `.ci/run` on a clean clone of commit a3e132d, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with two rows missed at some corners (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
+The figures come from the run of `.ci/run` on a clean clone of commit 72872f7, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with one row missed at one corner (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.956 | | | | | extracted |
-| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1487 | 1349 | 955 | 1979 | 1467 | extracted |
-| start-up, enable to 90 %, ns | 50 max | 7.89 | 7.97 | 10.57 | 8.80 | 11.01 | extracted |
-| lowest frequency, GHz | 4.7 max | 4.444 | 4.265 | 4.279 | 4.643 | 4.658 | extracted |
-| highest frequency, GHz | 5.3 min | 5.535 | 5.347 | 5.348 | 5.746 | 5.753 | extracted |
-| smallest overlap of adjacent bands, MHz | 0 min | 20.6 | 3.5 | 15.4 | 29.6 | 40.6 | extracted |
-| smallest overlap under mismatch, 16 samples, MHz | 0 min | 13.0 | -10.8, missed | -2.9, missed | 26.4 | 24.1 | extracted, small-signal resonance |
-| drift after trim, % | 2 max | 1.20 | 1.18 | | | 1.05 | extracted |
-| peak Vce, V | 1.6 max | 1.352 | 1.234 | 1.217 | 1.597 | 1.479 | extracted |
-| largest sg13_lv terminal voltage, V | 1.3 max | 1.226 | 1.216 | 1.212 | 1.585, missed | 1.285 | extracted |
-| buffer swing after trim, mVpp | 300 min | 970 | 1043 | 727 | 1956 | 1265 | extracted |
-| vcc current after trim, mA | 8 max at tt | 7.49 | | | | | extracted |
-| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -113.5 | -115.3 | -108.6 | -113.7 | -108.5 | model (Leeson with FM), extracted blocks |
-| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -113.5 | | | | | model (Leeson with FM) |
-| model frequency against the transient, worst band code, % | 1 max | 0.79 | 0.62 | 0.43 | 0.87 | 0.61 | model against extracted |
+| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.844 | | | | | extracted |
+| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1118 | 1163 | 821 | 1329 | 1065 | extracted |
+| start-up, enable to 90 %, ns | 50 max | 8.93 | 9.27 | 14.05 | 7.21 | 10.19 | extracted |
+| lowest frequency, GHz | 4.7 max | 4.366 | 4.255 | 4.186 | 4.555 | 4.568 | extracted |
+| highest frequency, GHz | 5.3 min | 5.574 | 5.351 | 5.365 | 5.769 | 5.805 | extracted |
+| smallest overlap of adjacent bands, MHz | 0 min | 24.3 | 4.0 | 15.0 | 37.0 | 9.6 | extracted |
+| smallest overlap under mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -20.4, missed | 39.0 | 36.1 | extracted, small-signal resonance |
+| drift after trim, % | 2 max | 1.34 | 1.31 | | | 1.32 | extracted |
+| peak Vce, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.511 | 1.481 | extracted |
+| largest sg13_lv terminal voltage, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | extracted |
+| buffer swing after trim, mVpp | 300 min | 1059 | 1138 | 866 | 1202 | 928 | extracted |
+| vcc current after trim, mA | 8 max at tt | 6.71 | | | | | extracted |
+| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -110.0 | -108.2 | -109.1 | -110.1 | -107.4 | model (Leeson with FM), extracted blocks |
+| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -110.0, missed | | | | | model (Leeson with FM) |
+| model frequency against the transient, worst band code, % | 1 max | 0.21 | 0.46 | 0.30 | 0.15 | 0.37 | model against extracted |
 | trim register bench failures | 0 | 0 | | | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus |
 | violations after detailed routing | 0 | 0 | | | | | routed layout, stock flow |
 | setup slack, slow and fast corners, 5 % derate, ns | 0 min | 3.560 | | | | | routed layout, stock flow |
 | hold slack, slow and fast corners, 5 % derate, ns | 0 min | 0.120 | | | | | routed layout, stock flow |
 
-The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.22 % (sf), 1.17 % (fs), 1.04 % (ss transistors with fast passives) and 1.19 % (ff transistors with slow passives).
+The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.44 % (sf), 1.19 % (fs), 1.27 % (ss transistors with fast passives) and 1.54 % (ff transistors with slow passives).
 
-The largest sg13_lv voltage is across an open bank switch in band 8 at vtune 1.2 V and amplitude code 2 at fast_cold, where bands 8 to 15 run at a feedback ratio of 0.40 and swing 1.1 V per side. A varactor reads 1.339 V in the same case. Every other corner stays under 1.3 V. The core is to get one feedback ratio in every band, with a knee that holds fast_cold.
+The largest sg13_lv voltage is on the band3 gate, 1.296 V against the substrate, 36 mV over vddd, at fast_cold in band 8 at vtune 1.2 V on amplitude code 7. The swing clamps hold the tank alike in every band, so an open bank switch sees at most 1.27 V and a varactor 1.226 V. The core pair's Vce peaks at 1.511 V at fast_cold in band 0 on code 0.
 
-The trim picks band 4 and amplitude code 5 at tt, band 2 and code 5 on the slow dies, and band 8 and code 1 on the fast ones. At slow_hot the tank then swings 0.37 V per side in band 2. Band 7 is the worst for phase noise at every corner. There the model gives a loaded Q of 5.5 at slow_hot and 5.9 at tt, where the loaded Q over all bands reads 5.8 to 7.2.
+The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones, and amplitude code 0 on every die, since the clamps already hold the swing on code 0. At slow_hot the tank then swings 0.47 V per side in band 1. The worst band for phase noise is band 1 at tt, 8 at slow_cold, 15 at slow_hot and 0 at both fast corners. The model gives a loaded Q of 6.8 to 7.1 over all bands at tt and 6.1 to 6.5 at slow_hot.
 
 ### Loss budget
 
@@ -112,22 +112,22 @@ The model splits the tank's loss at its resonance by block, from the power that 
 
 | band | corner | coil | core, pair off | bank | varactor | buffer | bias legs | total | loaded Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 0.979 | 1.050 | 0.000 | 0.769 | 0.012 | 0.027 | 2.837 | 5.8 |
-| 3 | tt | 1.090 | 1.041 | 0.140 | 0.697 | 0.013 | 0.015 | 2.996 | 5.8 |
-| 7 | tt | 1.232 | 1.031 | 0.253 | 0.623 | 0.014 | 0.001 | 3.154 | 5.9 |
-| 8 | tt | 1.208 | 0.630 | 0.000 | 0.635 | 0.014 | 0.026 | 2.512 | 7.2 |
-| 15 | tt | 1.466 | 0.597 | 0.212 | 0.531 | 0.015 | 0.001 | 2.823 | 7.1 |
-| 0 | slow_hot | 1.320 | 0.860 | 0.000 | 0.741 | 0.007 | 0.026 | 2.954 | 5.7 |
-| 3 | slow_hot | 1.470 | 0.850 | 0.212 | 0.671 | 0.009 | 0.015 | 3.227 | 5.5 |
-| 7 | slow_hot | 1.663 | 0.839 | 0.382 | 0.600 | 0.010 | 0.001 | 3.494 | 5.5 |
-| 8 | slow_hot | 1.642 | 0.530 | 0.000 | 0.607 | 0.010 | 0.025 | 2.813 | 6.7 |
-| 15 | slow_hot | 1.994 | 0.487 | 0.319 | 0.507 | 0.012 | 0.001 | 3.319 | 6.3 |
+| 0 | tt | 0.990 | 0.697 | 0.000 | 0.761 | 0.012 | 0.029 | 2.489 | 6.8 |
+| 3 | tt | 1.098 | 0.688 | 0.139 | 0.693 | 0.013 | 0.017 | 2.648 | 6.8 |
+| 7 | tt | 1.236 | 0.679 | 0.252 | 0.622 | 0.014 | 0.003 | 2.805 | 6.8 |
+| 8 | tt | 1.282 | 0.771 | 0.000 | 0.601 | 0.014 | 0.026 | 2.695 | 7.1 |
+| 15 | tt | 1.540 | 0.731 | 0.202 | 0.508 | 0.016 | 0.001 | 2.998 | 7.0 |
+| 0 | slow_hot | 1.344 | 0.543 | 0.000 | 0.729 | 0.007 | 0.028 | 2.651 | 6.5 |
+| 3 | slow_hot | 1.488 | 0.534 | 0.210 | 0.664 | 0.009 | 0.017 | 2.921 | 6.3 |
+| 7 | slow_hot | 1.670 | 0.524 | 0.381 | 0.597 | 0.010 | 0.003 | 3.185 | 6.2 |
+| 8 | slow_hot | 1.749 | 0.705 | 0.000 | 0.572 | 0.011 | 0.025 | 3.062 | 6.4 |
+| 15 | slow_hot | 2.099 | 0.649 | 0.303 | 0.484 | 0.013 | 0.001 | 3.548 | 6.1 |
 
-Bands 0 to 7 lose about 1.0 mS in the core with its pair off, against 0.6 mS in bands 8 to 15, because their feedback ratio of 0.65 puts the tails' conductance on the tank with n squared. The varactor on its RF model takes 0.5 to 0.8 mS. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
+With one feedback ratio the core with its pair off takes 0.68 to 0.77 mS in every band at tt, where bands 0 to 7 took about 1.0 mS at the earlier ratio of 0.65. The coil and the varactor on its RF model now take most of the loss, so the loaded Q stays at 6.8 to 7.1 at tt, short of the design's aim of 8. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
 
 ### Phase noise and the bias
 
-The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.7 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb. In band 7, the worst, the FM term is 9.5 dB under the Leeson term at fast_cold and 13 to 23 dB under it at the other corners. In bands 8 to 11 the trimmed code on the tt and fast dies sits at the knee, where the pushing reaches 250 to 330 MHz/V, and there the FM term comes within 2.9 dB of the Leeson term at tt and exceeds it by 2.7 dB at fast_cold.
+The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.8 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb. The clamps hold the swing while the core runs with more current than it needs to cancel the loss, and the frequency rises with that current, by 170 to 1020 MHz/V of vb at the trimmed code. The FM term is therefore 2.4 dB under the Leeson term at slow_hot but over it at the other corners, by 2.7 dB at tt, 2.8 dB at fast_hot, 5.5 dB at fast_cold and 7.6 dB at slow_cold in band 8. The worst sum is -107.35 dBc/Hz at fast_hot, inside the specification's -106.
 
 ## Plots
 
@@ -158,6 +158,6 @@ ngspice has no periodic steady-state or periodic noise analysis, so every phase-
 
 About nine tenths of the noise at vb comes from the two PMOS devices of the bench's reference mirror (100 um by 1 um each, at 100 uA), not from the macro. A noisier reference raises the FM term in step with its noise current, so the radio's bias generator should be no noisier than that mirror at 1 MHz.
 
-The model takes the varactor's small-signal capacitance at each tuning voltage. The gate swings a few hundred millivolts and averages the C(V) curve, so the model overstates each band's tuning range at the ends of vtune (137.5 MHz against 105.6 MHz in band 0 at slow_cold). It is held to the transients at mid tuning only, and the tuning plot shows the transients' band ends beside the model's curves.
+The model's frequency comes from small-signal states of the core at the base voltage where they cancel the tank's loss, moved by a large-signal capacitance that a kicked run of the core on its own bias gives, with an equivalent tank for bank, varactor and buffer at bank code 3. One such run serves each divider state, so the correction does not follow the swing from band to band. The model takes the varactor's small-signal capacitance at each tuning voltage. The gate swings a few hundred millivolts and averages the C(V) curve, so the model overstates each band's tuning range at the ends of vtune (137.5 MHz against 105.6 MHz in band 0 at slow_cold). It is held to the transients at mid tuning only, and the tuning plot shows the transients' band ends beside the model's curves.
 
 The sign-off extraction of the core and the bank carries capacitance only. It misses the loss of the rhigh bias legs, which act as RC lines at 5 GHz and add about 8 % to the tank's loss in bands 0 and 8, and the via stacks in series with the bank's drains, about 18 ohm each. The varactor, bias and buffer blocks are simulated as schematics with estimated wire loads, and the coil as the lumped model above. The design failure notes give these under "Bias legs as RC lines" and "Via stacks in series with the bank's drains".

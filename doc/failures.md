@@ -231,9 +231,11 @@ The next attempts set the knee with a diode-connected npn13G2 from vcc to each s
 | 9 | the C1 switch's gate on band3_gate, 480 um | 0.32 / 0.32 | | 0.29 V | the open switches lowered the top band at slow_cold from 5.32 to 5.06 GHz |
 | 10 | C1 22 um and C2 21 um fixed, sections of 20.3 and 27.2 um, a 240 um C1 switch, 115 ohm tails, Rct 64 ohm, 0.9 pF on band3_gate | 0.33 / 0.34 | 1.37 / 1.33 | 0.32 V | bank switch 1.09 V, Vce 1.50 V, C1 switch 1.20 V |
 
-Attempt 10 is the core. The two C1 switches share band3_gate, whose two sides swing in opposite phase, so the gate stays an RF ground and never rides the emitter above vddd. Their open capacitance then loads bands 0 to 7, which is why the switch is 240 um and not 480. At tt the swing barely changes with the amplitude code in the trim's band (1046 to 1058 mVpp at the buffer in band 3), so the trim picks code 0 on every die, and the 64 ohm center tap is the smallest that keeps the pair's Vce at 1.5 V on that code at fast_cold, where 48 ohm gave 1.55 V. The loaded Q with the pair off rose to 8.5 to 9.0 at tt in bands 3 and 15, where the earlier core read 7.1 in band 7.
+Attempt 10 is the core. The two C1 switches share band3_gate, whose two sides swing in opposite phase, so the gate stays an RF ground and never rides the emitter above vddd. Their open capacitance then loads bands 0 to 7, which is why the switch is 240 um and not 480. At tt the swing barely changes with the amplitude code in the trim's band (1046 to 1058 mVpp at the buffer in band 3), so the trim picks code 0 on every die, and the 64 ohm center tap is the smallest that keeps the pair's Vce at 1.5 V on that code at fast_cold, where 48 ohm gave 1.55 V. The loaded Q with the pair off, with the varactor on its quasi-static model, rose to 8.5 to 9.0 at tt in bands 3 and 15, where the earlier core read 7.1 in band 7. The model bench, with the varactor on its RF model, reads 6.8 to 7.1 at tt on the extraction, where it read 5.8 to 7.2, short of the aim of 8, because the coil and the varactor now take most of the loss.
 
-Two faults came with it.
+On the extraction the start-up bench reads a loop gain of 1.296 in band 15 at vtune 0 at slow_hot on code 0, just under the aim of 1.3 that the 115 ohm tails were sized for on the schematic, and that case starts in 14.05 ns.
+
+Three faults came with it.
 
 - The closed C1 switch has its source on the emitter, whose peak rises with the tail current. At slow_cold on code 7 the gate's overdrive over the higher of source and drain fell to 0.13 V at the emitter's peak (0.51 V on code 0), the switch opened for part of each cycle, and band 8 moved from 4.725 GHz on code 0 to 4.935 GHz on code 7, above band 7. The trim picks code 0, where the frequency still falls with the band code, so we leave the switch as it is. A larger switch would lower the top band, and a gate above vddd would exceed the sg13_lv limit at fast_cold.
 - The model's frequency fell 0.8 to 1.9 % short of the transients at tt (see "Model frequency with the clamped core").
