@@ -132,6 +132,15 @@ def test_bad_reading_or_model_fails(reading, model, reason):
         band_code_from_reading(reading, model)
 
 
+def test_reading_ratio_enters_the_model_check():
+    # the model is right at the running code, but band 8 reads 2 % higher at the reading's code
+    assert band_code_from_reading(5.0, ratio_model, reading_ratio=1.0) == band_code_from_reading(5.0, ratio_model)
+    with pytest.raises(TrimError, match="against a reading"):
+        band_code_from_reading(5.0, ratio_model, reading_ratio=1.02)
+    with pytest.raises(TrimError, match="not finite"):
+        band_code_from_reading(5.0, ratio_model, reading_ratio=math.nan)
+
+
 # band from one reading and the fixed table
 
 def test_band_code_scales_the_table_to_the_reading():

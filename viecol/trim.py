@@ -124,22 +124,22 @@ def band_code_from_reading(
     reference_ghz: float,
     model: Callable[[int, float], float],
     target_ghz: float = TARGET_GHZ,
-    reading_model: Callable[[float], float] | None = None,
+    reading_ratio: float = 1.0,
 ) -> int:
     """Band code nearest the target, from one band 8 reading and a model.
 
     model(code, reference_ghz) gives the frequency in GHz at mid tuning that
     the model predicts for a code, on a part that reads reference_ghz at band 8.
-    reading_model(reference_ghz) gives the band 8 frequency at the reading's own
-    amplitude code, where that differs from the running one.
+    reading_ratio is band 8's frequency at the reading's amplitude code over that
+    at the running one.
     """
     reference_ghz = _checked_ghz(reference_ghz, f"band {REFERENCE_BAND} reading")
     predicted = _checked_frequencies(
         {code: model(code, reference_ghz) for code in BAND_CODES}, "model"
     )
 
-    at_reading = predicted[REFERENCE_BAND] if reading_model is None else reading_model(reference_ghz)
-    error = _checked_ghz(at_reading, f"model at the band {REFERENCE_BAND} reading") / reference_ghz - 1
+    at_reading = predicted[REFERENCE_BAND] * _finite(reading_ratio, "reading ratio")
+    error = at_reading / reference_ghz - 1
     if abs(error) > MODEL_TOLERANCE:
         raise TrimError(
             f"model gives {at_reading:.4f} GHz at band {REFERENCE_BAND} against a "
@@ -172,9 +172,9 @@ def band_code(reference_ghz: float, table: Mapping[int, float] | None = None, ta
     """
     if table is None:
         from viecol.band_table import MODEL_GHZ as table, READING_GHZ as reading_ghz
-    # the scaled table meets the reading at band 8 by construction
-    reading_model = None if reading_ghz is None else (lambda reference: reference)
-    return band_code_from_reading(reference_ghz, scaled_model(table, reading_ghz), target_ghz, reading_model)
+    model = scaled_model(table, reading_ghz)
+    ratio = 1.0 if reading_ghz is None else reading_ghz / table[REFERENCE_BAND]
+    return band_code_from_reading(reference_ghz, model, target_ghz, ratio)
 
 
 # whole trim
