@@ -285,6 +285,6 @@ The one-ratio core changes the architecture, so the whole circuit was read again
    * - X5
      - The pushing at the trimmed code reaches 500 to 800 MHz/V, so the FM of the noise at vb comes above the Leeson term.
      - serious
-     - None yet. A larger capacitor on vb or a quieter reference would lower it.
+     - None that holds. A series resistor between the replica and vb filters the reference but takes up to half of the current at slow_hot through the base current's drop, and less current does not lower the pushing in band 0. Even with a noiseless bias, the base current's shot noise in the 250 pF leaves band 8 at slow_cold at about the budget (design failure notes, "Attempts to bring the FM term 10 dB under the Leeson term").
      - phase_noise row; the model bench prints both terms
      - open; the FM term is up to 7.6 dB over the Leeson term (slow_cold, band 8); phase_noise met, -107.35 dBc/Hz at fast_hot

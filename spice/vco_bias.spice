@@ -15,11 +15,12 @@ Xcvb vb gnd cap_cmim w=50u l=50u
 * gives up that current.
 Xcvbmos vb gnd vb vb sg13_lv_pmos w=2000u l=10u ng=40 as=390p ad=390p ps=2116u pd=2116u
 
-* Amplitude trim, 2.5 k + 250 x code ohm
+* Amplitude trim, 2.57 k + 250 x code ohm
 * Each 250 ohm rppd unit is lengthened by its share of the switch that shorts it, so the
 * steps stay even at the resistor corners. The fixed segment is rsil, whose +3100 ppm/K
 * gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most.
-Xrfixed emitter trim_lsb gnd rsil w=0.5u l=180u b=0
+* 185 um for a start-up loop gain of 1.3 in band 15 at slow_hot on code 0
+Xrfixed emitter trim_lsb gnd rsil w=0.5u l=185u b=0
 Xrlsb trim_lsb trim_mid gnd rppd w=2u l=1.78u b=0
 Xrmid1 trim_mid mid_unit gnd rppd w=2u l=1.72u b=0
 Xrmid2 mid_unit trim_msb gnd rppd w=2u l=1.72u b=0

@@ -233,7 +233,7 @@ The next attempts set the knee with a diode-connected npn13G2 from vcc to each s
 
 Attempt 10 is the core. The two C1 switches share band3_gate, whose two sides swing in opposite phase, so the gate stays an RF ground and never rides the emitter above vddd. Their open capacitance then loads bands 0 to 7, which is why the switch is 240 um and not 480. At tt the swing barely changes with the amplitude code in the trim's band (1046 to 1058 mVpp at the buffer in band 3), so the trim picks code 0 on every die, and the 64 ohm center tap is the smallest that keeps the pair's Vce at 1.5 V on that code at fast_cold, where 48 ohm gave 1.55 V. The loaded Q with the pair off, with the varactor on its quasi-static model, rose to 8.5 to 9.0 at tt in bands 3 and 15, where the earlier core read 7.1 in band 7. The model bench, with the varactor on its RF model, reads 6.8 to 7.1 at tt on the extraction, where it read 5.8 to 7.2, short of the aim of 8, because the coil and the varactor now take most of the loss.
 
-On the extraction the start-up bench reads a loop gain of 1.296 in band 15 at vtune 0 at slow_hot on code 0, just under the aim of 1.3 that the 115 ohm tails were sized for on the schematic, and that case starts in 14.05 ns.
+On the extraction the start-up bench read a loop gain of 1.296 in band 15 at vtune 0 at slow_hot on code 0, just under the aim of 1.3 that the 115 ohm tails were sized for on the schematic. The replica's fixed rsil segment went from 180 to 185 um, 2.8 % more resistance, and the start-up bench at slow_hot then read 1.308 on the extraction. The stress bench at fast_cold read 1.296 V on the divider switches and 1.506 V on the pair's Vce, where it read 1.296 V and 1.511 V before.
 
 Three faults came with it.
 
@@ -249,6 +249,41 @@ The model now runs the core on its own bias at the trimmed amplitude code with t
 
 ## FM of the bias noise
 
-The model now adds the FM that the noise at vb makes through the core's pushing. The reference mirror's noise reaches vb through the replica's output impedance of about 3 kohm, at 24 to 34 nV/rtHz at 1 MHz over the corners. With the trim reading its swings at the band code it picks, the tt die runs at amplitude code 5, where bands 8 to 10 sit at their knee and push the frequency by about 240 MHz/V. The FM term there is 11.8 dB above the Leeson term, and the estimate at tt read -105.4 dBc/Hz, against the specification's -106. A 250 pF PMOS capacitor on vb (2000 by 10 um, gate to ground) puts a corner near 200 kHz and cuts vb's noise by 13 to 15 dB at 1 MHz. A PMOS gate leaks about a quarter of what an NMOS gate of the same area does (0.7 uA at 1 V), and the trim's step error stays at 4.8 % at tt, where an NMOS took it to 19 %. The capacitor takes about 20,000 um2, as much as the drawn core, and makes vb slow. A bias whose output impedance is low enough to keep the knee from pulling vb (see "One feedback ratio, first attempts") would also lower the noise at vb, so the capacitor may go again with that work.
+The model now adds the FM that the noise at vb makes through the core's pushing. The reference mirror's noise reaches vb through the replica's output impedance of about 3 kohm, at 24 to 34 nV/rtHz at 1 MHz over the corners. With the trim reading its swings at the band code it picks, the tt die runs at amplitude code 5, where bands 8 to 10 sit at their knee and push the frequency by about 240 MHz/V. The FM term there is 11.8 dB above the Leeson term, and the estimate at tt read -105.4 dBc/Hz, against the specification's -106. A 250 pF PMOS capacitor on vb (2000 by 10 um, gate to ground, attempt 1) puts a corner near 200 kHz and cuts vb's noise by 13 to 15 dB at 1 MHz. A PMOS gate leaks about a quarter of what an NMOS gate of the same area does (0.7 uA at 1 V), and the trim's step error stays at 4.8 % at tt, where an NMOS took it to 19 %. The capacitor takes about 20,000 um2, as much as the drawn core, and makes vb slow. A bias whose output impedance is low enough to keep the knee from pulling vb (see "One feedback ratio, first attempts") would also lower the noise at vb, so the capacitor may go again with that work.
 
 The pushing comes from kicked transients with vb lowered by 10 mV through a source in the bench's own copy of the top level, because the small-signal resonance of the model's core states moves 6 to 60 times as much with vb as the running oscillator does. The pushed runs cover three band codes of each divider state (0, 3 and 7, and 8, 11 and 15), and a parabola through them gives the others, for 6 runs where there were 16. Against pushed runs at all 16 codes at tt and slow_hot at the earlier trim's codes 1 and 2, the parabola came within 5 % (0.43 dB of the FM term). At code 5, which the trim now picks on the tt and slow dies, bands 8 to 10 sit at the knee and the pushing no longer follows a parabola. There the parabola missed single codes' FM terms by up to 4.5 dB at tt, mostly too high, and the power sum by 0.44 dB at most. It read 0.30 dB optimistic in band 10, 2 dB away from the worst code, and the worst code's figure came out the same to 1 mdB at both corners, since the worst codes are measured ones.
+
+### Attempts to bring the FM term 10 dB under the Leeson term
+
+The budget asks for the FM term 10 dB or more under the Leeson term in every band. With the 250 pF capacitor it sits 7.6 dB over it at slow_cold in band 8, 5.5 dB over at fast_cold and 2.7 dB over at tt. The runs below are .noise runs of the bias on its reference mirror with the extracted core at amplitude code 0, read at 1 MHz, and kicked runs of the whole circuit with vb moved through the model bench's pushing source.
+
+The reference dominates. With an ideal 100 uA source in place of the mirror, the noise at vb at tt falls from 5.29 to 1.77 nV/rtHz, so the mirror puts about 8 pA/rtHz into the 250 pF. A quieter reference would not help much, because any 100 uA source with the 0.1 V of compliance that iref has at slow_cold runs near weak inversion and carries at least the shot noise of its current, 5.7 pA/rtHz.
+
+A resistor between the replica and vb, with the capacitor on the vb side, filters the reference (attempt 2). It also carries the pair's base current, and the beta of the npn13G2 ranges from about 290 at slow_hot to 3300 at fast_cold.
+
+| series resistor | noise at vb, tt / fast_cold / slow_cold / slow_hot | pair current per side, same corners |
+|---|---|---|
+| 50 ohm, today | 5.29 / 4.82 / 4.97 / 5.80 nV/rtHz | 1.80 / 1.48 / 1.51 / 1.95 mA |
+| 3 kohm | 2.56 / 2.07 / 1.89 / 3.30 nV/rtHz | 1.67 / 1.42 / 1.39 / 1.70 mA |
+| 6 kohm | 1.88 / 1.49 / 1.36 / 2.53 nV/rtHz | 1.57 / 1.37 / 1.29 / 1.52 mA |
+| 10 kohm | 1.49 / 1.17 / 1.10 / 2.06 nV/rtHz | 1.46 / 1.31 / 1.18 / 1.34 mA |
+| 20 kohm | 1.15 / 0.89 / 0.88 / 1.61 nV/rtHz | 1.24 / 1.18 / 0.97 / 1.03 mA |
+
+The 15.5 and 17.6 dB that fast_cold and slow_cold need take more than 20 kohm, and the drop across 20 kohm already takes 20 % of the current at fast_cold and 47 % at slow_hot, where start-up is tightest. The reference's node also rises by the drop, and its compliance is already short at slow_cold on code 7. A resistor in the replica's base, 36 times the series one, would cancel the drop, but its own noise, about 60 nV/rtHz for a 6 kohm series resistor, lands on the replica's node. We did not take the series resistor.
+
+Less current does not lower the pushing where it is largest (attempt 3). At tt, band 0 pushes by about 660 MHz/V with vb moved from -80 to +20 mV, while its swing falls from 0.603 to 0.572 V per side. At fast_cold band 0 pushes by 808 MHz/V from -50 to +40 mV. Only band 15 pushes less near its knee, 166 MHz/V at tt between -80 and -40 mV, against 384 MHz/V between -20 and +20 mV. Neither the clamps nor the center-tap drop is the main cause. At fast_cold without the clamps, band 0 pushes by 388 MHz/V and band 8 by 689 MHz/V, and with the center tap tied to vcc by 646 and 571 MHz/V. Moving vcc by 50 mV at a fixed vb moves band 0 by only 25 MHz/V.
+
+The pair's base current sets a floor as well. Its shot noise flows into the same 250 pF. Worked out by hand from the base currents that the .noise runs report, it gives 0.34 nV/rtHz at fast_cold and 1.3 nV/rtHz at slow_hot. Band 8 at slow_cold needs 0.66 nV/rtHz at vb for the budget, about what the base current alone gives there. So even a noiseless bias would leave that band near the limit of the budget. The budget stays open, and the way left is a core whose frequency depends less on its current.
+
+## Loaded Q of 8 at tt
+
+The budget asks for a loaded Q of 8 or more in every band at tt, with the varactor on its RF model. One feedback ratio took the core's share of the loss in band 0 from 1.05 to 0.70 mS (see "One feedback ratio with swing clamps"), and the model bench now reads 6.8 to 7.1. Of the 2.49 mS in band 0, the coil takes 0.99 mS and the varactor 0.76 mS. We ran one varactor half (coupling capacitor, gate bias and device) alone in .ac at tt and 5 GHz, to see what the varactor could give.
+
+| varactor half on the RF model | Q at vtune 0 / 0.6 / 1.2 V |
+|---|---|
+| 330 um sg13_lv_nmos in 66 fingers, today | 3.5 / 4.1 / 4.3 |
+| the same in 4, 8, 16, 33 and 132 fingers, vtune 0.6 V | 2.3, 3.6, 4.1, 4.2 and 3.9 |
+| the same device on the quasi-static model, vtune 0.6 V | 137 |
+| the kit's sg13_hv_svaricap, 9.74 by 0.8 um, Nx 4 and 10 | 2.2 to 3.1 and 0.9 to 1.1 |
+
+The finger count barely matters. The RF model's body resistance grows with the number of fingers as its gate resistance falls, and the best count, 22 to 33, gains 3 %. The kit's high-voltage varactor is lossier still in this place. What is left is a smaller share of the varactor in the tank, through a smaller coupling capacitor, and that takes tuning range that the band plan needs. So the budget stays open until the band plan is reworked.
