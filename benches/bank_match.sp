@@ -9,6 +9,12 @@ Viecol tank resonance per band code at the tuning extremes
 .include ../spice/vco.spice
 .include fixture.spice
 
+* Starting guess for the bias nodes
+* One mismatch sample's operating point at slow_hot diverged in band 9 from the default
+* guess, after every stepping method. With it that sample's other 30 band edges read the
+* same to the last digit.
+.nodeset v(iref)=1.0 v(mirror_gate)=0.8 v(xvco.vb)=1.0 v(xvco.ct)=1.3
+
 * Core held off
 * Differential probe
 Iprobe xvco.tankn xvco.tankp dc 0 ac 1

@@ -275,6 +275,10 @@ Less current does not lower the pushing where it is largest (attempt 3). At tt, 
 
 The pair's base current sets a floor as well. Its shot noise flows into the same 250 pF. Worked out by hand from the base currents that the .noise runs report, it gives 0.34 nV/rtHz at fast_cold and 1.3 nV/rtHz at slow_hot. Band 8 at slow_cold needs 0.66 nV/rtHz at vb for the budget, about what the base current alone gives there. So even a noiseless bias would leave that band near the limit of the budget. The budget stays open, and the way left is a core whose frequency depends less on its current.
 
+## Operating point of one mismatch sample
+
+With the replica's fixed segment at 185 um, the mismatch bench's sample 10 at slow_hot found no operating point in band 9 at either tuning end. Gmin stepping, source stepping and the transient operating point all failed, and every node went to NaN. Tighter iteration limits, another integration method and other gmin or pivot settings did not help, and the same sample converged with a 180 um segment. A starting guess for iref, the mirror's gate, vb and the center tap (1.0, 0.8, 1.0 and 1.3 V) lets it converge. The other 30 band edges of that sample read the same to the last digit with and without the guess, so the bench keeps it.
+
 ## Loaded Q of 8 at tt
 
 The budget asks for a loaded Q of 8 or more in every band at tt, with the varactor on its RF model. One feedback ratio took the core's share of the loss in band 0 from 1.05 to 0.70 mS (see "One feedback ratio with swing clamps"), and the model bench now reads 6.8 to 7.1. Of the 2.49 mS in band 0, the coil takes 0.99 mS and the varactor 0.76 mS. We ran one varactor half (coupling capacitor, gate bias and device) alone in .ac at tt and 5 GHz, to see what the varactor could give.
