@@ -21,13 +21,13 @@ Faults in the plan
      - serious
      - The coil is 1.8 nH. C1 and C2 were raised to 2 pF in all, because the emitter's 1/gm shunts C2 and the negative conductance peaks at gm near w (C1 + C2). Start-up is measured at the code that the trim picks.
      - startup row at every corner, bands 0 and 15
-     - met; band 15 at vtune 0 reads a loop gain of 1.30 at slow_hot and 1.70 at fast_hot, and every case starts within 14.05 ns
+     - met; band 15 at vtune 0 reads a loop gain of 1.31 at slow_hot and 1.72 at fast_hot, and every case starts within 13.53 ns
    * - R2
      - Supply current after trim. A resistor tail follows the swing, so the running current is well above the start-up current, and with no knee the 1 dB rule climbs to code 6.
      - serious
      - Budgets use the running current. Rct (150 ohm) drops vcc at the center tap so that the knee falls inside the trim range.
      - supply_current row; the amplitude bench prints swing and current at all 8 codes
-     - met, 6.71 mA at code 0 at tt, where the swing clamps in band 3 (W3)
+     - met, 6.79 mA at code 0 at tt, where the swing clamps in band 3 (W3)
    * - R3
      - sg13_lv stress at fast_cold, band 0, code 7. Without a placed limit an off switch drain or a varactor gate sees 1.4 V or more.
      - serious
@@ -39,7 +39,7 @@ Faults in the plan
      - serious
      - Rct lowers every Vce. n is 0.35, so the swing adds only (1 - 2n) of the amplitude.
      - vce_peak row at both fast corners, codes 0 and 7
-     - met, 1.511 V at fast_cold in band 0 at code 0 (W1)
+     - met, 1.506 V at fast_cold in band 0 at code 0 (W1)
    * - R5
      - Low coverage edge at the fast corners. cap_bcs raises every frequency by 5.4 %.
      - serious
@@ -135,7 +135,7 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - band3 switches a C2 section in the core in place of eight bank units, so Cs/Ctot reaches about 0.5 in band 15. An rsil segment in the replica's trim string gives the tail current a PTAT share. The tail is 135 ohm with its switch, and Rct is 45 ohm, which keeps ct above vb at slow_hot.
      - startup, oscillates and coverage rows at every corner; the startup bench prints the loop gain of each case
-     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.30 at slow_hot and 1.70 at fast_hot, and every start-up case settles within 14.05 ns
+     - met at every corner; band 15 at vtune 0 reads a loop gain of 1.31 at slow_hot and 1.72 at fast_hot, and every start-up case settles within 13.53 ns
    * - V2
      - The tank swings 0.13 V per side at slow_hot, band 8, code 6, which puts the phase-noise row out of reach.
      - serious
@@ -147,7 +147,7 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - A shared 100 ohm collector resistor with decoupling holds the followers' Vce near vcc - 0.2 V even where one side cuts off. The stress bench takes every npn13G2 that is not diode-connected and fails if it finds fewer than four.
      - vce_peak row
-     - met, 1.511 V at fast_cold on the core pair in band 0, 1.493 V on the followers
+     - met, 1.506 V at fast_cold on the core pair in band 0, 1.493 V on the followers
    * - V4
      - The trim finds no knee, so the 1 dB rule returns code 6 on every die.
      - serious
@@ -159,7 +159,7 @@ The first whole circuit was read block by block, with single runs on the schemat
      - serious
      - The start-up cases are band 0 at vtune 0.6, band 15 at vtune 0.6 and band 15 at vtune 0, each with a differential and a common-mode seed.
      - startup row
-     - met, 14.05 ns at worst (slow_hot)
+     - met, 13.53 ns at worst (slow_hot)
    * - V6
      - bank_match read each resonance at the phase wrap, good to half a grid step.
      - minor
@@ -199,13 +199,13 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - One feedback ratio in every band, with a C1 section switched with the C2 section, and swing clamps from vcc that place the knee alike at every corner. The stress bench runs the cases that a recorded sweep at fast_cold found worst for each device class.
      - mos_stress and vce_peak rows, whose descriptions now name every band and amplitude code; ``make stress-sweep``
-     - met; the largest sg13_lv voltage is 1.296 V, the band3 gate at fast_cold in band 8 on code 7, with 1.277 V on a bank switch's gate and 1.226 V on a varactor; vce_peak 1.511 V on the core pair at fast_cold in band 0 on code 0 (design failure notes, "Stress cases with one feedback ratio")
+     - met; the largest sg13_lv voltage is 1.296 V, the band3 gate at fast_cold in band 8 on code 7, with 1.277 V on a bank switch's gate and 1.226 V on a varactor; vce_peak 1.506 V on the core pair at fast_cold in band 0 on code 0 (design failure notes, "Stress cases with one feedback ratio")
    * - W2
      - Coverage under mismatch at slow_cold. Four of the 16 seeds leave gaps, because vmid comes from two small rhigh legs and moves the band ends by about 15 MHz.
      - serious
      - A vmid that mismatch cannot move, and a nominal overlap that leaves room for it at every corner.
      - coverage_mismatch row, now at every corner
-     - open, -20.4 MHz at slow_hot (13 of 16 seeds), between bands 7 and 8, whose step grows with temperature; met at the other corners, 10.7 MHz at slow_cold
+     - open, -32.7 MHz at slow_hot (15 of 16 seeds), between bands 7 and 8; met at the other corners, 10.7 MHz at slow_cold. The bench holds the core off, which leaves the closed C1 switches little overdrive at slow_hot, and one seed read with the core on its static bias overlaps by 2.6 MHz (design failure notes, "Mismatch bench with the core held off")
    * - W3
      - The amplitude trim read its knee in band 8 while the part runs in bands 0 to 7, where the swing has no knee.
      - serious
@@ -217,7 +217,7 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - The model adds the FM term from .noise on the bias at vb and the pushing from kicked runs with vb lowered. A 250 pF capacitor on vb filters the reference's noise.
      - phase_noise row
-     - phase_noise met with the FM term; the clamped core pushes its frequency by 170 to 1020 MHz/V at the trimmed code, and the FM term comes over the Leeson term at four corners (X5); worst sum -107.35 dBc/Hz at fast_hot
+     - phase_noise met with the FM term; the clamped core pushes its frequency by 180 to 1080 MHz/V at the trimmed code, and the FM term comes over the Leeson term at four corners (X5); worst sum -107.30 dBc/Hz at fast_hot
    * - W5
      - The rhigh bias legs are lumped, though at 5 GHz each is an RC line.
      - serious
@@ -229,7 +229,7 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - A loss budget by block from the model's own .ac runs, and a divider and tails that hold the loaded Q at 8 or more in every band at tt.
      - phase_noise and phase_noise_stretch rows; the model bench prints the budget
-     - open; the loaded Q at tt reads 6.8 to 7.1, where it read 5.8 to 7.2; the core with its pair off takes 0.70 mS in band 0 where it took 1.05, and the coil and the varactor on its RF model take 1.75 of 2.49 mS
+     - open; the loaded Q at tt reads 6.8 to 7.1, where it read 5.8 to 7.2; the core with its pair off takes 0.70 mS in band 0 where it took 1.05, and the coil and the varactor on its RF model take 1.75 of 2.49 mS; the varactor half reads a Q of about 4 on the kit's RF model at any finger count, so a smaller coupling capacitor is what is left (design failure notes, "Loaded Q of 8 at tt")
    * - W7
      - Band codes do not fall monotonically in frequency, since band 8 sits above band 7.
      - minor
@@ -287,4 +287,4 @@ The one-ratio core changes the architecture, so the whole circuit was read again
      - serious
      - None that holds. A series resistor between the replica and vb filters the reference but takes up to half of the current at slow_hot through the base current's drop, and less current does not lower the pushing in band 0. Even with a noiseless bias, the base current's shot noise in the 250 pF leaves band 8 at slow_cold at about the budget (design failure notes, "Attempts to bring the FM term 10 dB under the Leeson term").
      - phase_noise row; the model bench prints both terms
-     - open; the FM term is up to 7.6 dB over the Leeson term (slow_cold, band 8); phase_noise met, -107.35 dBc/Hz at fast_hot
+     - open; the FM term is up to 8.1 dB over the Leeson term (slow_cold, band 8); phase_noise met, -107.30 dBc/Hz at fast_hot

@@ -33,7 +33,7 @@ A diode-connected npn13G2 from vcc to each side of the tank conducts once the ta
 
 ## What is open
 
-The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Three things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 500 to 800 MHz/V of vb at the trimmed code (design review X5). The loaded Q at tt stays under 8, since the coil and the varactor on its RF model now take most of the loss. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and coverage at the trimmed amplitude code, where the slow corners leave gaps (design review W2, W5, W8 and X3).
+The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Three things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 180 to 1080 MHz/V of vb at the trimmed code (design review X5). Three attempts to filter it or to run with less current did not hold. The loaded Q at tt stays under 8, since the coil and the varactor on its RF model now take most of the loss. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and coverage at the trimmed amplitude code, where the slow corners leave gaps, and a mismatch bench that reads the tank with the core biased as it runs (design review W2, W5, W8 and X3).
 
 ## Ports
 
@@ -51,67 +51,67 @@ The core now has one feedback ratio, and the stress rows are met over every band
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit 72872f7, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.844 |  |  |  |  | met |
-| oscillates, buffer swing, mVpp | 300 min | 1118 | 1163 | 821 | 1329 | 1065 | met |
-| startup, t90, ns | 50 max | 8.93 | 9.27 | 14.05 | 7.21 | 10.19 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.366 | 4.255 | 4.186 | 4.555 | 4.568 | met |
-| coverage_high, highest frequency, GHz | 5.3 min | 5.574 | 5.351 | 5.365 | 5.769 | 5.805 | met |
-| coverage_overlap, MHz | 0 min | 24.3 | 4.0 | 15.0 | 37.0 | 9.6 | met |
-| coverage_mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -20.4 | 39.0 | 36.1 | missed at slow_hot |
-| drift, % | 2 max | 1.34 | 1.31 |  |  | 1.32 | met |
-| vce_peak, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.511 | 1.481 | met |
+| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.849 |  |  |  |  | met |
+| oscillates, buffer swing, mVpp | 300 min | 1118 | 1166 | 822 | 1328 | 1065 | met |
+| startup, t90, ns | 50 max | 8.70 | 9.12 | 13.53 | 7.07 | 9.85 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.370 | 4.260 | 4.189 | 4.557 | 4.572 | met |
+| coverage_high, highest frequency, GHz | 5.3 min | 5.579 | 5.352 | 5.368 | 5.773 | 5.811 | met |
+| coverage_overlap, MHz | 0 min | 24.5 | 3.8 | 15.1 | 37.1 | 8.6 | met |
+| coverage_mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -32.7 | 39.0 | 36.2 | missed at slow_hot |
+| drift, % | 2 max | 1.36 | 1.33 |  |  | 1.34 | met |
+| vce_peak, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.506 | 1.481 | met |
 | mos_stress, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | met |
-| swing after trim, mVpp | 300 min | 1059 | 1138 | 866 | 1202 | 928 | met |
-| supply_current after trim, mA | 8 max at tt | 6.71 |  |  |  |  | met |
-| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -110.0 | -108.2 | -109.1 | -110.1 | -107.4 | met (model) |
-| phase_noise_stretch, dBc/Hz | -112 at tt | -110.0 |  |  |  |  | missed (model), stretch |
-| model_agreement, % | 1 max | 0.21 | 0.46 | 0.30 | 0.15 | 0.37 | met |
+| swing after trim, mVpp | 300 min | 1061 | 1140 | 869 | 1203 | 933 | met |
+| supply_current after trim, mA | 8 max at tt | 6.79 |  |  |  |  | met |
+| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -109.9 | -107.8 | -109.3 | -110.1 | -107.3 | met (model) |
+| phase_noise_stretch, dBc/Hz | -112 at tt | -109.9 |  |  |  |  | missed (model), stretch |
+| model_agreement, % | 1 max | 0.21 | 0.49 | 0.29 | 0.14 | 0.38 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack 0 min | 0, 3.560 ns, 0.120 ns | | | | | met |
 
-The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.44 % (sf), 1.19 % (fs), 1.27 % (ss transistors, fast passives) and 1.54 % (ff transistors, slow passives).
+The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.47 % (sf), 1.21 % (fs), 1.27 % (ss transistors, fast passives) and 1.64 % (ff transistors, slow passives).
 
-The stress rows cover every band code, amplitude code and tuning end, and the stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases with one feedback ratio"). The clamps hold the tank's swing alike in every band, so the largest sg13_lv voltage is now the band3 gate's ripple over vddd, 1.296 V at fast_cold in band 8 on code 7, and an open bank switch sees at most 1.27 V. The pair's Vce reads 1.511 V at fast_cold in band 0 on code 0.
+The stress rows cover every band code, amplitude code and tuning end, and the stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases with one feedback ratio"). The clamps hold the tank's swing alike in every band, so the largest sg13_lv voltage is now the band3 gate's ripple over vddd, 1.296 V at fast_cold in band 8 on code 7, and an open bank switch sees at most 1.27 V. The pair's Vce reads 1.506 V at fast_cold in band 0 on code 0.
 
-The mismatch row misses at slow_hot only, between bands 7 and 8. With one feedback ratio the band3 step grows with temperature, and at slow_hot the small-signal resonance of band 8 sits further below band 7 than band 7 tunes, so 13 of the 16 seeds leave a gap. The band plan is the next piece of work.
+The mismatch row misses at slow_hot only, between bands 7 and 8, where 15 of the 16 seeds leave a gap. Its bench reads the small-signal resonance with the core held off. The emitters then sit higher than in the running part, the closed C1 switches of bands 8 to 15 have little overdrive at slow_hot, and the held-off tank misstates the band3 step there. One seed read with the core on its static bias gives an overlap of 2.6 MHz where the held-off tank gives a gap (design failure notes, "Mismatch bench with the core held off"). The band plan is the next piece of work.
 
-The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The clamped core runs with more current than it needs to cancel the loss, and its frequency rises with that current by 170 to 1020 MHz/V of vb at the trimmed code, where the earlier core pushed 76 to 333 MHz/V. The FM term is therefore over the Leeson term at four corners, by up to 7.6 dB at slow_cold in band 8, and the stretch row at tt, met before at -113.5 dBc/Hz, now misses. The Leeson term alone reads -114.6 dBc/Hz in its worst band at tt and -109.3 at slow_hot. The design failure notes give the FM term under "FM of the bias noise".
+The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The clamped core runs with more current than it needs to cancel the loss, and its frequency rises with that current by 180 to 1080 MHz/V of vb at the trimmed code, where the earlier core pushed 76 to 333 MHz/V. The FM term is therefore over the Leeson term at four corners, by up to 8.1 dB at slow_cold in band 8, and the stretch row at tt, met before at -113.5 dBc/Hz, now misses. The Leeson term alone reads -114.5 dBc/Hz in its worst band at tt and -109.5 at slow_hot. The design failure notes give the FM term under "FM of the bias noise", with three attempts to bring it 10 dB under the Leeson term.
 
 The model runs the core on its own bias with an equivalent tank to find how far the running core's capacitance departs from its small-signal state, because the current above balance moves the frequency (design failure notes, "Model frequency with the clamped core"). Without that run the model read 1.9 % low at tt on the schematic.
 
-The run took 4735 s of wall time and 19,707 s of CPU time (user and system, children included), 19,663 s of it in signoff, where the run before took 3573 s and 14,816 s on the same machine. The faults took 2722 s of the whole circuit's run and its rows 1961 s. The simulated transient time grew by 5 % and the CPU time by a third, and we have not yet measured where the rest went. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
+The run took 4103 s of wall time and 16,626 s of CPU time (user and system, children included), 16,592 s of it in signoff, where the run before took 4735 s and 19,707 s on the same machine. The faults took 2410 s of the whole circuit's run and its rows 1654 s. Both runs simulated the same transient time, and we have not traced why the CPU time fell by 16 %. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
 
 | bench | ns a corner or die | runs | ns, this run | ns, run before |
 |---|---|---|---|---|
 | function, with the weak_tail and wide_c1 faults | 14 | 15 | 210 | 210 |
 | startup | 237 | 5 | 1,185 | 1,185 |
 | coverage | 288 | 5 | 1,440 | 1,440 |
-| stress | 50 | 5 | 250 | 200 |
+| stress | 50 | 5 | 250 | 250 |
 | amplitude | 81 at tt, 90 elsewhere | 5 | 441 | 441 |
 | drift | 153 | 3 | 459 | 459 |
 | drift on the skewed dies | 153 | 4 | 612 | 612 |
-| model | 306 | 5 | 1,530 | 1,395 |
-| small_pair fault (model bench) | 306 | 5 | 1,530 | 1,395 |
-| no_vb_filter fault (model bench) | 306 | 5 | 1,530 | 1,395 |
-| total | | | 9,187 | 8,732 |
+| model | 306 | 5 | 1,530 | 1,530 |
+| small_pair fault (model bench) | 306 | 5 | 1,530 | 1,530 |
+| no_vb_filter fault (model bench) | 306 | 5 | 1,530 | 1,530 |
+| total | | | 9,187 | 9,187 |
 
-The model bench's large-signal runs of the core add 18 ns a corner and its band 8 run at the reading's amplitude code 9 ns. The stress bench runs five worst cases where it ran four. The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples cost CPU time but no transient time.
+The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples cost CPU time but no transient time.
 
-The tester's trim at 27 C and 1.5 V picks band 3 on the tt die, band 1 on the slow dies and band 6 on the fast dies, and amplitude code 0 on every die. In band 3 at tt the swing reads 1059, 1065, 1068, 1068, 1068, 1066, 1062 and 1059 mVpp at codes 0 to 7, so the clamps already hold it on code 0, where the vcc current is 6.71 mA. The start-up bench then starts each case from noise at the trimmed code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
+The tester's trim at 27 C and 1.5 V picks band 3 on the tt die, band 1 on the slow dies and band 6 on the fast dies, and amplitude code 0 on every die. In band 3 at tt the swing reads 1061, 1066, 1068, 1068, 1067, 1065, 1061 and 1057 mVpp at codes 0 to 7, so the clamps already hold it on code 0, where the vcc current is 6.79 mA. The start-up bench then starts each case from noise at the trimmed code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
 
 | corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
 |---|---|---|---|---|---|
-| tt | 0 | 3.08 | 2.11 | 2.06 | band 15, 0 V, common-mode seed, 8.93 ns |
-| slow_cold | 0 | 3.97 | 2.39 | 2.35 | band 15, 0 V, common-mode seed, 9.27 ns |
-| slow_hot | 0 | 2.26 | 1.32 | 1.30 | band 15, 0 V, common-mode seed, 14.05 ns |
-| fast_cold | 0 | 3.91 | 3.09 | 3.01 | band 15, 0 V, common-mode seed, 7.21 ns |
-| fast_hot | 0 | 2.35 | 1.74 | 1.70 | band 15, 0 V, common-mode seed, 10.19 ns |
+| tt | 0 | 3.11 | 2.13 | 2.08 | band 15, 0 V, common-mode seed, 8.70 ns |
+| slow_cold | 0 | 4.01 | 2.41 | 2.37 | band 15, 0 V, common-mode seed, 9.12 ns |
+| slow_hot | 0 | 2.29 | 1.33 | 1.31 | band 15, 0 V, common-mode seed, 13.53 ns |
+| fast_cold | 0 | 3.95 | 3.13 | 3.05 | band 15, 0 V, common-mode seed, 7.07 ns |
+| fast_hot | 0 | 2.38 | 1.77 | 1.72 | band 15, 0 V, common-mode seed, 9.85 ns |
 
-Band 15 at vtune 0 at slow_hot reads 1.296, just under the design's aim of 1.3, and starts in 14.05 ns. At slow_hot the trimmed code swings 0.47 V per side on the tank in band 1, where the earlier core swung 0.37 V on code 5.
+Band 15 at vtune 0 at slow_hot reads 1.308, over the design's aim of 1.3 since the replica's fixed rsil segment went from 180 to 185 um, and starts in 13.53 ns. At slow_hot the trimmed code swings 0.47 V per side on the tank in band 1, where the earlier core swung 0.37 V on code 5.
 
 ## Use
 

@@ -50,7 +50,7 @@ The tank's coil is not part of the macro. The top level `spice/vco.spice` places
 | temperature coefficient of the series loss | 3.5e-3 per K, as for copper |
 | winding capacitance | 15 fF from each end to the substrate |
 
-No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 2.5 dB at fast_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.53 at vtune 0.
+No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 1.3 dB at fast_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.31 at vtune 0.
 
 ## Trim register
 
@@ -75,36 +75,36 @@ The procedure stops with an error on readings of the wrong count, order or unit,
 
 ## Performance
 
-The figures come from the run of `.ci/run` on a clean clone of commit 72872f7, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with one row missed at one corner (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
+The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with one row missed at one corner (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.844 | | | | | extracted |
-| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1118 | 1163 | 821 | 1329 | 1065 | extracted |
-| start-up, enable to 90 %, ns | 50 max | 8.93 | 9.27 | 14.05 | 7.21 | 10.19 | extracted |
-| lowest frequency, GHz | 4.7 max | 4.366 | 4.255 | 4.186 | 4.555 | 4.568 | extracted |
-| highest frequency, GHz | 5.3 min | 5.574 | 5.351 | 5.365 | 5.769 | 5.805 | extracted |
-| smallest overlap of adjacent bands, MHz | 0 min | 24.3 | 4.0 | 15.0 | 37.0 | 9.6 | extracted |
-| smallest overlap under mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -20.4, missed | 39.0 | 36.1 | extracted, small-signal resonance |
-| drift after trim, % | 2 max | 1.34 | 1.31 | | | 1.32 | extracted |
-| peak Vce, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.511 | 1.481 | extracted |
+| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.849 | | | | | extracted |
+| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1118 | 1166 | 822 | 1328 | 1065 | extracted |
+| start-up, enable to 90 %, ns | 50 max | 8.70 | 9.12 | 13.53 | 7.07 | 9.85 | extracted |
+| lowest frequency, GHz | 4.7 max | 4.370 | 4.260 | 4.189 | 4.557 | 4.572 | extracted |
+| highest frequency, GHz | 5.3 min | 5.579 | 5.352 | 5.368 | 5.773 | 5.811 | extracted |
+| smallest overlap of adjacent bands, MHz | 0 min | 24.5 | 3.8 | 15.1 | 37.1 | 8.6 | extracted |
+| smallest overlap under mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -32.7, missed | 39.0 | 36.2 | extracted, small-signal resonance, core held off |
+| drift after trim, % | 2 max | 1.36 | 1.33 | | | 1.34 | extracted |
+| peak Vce, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.506 | 1.481 | extracted |
 | largest sg13_lv terminal voltage, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | extracted |
-| buffer swing after trim, mVpp | 300 min | 1059 | 1138 | 866 | 1202 | 928 | extracted |
-| vcc current after trim, mA | 8 max at tt | 6.71 | | | | | extracted |
-| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -110.0 | -108.2 | -109.1 | -110.1 | -107.4 | model (Leeson with FM), extracted blocks |
-| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -110.0, missed | | | | | model (Leeson with FM) |
-| model frequency against the transient, worst band code, % | 1 max | 0.21 | 0.46 | 0.30 | 0.15 | 0.37 | model against extracted |
+| buffer swing after trim, mVpp | 300 min | 1061 | 1140 | 869 | 1203 | 933 | extracted |
+| vcc current after trim, mA | 8 max at tt | 6.79 | | | | | extracted |
+| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -109.9 | -107.8 | -109.3 | -110.1 | -107.3 | model (Leeson with FM), extracted blocks |
+| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -109.9, missed | | | | | model (Leeson with FM) |
+| model frequency against the transient, worst band code, % | 1 max | 0.21 | 0.49 | 0.29 | 0.14 | 0.38 | model against extracted |
 | trim register bench failures | 0 | 0 | | | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus |
 | violations after detailed routing | 0 | 0 | | | | | routed layout, stock flow |
 | setup slack, slow and fast corners, 5 % derate, ns | 0 min | 3.560 | | | | | routed layout, stock flow |
 | hold slack, slow and fast corners, 5 % derate, ns | 0 min | 0.120 | | | | | routed layout, stock flow |
 
-The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.44 % (sf), 1.19 % (fs), 1.27 % (ss transistors with fast passives) and 1.54 % (ff transistors with slow passives).
+The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.47 % (sf), 1.21 % (fs), 1.27 % (ss transistors with fast passives) and 1.64 % (ff transistors with slow passives).
 
-The largest sg13_lv voltage is on the band3 gate, 1.296 V against the substrate, 36 mV over vddd, at fast_cold in band 8 at vtune 1.2 V on amplitude code 7. The swing clamps hold the tank alike in every band, so an open bank switch sees at most 1.27 V and a varactor 1.226 V. The core pair's Vce peaks at 1.511 V at fast_cold in band 0 on code 0.
+The largest sg13_lv voltage is on the band3 gate, 1.296 V against the substrate, 36 mV over vddd, at fast_cold in band 8 at vtune 1.2 V on amplitude code 7. The swing clamps hold the tank alike in every band, so an open bank switch sees at most 1.27 V and a varactor 1.226 V. The core pair's Vce peaks at 1.506 V at fast_cold in band 0 on code 0.
 
-The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones, and amplitude code 0 on every die, since the clamps already hold the swing on code 0. At slow_hot the tank then swings 0.47 V per side in band 1. The worst band for phase noise is band 1 at tt, 8 at slow_cold, 15 at slow_hot and 0 at both fast corners. The model gives a loaded Q of 6.8 to 7.1 over all bands at tt and 6.1 to 6.5 at slow_hot.
+The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones, and amplitude code 0 on every die, since the clamps already hold the swing on code 0. At slow_hot the tank then swings 0.47 V per side in band 1. The worst band for phase noise is band 0 at tt, 8 at slow_cold, 15 at slow_hot and 0 at both fast corners. The model gives a loaded Q of 6.8 to 7.1 over all bands at tt and 6.1 to 6.5 at slow_hot.
 
 ### Loss budget
 
@@ -112,22 +112,22 @@ The model splits the tank's loss at its resonance by block, from the power that 
 
 | band | corner | coil | core, pair off | bank | varactor | buffer | bias legs | total | loaded Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 0.990 | 0.697 | 0.000 | 0.761 | 0.012 | 0.029 | 2.489 | 6.8 |
-| 3 | tt | 1.098 | 0.688 | 0.139 | 0.693 | 0.013 | 0.017 | 2.648 | 6.8 |
-| 7 | tt | 1.236 | 0.679 | 0.252 | 0.622 | 0.014 | 0.003 | 2.805 | 6.8 |
-| 8 | tt | 1.282 | 0.771 | 0.000 | 0.601 | 0.014 | 0.026 | 2.695 | 7.1 |
-| 15 | tt | 1.540 | 0.731 | 0.202 | 0.508 | 0.016 | 0.001 | 2.998 | 7.0 |
-| 0 | slow_hot | 1.344 | 0.543 | 0.000 | 0.729 | 0.007 | 0.028 | 2.651 | 6.5 |
-| 3 | slow_hot | 1.488 | 0.534 | 0.210 | 0.664 | 0.009 | 0.017 | 2.921 | 6.3 |
-| 7 | slow_hot | 1.670 | 0.524 | 0.381 | 0.597 | 0.010 | 0.003 | 3.185 | 6.2 |
-| 8 | slow_hot | 1.749 | 0.705 | 0.000 | 0.572 | 0.011 | 0.025 | 3.062 | 6.4 |
-| 15 | slow_hot | 2.099 | 0.649 | 0.303 | 0.484 | 0.013 | 0.001 | 3.548 | 6.1 |
+| 0 | tt | 0.988 | 0.697 | 0.000 | 0.762 | 0.012 | 0.029 | 2.489 | 6.8 |
+| 3 | tt | 1.096 | 0.688 | 0.139 | 0.694 | 0.013 | 0.017 | 2.647 | 6.8 |
+| 7 | tt | 1.234 | 0.679 | 0.252 | 0.622 | 0.014 | 0.003 | 2.805 | 6.8 |
+| 8 | tt | 1.280 | 0.772 | 0.000 | 0.602 | 0.014 | 0.026 | 2.694 | 7.1 |
+| 15 | tt | 1.538 | 0.731 | 0.202 | 0.508 | 0.016 | 0.001 | 2.997 | 7.0 |
+| 0 | slow_hot | 1.342 | 0.543 | 0.000 | 0.730 | 0.007 | 0.028 | 2.650 | 6.5 |
+| 3 | slow_hot | 1.486 | 0.534 | 0.210 | 0.665 | 0.009 | 0.017 | 2.920 | 6.3 |
+| 7 | slow_hot | 1.668 | 0.524 | 0.381 | 0.598 | 0.010 | 0.003 | 3.184 | 6.2 |
+| 8 | slow_hot | 1.748 | 0.705 | 0.000 | 0.573 | 0.011 | 0.025 | 3.061 | 6.4 |
+| 15 | slow_hot | 2.097 | 0.649 | 0.303 | 0.484 | 0.013 | 0.001 | 3.547 | 6.1 |
 
 With one feedback ratio the core with its pair off takes 0.68 to 0.77 mS in every band at tt, where bands 0 to 7 took about 1.0 mS at the earlier ratio of 0.65. The coil and the varactor on its RF model now take most of the loss, so the loaded Q stays at 6.8 to 7.1 at tt, short of the design's aim of 8. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
 
 ### Phase noise and the bias
 
-The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.8 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb. The clamps hold the swing while the core runs with more current than it needs to cancel the loss, and the frequency rises with that current, by 170 to 1020 MHz/V of vb at the trimmed code. The FM term is therefore 2.4 dB under the Leeson term at slow_hot but over it at the other corners, by 2.7 dB at tt, 2.8 dB at fast_hot, 5.5 dB at fast_cold and 7.6 dB at slow_cold in band 8. The worst sum is -107.35 dBc/Hz at fast_hot, inside the specification's -106.
+The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.8 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb, and the reference's PMOS mirror gives most of it. The clamps hold the swing while the core runs with more current than it needs to cancel the loss, and the frequency rises with that current, by 180 to 1080 MHz/V of vb at the trimmed code. The FM term is therefore 2.4 dB under the Leeson term at slow_hot but over it at the other corners, by 2.7 dB at tt, 2.8 dB at fast_hot, 5.5 dB at fast_cold and 8.1 dB at slow_cold in band 8. The worst sum is -107.30 dBc/Hz at fast_hot, inside the specification's -106. The design failure notes record three attempts to bring the FM term 10 dB under the Leeson term, none of which holds with this core.
 
 ## Plots
 
