@@ -51,7 +51,7 @@ The core now has one feedback ratio, and the stress rows are met over every band
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores. Later commits change only documents. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores. Later commits change only documents and the wording of the pending list. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|

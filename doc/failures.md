@@ -277,11 +277,11 @@ The pair's base current sets a floor as well. Its shot noise flows into the same
 
 ## Operating point of one mismatch sample
 
-With the replica's fixed segment at 185 um, the mismatch bench's sample 10 at slow_hot found no operating point in band 9 at either tuning end. Gmin stepping, source stepping and the transient operating point all failed, and every node went to NaN. Tighter iteration limits, another integration method and other gmin or pivot settings did not help, and the same sample converged with a 180 um segment. A starting guess for iref, the mirror's gate, vb and the center tap (1.0, 0.8, 1.0 and 1.3 V) lets it converge. The other 30 band edges of that sample read the same to the last digit with and without the guess, so the bench keeps it.
+With the replica's fixed segment at 185 um, the mismatch bench's sample 10 at slow_hot found no operating point in band 9 at either tuning end. Gmin stepping, source stepping and the transient operating point all failed, and every node went to NaN. Tighter iteration limits, another integration method and other gmin or pivot settings did not help, and the same sample converged with a 180 um segment. A starting guess for iref, the mirror's gate, vb and the center tap (1.0, 0.8, 1.0 and 1.3 V) lets it converge. The other 30 band edges of that sample, and all 32 of five more samples at the other corners, read the same to the last digit with and without the guess, so the bench keeps it.
 
 ## Mismatch bench with the core held off
 
-The 185 um segment raised vb by about 6 mV at slow_hot, and the mismatch row's smallest overlap there fell from -20.4 to -32.7 MHz in the CI run of b7c6d82, with 15 of the 16 seeds below zero where 13 were, although the coverage bench, which runs the oscillator, moved by 0.1 MHz. In the mismatch bench's sample 1 at slow_hot, bands 0 to 7 moved by 0.1 MHz and bands 8 to 15 by 8 to 13 MHz, where tt moved 0.5 MHz at most.
+The 185 um segment raised vb by about 6 mV at slow_hot, and the mismatch row's smallest overlap there fell from -20.4 to -32.7 MHz in the CI run of b7c6d82, with 15 of the 16 seeds below zero where 13 were, although the coverage bench, which runs the oscillator, moved by 0.1 MHz. In the mismatch bench's sample 1 at slow_hot, bands 0 to 7 moved by 0.1 MHz and bands 8 to 15 by 8 to 13 MHz, where sample 1 at tt moved 0.6 MHz at most.
 
 The mismatch bench holds the core off, so only the 50 kohm bleeds run through the pair, about 15 uA, and at slow_hot the emitters sit at 0.60 V, 0.56 V under vb. With the core enabled on its static bias they sit at 0.34 V. In bands 8 to 15 the closed C1 switches have their sources on the emitters and their gates at vddd, 1.14 V there. Their overdrive is then small, and the section's series resistance follows the emitter's voltage. In that state band 8 reads 4.574 to 4.684 GHz at slow_hot, above band 7 at 4.457 to 4.555 GHz. With the core enabled on its static bias, the same sample reads band 7 at 4.808 to 4.921 GHz and band 8 at 4.706 to 4.810 GHz, an overlap of 2.6 MHz that moved by 0.2 MHz with the segment. The held-off tank therefore misstates the band3 step at slow_hot, and the mismatch bench needs a bias like the running one. That belongs to the rework of the band plan, and until then the row stands on the pending list with the held-off figure.
 
