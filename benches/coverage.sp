@@ -1,7 +1,9 @@
 Viecol band coverage over all codes at the tuning extremes
 
-* Amplitude code 6
-.param band=0 amp=6 vtune=0 en_start=1 ten=1n
+* Amplitude code 0, the code that the trim picks
+* The amplitude bench prints the picked code as trim_code at every corner. When it reads other
+* than 0 at any corner, this deck follows it.
+.param band=0 amp=0 vtune=0 en_start=1 ten=1n
 .include ../spice/vco.spice
 .include fixture.spice
 

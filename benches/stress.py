@@ -10,13 +10,14 @@ from viecol import measure, netlist, sim
 
 # CI cases as (amplitude code, band, vtune)
 # These are the worst case of each device class in the sweep at fast_cold (--sweep, design failure
-# notes under "Stress cases with one feedback ratio"): code 7 at vtune 1.2 V in band 8 for the
-# divider switch and its gate driver, in band 4 for the bank switch and in band 7 for the varactor,
-# and code 0 at vtune 1.2 V in band 0 for the core pair and in band 13 for the follower. The clamps
-# hold the swing alike in every band, so the largest MOS voltages are the gate rails' ripple over
-# vddd, which grows with the tail current, while the pair's Vce falls as the code rises. The sweep is
-# run again on every change of the divider, the knee or the bias, and its worst cases replace these.
-CASES = [(7, 8, 1.2), (7, 4, 1.2), (7, 7, 1.2), (0, 0, 1.2), (0, 13, 1.2)]
+# notes under "Stress cases with one feedback ratio" and "Varactor slices"): code 7 at vtune 1.2 V
+# in band 8 for the divider switch and its gate driver, in band 4 for the bank switch and in band 6
+# for the varactor, and code 0 at vtune 1.2 V in band 0 for the core pair and in band 12 for the
+# follower. The clamps hold the swing alike in every band, so the largest MOS voltages are the gate
+# rails' ripple over vddd, which grows with the tail current, while the pair's Vce falls as the code
+# rises. The sweep is run again on every change of the divider, the knee or the bias, and its worst
+# cases replace these.
+CASES = [(7, 8, 1.2), (7, 4, 1.2), (7, 6, 1.2), (0, 0, 1.2), (0, 12, 1.2)]
 STOP_NS = 10.0
 
 # Peaks are read over the whole run, where the benches' 8 mA kick would set them itself.

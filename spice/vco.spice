@@ -4,8 +4,8 @@
 Xcore tankp tankn ct vb en band3 vcc vddd gnd vco_core
 Xind tankp tankn ct vco_ind
 Xbank tankp tankn band2 band1 band0 vddd gnd vco_bank
-Xvar tankp tankn vtune vmid gnd vco_var
-Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd vco_bias
+Xvar tankp tankn vtune vmid vhigh gnd vco_var
+Xbias iref amp2 amp1 amp0 vb vbuf vmid vhigh vddd gnd vco_bias
 Xbuf tankp tankn vbuf en outp outn vcc gnd vco_buf
 
 * Tank wiring between blocks
@@ -18,5 +18,6 @@ Xwire_ct ct gnd cparasitic c=4f
 Xwire_vb vb gnd cparasitic c=6f
 Xwire_vbuf vbuf gnd cparasitic c=6f
 Xwire_vmid vmid gnd cparasitic c=8f
+Xwire_vhigh vhigh gnd cparasitic c=8f
 Xwire_vtune vtune gnd cparasitic c=5f
 .ends vco

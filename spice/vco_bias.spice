@@ -1,5 +1,5 @@
 * vco_bias
-.subckt vco_bias iref amp2 amp1 amp0 vb vbuf vmid vddd gnd
+.subckt vco_bias iref amp2 amp1 amp0 vb vbuf vmid vhigh vddd gnd
 
 * Replica diode
 * Nx 1 at 100 uA
@@ -19,7 +19,9 @@ Xcvbmos vb gnd vb vb sg13_lv_pmos w=2000u l=10u ng=40 as=390p ad=390p ps=2116u p
 * Each 250 ohm rppd unit is lengthened by its share of the switch that shorts it, so the
 * steps stay even at the resistor corners. The fixed segment is rsil, whose +3100 ppm/K
 * gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most.
-* 185 um for a start-up loop gain of 1.3 in band 15 at slow_hot on code 0
+* 185 um, for a start-up loop gain of 1.24 in band 7 at vtune 0 at slow_hot on code 0, the
+* least of every band and tuning end there. A longer segment raises the clamped core's
+* pushing, and 230 um for a loop gain of 1.3 took the phase noise at slow_cold past -106 dBc/Hz.
 Xrfixed emitter trim_lsb gnd rsil w=0.5u l=185u b=0
 Xrlsb trim_lsb trim_mid gnd rppd w=2u l=1.78u b=0
 Xrmid1 trim_mid mid_unit gnd rppd w=2u l=1.72u b=0
@@ -43,11 +45,18 @@ Xinvmidp gate_mid amp1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68
 Xinvmsbn gate_msb amp2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xinvmsbp gate_msb amp2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Mid-rail divider, 10 kohm legs
-* The 60 uA that the legs draw keeps the varactors' gate leakage from moving vmid by more
-* than 20 mV at full swing.
-Xrmidtop vddd vmid gnd rhigh w=0.5u l=3.37u b=0
-Xrmidbot vmid gnd gnd rhigh w=0.5u l=3.37u b=0
+* Varactor gate ladder, vhigh at 0.7 and vmid at 0.5 of vddd
+* rppd throughout, since rhigh's flicker noise at the gates was the largest FM term and its
+* 5 % sheet spread moved vmid by 22 mV (sigma). 60 uA in 20 kohm.
+Xrladdertop vddd vhigh gnd rppd w=1u l=23u b=0
+Xrladdermid vhigh vmid gnd rppd w=1u l=15.3u b=0
+Xrladderbot vmid gnd gnd rppd w=1u l=38.6u b=0
+
+* 100 pF PMOS filters, gate to ground
+* With the ladder's 4 to 5 kohm they put the corner near 350 kHz, 9 dB down at 1 MHz, where
+* the gates' noise turns into FM through the tuning gain.
+Xcvhighmos vhigh gnd vhigh vhigh sg13_lv_pmos w=800u l=10u ng=16 as=156p ad=156p ps=848u pd=848u
+Xcvmidmos vmid gnd vmid vmid sg13_lv_pmos w=800u l=10u ng=16 as=156p ad=156p ps=848u pd=848u
 Xcvmid vmid gnd cap_cmim w=30u l=30u
 
 * Buffer bias
@@ -75,6 +84,7 @@ Xwire_amp0 amp0 gnd cparasitic c=3f
 Xwire_amp1 amp1 gnd cparasitic c=3f
 Xwire_amp2 amp2 gnd cparasitic c=3f
 Xwire_vmid vmid gnd cparasitic c=10f
+Xwire_vhigh vhigh gnd cparasitic c=10f
 Xwire_vbuf vbuf gnd cparasitic c=8f
 Xwire_buffer_emitter buf_emitter gnd cparasitic c=1f
 Xwire_iref iref gnd cparasitic c=5f

@@ -50,7 +50,7 @@ Xrc2tn band3_bar switchn gnd rhigh w=0.5u l=73.5u b=0
 Xrc2bn switchn emitn gnd rhigh w=0.5u l=44.1u b=0
 
 * Tail resistors
-* 115 ohm, for a start-up loop gain of 1.3 in band 7 at slow_hot on amplitude code 0
+* 115 ohm, for a start-up loop gain of 1.24 in band 7 at vtune 0 at slow_hot on amplitude code 0
 Xrep emitp tailp gnd rppd w=4u l=1.5u b=0
 Xren emitn tailn gnd rppd w=4u l=1.5u b=0
 Xswp tailp enable_gate gnd gnd sg13_lv_nmos w=48u l=0.13u ng=2 as=16.32p ad=9.12p ps=97.36u pd=48.76u

@@ -1,11 +1,18 @@
+import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from viecol import netlist, procedure, sim, trim, waveform
+from viecol import measure, netlist, procedure, sim, trim, waveform
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 PORTS = sim.fixture_ports()
+
+_spec = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup.py")
+startup = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(startup)
 
 
 # drift error
@@ -82,6 +89,53 @@ def test_tester_trim_fails_on_a_dead_code_at_the_picked_band(monkeypatch):
     fake_sweeps(monkeypatch, {6: [None] + NO_KNEE_V[1:], 8: KNEE_V})
     with pytest.raises(trim.TrimError, match=r"codes \[0\] do not oscillate"):
         procedure.tester_trim(object(), TABLE)
+
+
+# start-up bench
+
+def startup_trace(tau_ns, stop_ns):
+    """Buffer trace of a logistic start-up at 5 GHz, 1 Vpp final, 40 samples a cycle."""
+    time = np.arange(0, stop_ns * 1e-9, 5e-12)
+    elapsed = np.maximum(time - startup.ENABLE_NS * 1e-9, 0)
+    envelope = 1.0 / (1 + 1e4 * np.exp(-elapsed / (tau_ns * 1e-9)))
+    signal = envelope * np.sin(2 * np.pi * 5e9 * time)
+    return waveform.Waveform("synthetic", {"time": time, "v(outp)": 0.9 + signal / 2, "v(outn)": 0.9 - signal / 2})
+
+
+def test_startup_least_tank_comes_from_the_tuning_ends():
+    gains = {tank: measure.LoopGain(2.0 + tank[0] / 10 + tank[1], 5e9) for tank in startup.SWEEP}
+    gains[7, 1.2] = measure.LoopGain(1.1, 5e9)
+    gains[15, 0.6] = measure.LoopGain(1.0, 5e9)
+    assert startup.least_tank(gains) == (7, 1.2)
+
+
+def test_startup_least_tank_needs_a_swept_tank():
+    with pytest.raises(waveform.MeasureError):
+        startup.least_tank({(15, 0.6): measure.LoopGain(1.3, 5e9)})
+
+
+def test_startup_run_on_repeats_the_short_seed():
+    short = startup.draw_seed("common", 1e-6, startup.seed_samples(startup.STOP_NS), np.random.default_rng(1))
+    long = startup.run_on_seed(short, 15, 0.0, "common", 1e-6)
+    for part in ("differential", "common"):
+        assert len(long[part]) == startup.seed_samples(startup.RUN_ON_STOP_NS)
+        assert np.array_equal(long[part][:len(short[part])], short[part])
+    assert not np.array_equal(long["differential"][len(short["differential"]):],
+                              long["common"][len(short["common"]):])
+
+
+def test_startup_slow_case_settles_only_in_the_run_on_window():
+    trace = startup_trace(4.0, startup.RUN_ON_STOP_NS)
+    assert not startup.settled(trace, startup.FINAL_WINDOW_NS, "slow")
+    assert startup.settled(trace, startup.RUN_ON_WINDOW_NS, "slow")
+    t90 = measure.startup_time(trace.time, waveform.differential(trace), startup.ENABLE_NS * 1e-9,
+                               tuple(edge * 1e-9 for edge in startup.RUN_ON_WINDOW_NS)) * 1e9
+    assert 26 < t90 < 50
+
+
+def test_startup_dead_case_never_settles():
+    trace = startup_trace(40.0, startup.RUN_ON_STOP_NS)
+    assert not startup.settled(trace, startup.RUN_ON_WINDOW_NS, "dead")
 
 
 # fixture

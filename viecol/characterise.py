@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +26,9 @@ BANK_CODES = range(8)
 FLICKER_SCAN_HZ = (1e3, 1e7)
 LOAD_CELL = "vco_tank_load"
 
+# Step on a varactor slice's bias node for its gain on the frequency
+BIAS_STEP_V = 0.01
+
 
 @dataclass
 class Parameters:
@@ -35,16 +39,18 @@ class Parameters:
     core_noise: dict      # band3 -> model.Admittance-like table of noise current (A^2/Hz) in .value.real
     flicker_corner: dict  # band3 -> Hz
     core_current: dict    # band3 -> collector current per side at the running bias code (A)
-    base_noise: dict      # band3 -> noise density at vb at the model's offset, core and bias running (V/rtHz)
+    node_noise: dict      # band3 -> model.NodeNoise, the whole circuit on its running bias
     knee: dict            # band3 -> amplitude per side at which a base-collector junction or a clamp conducts (V)
     large_signal: dict    # band3 -> capacitance (F) by which the running core departs from its state at balance
-    load: dict            # (bank code, vtune) -> model.Admittance, varactor quasi-static
-    load_rf: dict         # bank code -> model.Admittance at mid tuning, varactor RF model
-    load_blocks: dict     # bank code -> {block: conductance table (S) in .value.real}, parts of load_rf
+    load: dict            # (bank code, vtune) -> model.Admittance
+    load_blocks: dict     # (bank code, vtune) -> {block: conductance table (S) in .value.real}, parts of load
+    stepped_load: dict    # bias node -> {(bank code, vtune): (lowered, raised) model.Admittance}
+    bias_step: float      # V, by which stepped_load moves each bias node
     core_legs: dict       # band3 -> conductance table (S) of the core's bias legs, pair off
     coil: model.Admittance
     inductance: float     # differential, at 1 GHz
     divider: dict         # name -> capacitance (F): c1, c2, c1_section, c2_section
+    transient_ns: float   # simulated time of the characterisation's kicked runs
 
 
 def _supplies():
@@ -143,13 +149,14 @@ def _running_bias(amp):
         "Xmirror_out iref mirror_gate vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=126u pd=126u",
         *[f"Vamp{bit} amp{bit}_drive 0 {{vddd*{value}}}\nRamp{bit} amp{bit}_drive amp{bit} 1k"
           for bit, value in zip((2, 1, 0), bits)],
-        "Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias",
+        "Xbias iref amp2 amp1 amp0 vb vbuf vmid vhigh vddd 0 vco_bias",
     ]
     return bias
 
 
 def core_noise(signoff, band3, amp):
-    """Differential noise current of the core on its own replica bias, at RF and at low frequency."""
+    """Differential noise current of the core on its own replica bias at RF, its pair's flicker corner,
+    collector current and knee."""
     bias = _running_bias(amp)
     lines = _core_lines(signoff, band3, bias)
     control = [
@@ -157,24 +164,79 @@ def core_noise(signoff, band3, amp):
         "echo \"ct_run = $&v(ct)\"", "echo \"vb_run = $&v(vb)\"",
         f"noise v(tankp,tankn) Iprobe lin {GRID_POINTS} {GRID_START_HZ:g} {GRID_STOP_HZ:g}",
         "setplot noise1", f"wrdata noise_{band3}_rf.txt inoise_spectrum",
-        f"noise v(vb) Iprobe lin 3 {0.9 * model.OFFSET_HZ:g} {1.1 * model.OFFSET_HZ:g}",
-        "setplot noise3", f"wrdata noise_{band3}_vb.txt onoise_spectrum",
     ]
     name = f"noise_{band3}"
     log = sim.run_text("\n".join(lines + _control(control)), signoff, name)
 
     rf = waveform.read_wrdata(signoff.folder / f"noise_{band3}_rf.txt", scale="frequency")
     density = model.Admittance(rf["frequency"], rf["inoise_spectrum"] ** 2)
-    base = base_noise(signoff.folder / f"noise_{band3}_vb.txt")
     current = sim.measured(log, "ic_run")
     corner = pair_flicker_corner(signoff, band3, sim.measured(log, "ib_run"), sim.measured(log, "ct_run"))
     collector = sim.measured(log, "ct_run")
     knee = min(collector - sim.measured(log, "vb_run") + BASE_COLLECTOR_ON,
                collector - signoff.vdd + clamp_on(signoff.temp))
-    return density, corner, current, knee, base
+    return density, corner, current, knee
 
 
-def base_noise(path):
+# noise of the nodes that move the frequency
+
+# Inside vco_core and vco_var_half, as the schematics name them and the core's layout labels them
+BASE_NODES = {"p": "basep", "n": "basen"}
+GATE_NODES = {"low": "gate_low", "high": "gate_high"}
+
+
+def noise_nodes(top_text, cells):
+    """ngspice names of the nodes whose noise moves the frequency, in the bench fixture.
+
+    Keys are vb, base_p, base_n, vmid, vhigh, ladder (vhigh against vmid) and gate_low_p and so on.
+    """
+    core = _placement(top_text, "vco_core")[1][0].lower()
+    varactor = _placement(top_text, "vco_var")[1][0].lower()
+    if "vco_var" not in cells:
+        raise netlist.NetlistError("no .subckt vco_var")
+    halves = {}
+    for words in cells["vco_var"][1]:
+        if _cell(words) == "vco_var_half":
+            tank = [word for word in words[1:] if "=" not in word][0].lower()
+            halves.setdefault(tank, []).append(words[0].lower())
+    if sorted(halves) != ["tankn", "tankp"] or any(len(found) != 1 for found in halves.values()):
+        raise netlist.NetlistError(f"vco_var places its halves on {halves}, one on each of tankp and tankn expected")
+
+    nodes = {"vb": "xvco.vb", "vmid": "xvco.vmid", "vhigh": "xvco.vhigh", "ladder": "xvco.vhigh,xvco.vmid"}
+    for side, node in BASE_NODES.items():
+        nodes[f"base_{side}"] = f"xvco.{core}.{node}"
+    for slice_name, node in GATE_NODES.items():
+        for side in "pn":
+            nodes[f"gate_{slice_name}_{side}"] = f"xvco.{varactor}.{halves[f'tank{side}'][0]}.{node}"
+    return nodes
+
+
+def node_noise(signoff, band3, amp):
+    """Noise density (V/rtHz) at the model's offset on vb, the bases, vmid, vhigh and the varactor
+    gates, from .noise on the whole circuit in the bench fixture at its running bias.
+
+    The density changes little with the bank code or the tuning voltage at 1 MHz, where the tank
+    is a short through the coil, so we take it at mid tuning and one bank code per divider state.
+    """
+    nodes = noise_nodes(sim.TOP.read_text(), netlist.read_subcircuits([signoff.netlist]))
+    deck = sim.Deck(f"Viecol node noise, band3 {band3}",
+                    params={"band": 8 * band3, "amp": amp, "vtune": MID_TUNING},
+                    lines=["* Input of the .noise runs, on the ideal supply so that it loads nothing",
+                           "Inoise_input vcc 0 dc 0 ac 1"])
+    # Each .noise run makes a spectrum plot and an integrated one
+    for index, (name, node) in enumerate(nodes.items()):
+        deck.control += [f"noise v({node}) Inoise_input lin 3 {0.9 * model.OFFSET_HZ:g} {1.1 * model.OFFSET_HZ:g}",
+                         f"setplot noise{2 * index + 1}", f"wrdata node_noise_{band3}_{name}.txt onoise_spectrum"]
+    sim.run(deck, signoff, f"node_noise_{band3}")
+    found = {name: density_at_offset(signoff.folder / f"node_noise_{band3}_{name}.txt") for name in nodes}
+    return model.NodeNoise(
+        vb=found["vb"], base=(found["base_p"], found["base_n"]),
+        vmid=found["vmid"], vhigh=found["vhigh"], ladder=found["ladder"],
+        gate_low=(found["gate_low_p"], found["gate_low_n"]), gate_high=(found["gate_high_p"], found["gate_high_n"]),
+    )
+
+
+def density_at_offset(path):
     """The noise density (V/rtHz) at the model's offset from a .noise spectrum written around it."""
     table = waveform.read_wrdata(path, scale="frequency")
     at_offset = np.flatnonzero(np.isclose(table["frequency"], model.OFFSET_HZ, rtol=1e-6))
@@ -247,13 +309,70 @@ def core_large_signal(signoff, band3, amp, core, load, coil_admittance):
              "* Bank, varactor and buffer at the reference code",
              f"Cequivalent tankp tankn {capacitance:.6g}", f"Requivalent tankp tankn {1 / at_balance.real:.6g}",
              sim.KICK.replace("xvco.", "")]
-    output = f"large_signal_{band3}.txt"
-    control = [f"tran 2p {sim.KICK_STOP_NS:g}n 0 2p", f"wrdata {output} v(tankp) v(tankn)"]
-    sim.run_text("\n".join(lines + _control(control)), signoff, f"large_signal_{band3}")
-    trace = waveform.read_wrdata(signoff.folder / output)
-    start, stop = (time * 1e-9 for time in sim.KICK_WINDOW_NS)
-    running = measure.oscillation(trace.time, trace["v(tankp)"] - trace["v(tankn)"], start, stop)
-    return model.large_signal_capacitance(running.frequency, linear.frequency, linear.slope)
+    name = f"large_signal_{band3}_amp{amp}"
+
+    def run(stops):
+        control = [f"tran 2p {stops[band3]:g}n 0 2p", f"wrdata {name}.txt v(tankp) v(tankn)"]
+        sim.run_text("\n".join(lines + _control(control)), signoff, f"{name}_{stops[band3]:g}ns")
+        return {band3: waveform.read_wrdata(signoff.folder / f"{name}.txt")}
+
+    found, simulated = kicked_runs(run, {band3: sim.KICK_STOP_NS},
+                                   lambda trace: trace["v(tankp)"] - trace["v(tankn)"], "large-signal core, band3")
+    running = found[band3].oscillation
+    return model.large_signal_capacitance(running.frequency, linear.frequency, linear.slope), simulated
+
+
+# kicked runs that go on while the envelope moves
+
+KICK_WINDOW_LENGTH_NS = sim.KICK_WINDOW_NS[1] - sim.KICK_WINDOW_NS[0]
+# An unsettled run is run again from the kick at twice its time, up to this
+RUN_ON_LIMIT_NS = 4 * sim.KICK_STOP_NS
+
+
+def kick_window(stop_ns):
+    """The late window (ns) of a kicked run that stops at stop_ns, as long as sim.KICK_WINDOW_NS."""
+    return stop_ns - KICK_WINDOW_LENGTH_NS, stop_ns
+
+
+@dataclass(frozen=True)
+class Kicked:
+    trace: waveform.Waveform
+    oscillation: measure.Oscillation
+    window_ns: tuple
+
+
+def kicked_runs(run, stops, signal, what="case"):
+    """Kicked runs of several cases, each run again at twice its time while its envelope still moves.
+
+    run(stops) runs each case of stops to its time (ns) and returns each case's trace, and
+    signal(trace) is the voltage that measure.oscillation reads in the late window. Returns each
+    case's settled run and the simulated time of every run (ns).
+
+    ngspice in batch mode cannot go on with a finished transient, and a paused one prints an
+    interruption that sim.run_text takes for a failure, so an unsettled case runs again from
+    its kick. Settled cases run once, to the time that they were given.
+    """
+    pending = dict(stops)
+    found = {}
+    simulated = 0.0
+    while pending:
+        traces = run(pending)
+        simulated += sum(pending.values())
+        longer = {}
+        for case, stop in pending.items():
+            start, end = kick_window(stop)
+            try:
+                running = measure.oscillation(traces[case].time, signal(traces[case]), start * 1e-9, end * 1e-9)
+            except waveform.MeasureError as error:
+                # A dead or coarsely sampled run fails as it is, since more time would not help.
+                if "envelope not steady" not in str(error) or 2 * stop > RUN_ON_LIMIT_NS:
+                    raise waveform.MeasureError(f"{what} {case}: {error}") from None
+                print(f"{what} {case}: {error}; running again to {2 * stop:g} ns", file=sys.stderr)
+                longer[case] = 2 * stop
+                continue
+            found[case] = Kicked(traces[case], running, (start, end))
+        pending = longer
+    return found, simulated
 
 
 # The collector's lowest point forward-biases the base-collector junction near this voltage
@@ -346,6 +465,21 @@ def pushed_top(top_text):
         raise netlist.NetlistError(f"{sim.TOP}: {words[0]} does not drive vb exactly once")
     words = [words[0], *("vb_bias" if word.lower() == "vb" else word for word in words[1:])]
     lines[index:index + 1] = ["Vpush vb vb_bias {push}", " ".join(words)]
+    return "\n".join(lines) + "\n"
+
+
+def stepped_top(top_text):
+    """The vco top level with the varactor's vmid and vhigh ports behind sources of {step_vmid}
+    and {step_vhigh} volts from the bias block's nodes."""
+    lines = top_text.splitlines()
+    index, words = _placement(top_text, "vco_var")
+    ports = [word.lower() for word in words[1:] if "=" not in word][:-1]
+    for node in model.BIAS_NODES:
+        if ports.count(node) != 1:
+            raise netlist.NetlistError(f"{sim.TOP}: {words[0]} does not take {node} exactly once")
+    words = [words[0], *(f"{word.lower()}_var" if word.lower() in model.BIAS_NODES else word for word in words[1:])]
+    lines[index:index + 1] = [*(f"Vstep_{node} {node}_var {node} {{step_{node}}}" for node in model.BIAS_NODES),
+                              " ".join(words)]
     return "\n".join(lines) + "\n"
 
 
@@ -460,43 +594,33 @@ def load_fixture(fixture_text):
     return placed[0]
 
 
-def radio_frequency_netlist(text):
-    """The cells with the varactors on the kit's RF model (rfmode 1), which the transients leave out."""
-    lines = text.splitlines()
-    inside = False
-    changed = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "vco_var_half"
-        elif head == ".ends":
-            inside = False
-        elif inside and re.search(r"\bsg13_lv_nmos\b", line, re.I):
-            if re.search(r"\brfmode\s*=", line, re.I):
-                lines[index] = re.sub(r"\brfmode\s*=\s*\S+", "rfmode=1", line, flags=re.I)
-            else:
-                lines[index] = line + " rfmode=1"
-            changed += 1
-    if changed == 0:
-        raise netlist.NetlistError("no varactor (sg13_lv_nmos) in .subckt vco_var_half")
-    return "\n".join(lines) + "\n"
+@dataclass(frozen=True)
+class LoadCase:
+    """One .ac run of the tank load, with the varactor's bias nodes moved by step_vmid and step_vhigh (V)."""
+
+    code: int
+    vtune: float
+    output: str
+    step_vmid: float = 0.0
+    step_vhigh: float = 0.0
+    blocks: bool = False
 
 
-def _load_deck(signoff, cells, name, cases, legs=None):
-    """The tank load per case, and with the legs of metered cells each block's and the legs' conductance too."""
+def _load_deck(signoff, cells, name, cases, legs):
+    """The tank load per case, and where a case asks, each block's and the legs' conductance too."""
     lines = [f"Viecol tank load {name}", f".include {signoff.header}", f".include {cells}"]
-    load_file = f"{LOAD_CELL}_metered.spice" if legs is not None else f"{LOAD_CELL}.spice"
-    (signoff.folder / load_file).write_text(load_subcircuit(sim.TOP.read_text(), metered=legs is not None))
+    load_file = f"{LOAD_CELL}_metered.spice"
+    (signoff.folder / load_file).write_text(load_subcircuit(stepped_top(sim.TOP.read_text()), metered=True))
     (signoff.folder / "load_fixture.spice").write_text(load_fixture(sim.FIXTURE.read_text()))
-    lines += [f".include {load_file}", ".param band=0 amp=4 vtune=0.6 en_start=1 ten=1n",
+    lines += [f".include {load_file}", ".param band=0 amp=4 vtune=0.6 en_start=1 ten=1n step_vmid=0 step_vhigh=0",
               ".include load_fixture.spice", "Iprobe xvco.tankn xvco.tankp dc 0 ac 1"]
     control = []
-    for code, vtune, output in cases:
-        control += [f"alterparam band={code}", f"alterparam vtune={vtune}", "reset",
-                    *_ac(output, "v(xvco.tankp)", "v(xvco.tankn)")]
-        if legs is not None:
-            control += _block_lines(legs, f"blocks_{output}")
+    for case in cases:
+        control += [f"alterparam band={case.code}", f"alterparam vtune={case.vtune}",
+                    f"alterparam step_vmid={case.step_vmid}", f"alterparam step_vhigh={case.step_vhigh}", "reset",
+                    *_ac(case.output, "v(xvco.tankp)", "v(xvco.tankn)")]
+        if case.blocks:
+            control += _block_lines(legs, f"blocks_{case.output}")
     sim.run_text("\n".join(lines + _control(control)), signoff, name)
 
 
@@ -518,31 +642,38 @@ def _conductance(path, name):
 
 
 def tank_load(signoff):
-    """Admittance of everything at the tank but core and coil, per bank code and tuning voltage.
+    """Admittance of everything at the tank but core and coil, per bank code and tuning voltage,
+    with the conductance of bank, varactor, buffer and the bank's bias legs apart.
 
-    The RF run also gives the conductance of bank, varactor, buffer and the bank's bias legs apart.
+    The same netlist as every bench's, so the varactor's loss is the RF model's gate offset
+    fitted as a series resistor. Each case runs again with vmid and then vhigh lowered and
+    raised by BIAS_STEP_V, for their gain on the frequency.
     """
-    cases = [(code, vtune, f"load_{code}_{index}.txt") for code in BANK_CODES for index, vtune in enumerate(VTUNE_POINTS)]
-    _load_deck(signoff, signoff.netlist, "load", cases)
-    load = {(code, vtune): _admittance(signoff.folder / output)
-            for code, vtune, output in cases}
-
-    rf_cells = signoff.folder / "cells_rf.spice"
-    rf_cells.write_text(radio_frequency_netlist(signoff.netlist.read_text()))
-    metered_cells = signoff.folder / "cells_rf_metered.spice"
-    metered_text, metered = metered_legs(rf_cells)
+    metered_cells = signoff.folder / "cells_metered.spice"
+    metered_text, metered = metered_legs(signoff.netlist)
     metered_cells.write_text(metered_text)
     bank = _placement(sim.TOP.read_text(), "vco_bank")[1][0]
     legs = legs_below(metered_cells, metered, "vco_bank", f"xvco.{bank}")
 
-    rf_cases = [(code, MID_TUNING, f"load_rf_{code}.txt") for code in BANK_CODES]
-    _load_deck(signoff, metered_cells, "load_rf", rf_cases, legs=legs)
-    load_rf = {code: _admittance(signoff.folder / output)
-               for code, _, output in rf_cases}
-    blocks = {code: {name: _conductance(signoff.folder / f"blocks_{output}", f"g_{name}")
-                     for name in (*TANK_BLOCKS.values(), "legs")}
-              for code, _, output in rf_cases}
-    return load, load_rf, blocks
+    points = [(code, vtune, index) for code in BANK_CODES for index, vtune in enumerate(VTUNE_POINTS)]
+    cases = [LoadCase(code, vtune, f"load_{code}_{index}.txt", blocks=True) for code, vtune, index in points]
+    signs = {"lowered": -1, "raised": 1}
+    for node in model.BIAS_NODES:
+        for sign_name, sign in signs.items():
+            cases += [LoadCase(code, vtune, f"load_{code}_{index}_{node}_{sign_name}.txt",
+                               **{f"step_{node}": sign * BIAS_STEP_V})
+                      for code, vtune, index in points]
+    _load_deck(signoff, metered_cells, "load", cases, legs)
+
+    load = {(code, vtune): _admittance(signoff.folder / f"load_{code}_{index}.txt") for code, vtune, index in points}
+    blocks = {(code, vtune): {name: _conductance(signoff.folder / f"blocks_load_{code}_{index}.txt", f"g_{name}")
+                              for name in (*TANK_BLOCKS.values(), "legs")}
+              for code, vtune, index in points}
+    stepped = {node: {(code, vtune): tuple(_admittance(signoff.folder / f"load_{code}_{index}_{node}_{sign_name}.txt")
+                                           for sign_name in signs)
+                      for code, vtune, index in points}
+               for node in model.BIAS_NODES}
+    return load, blocks, stepped
 
 
 def core_legs(signoff, band3):
@@ -607,8 +738,10 @@ def divider(signoff):
 def characterise(signoff, amp):
     core = {band3: core_states(signoff, band3) for band3 in (0, 1)}
     noise = {band3: core_noise(signoff, band3, amp) for band3 in (0, 1)}
-    load, load_rf, load_blocks = tank_load(signoff)
+    load, load_blocks, stepped_load = tank_load(signoff)
     coil_admittance, inductance = coil(signoff)
+    large_signal = {band3: core_large_signal(signoff, band3, amp, core[band3], load, coil_admittance)
+                    for band3 in (0, 1)}
     return Parameters(
         temperature_c=signoff.temp,
         core=core,
@@ -616,11 +749,11 @@ def characterise(signoff, amp):
         flicker_corner={band3: found[1] for band3, found in noise.items()},
         core_current={band3: found[2] for band3, found in noise.items()},
         knee={band3: found[3] for band3, found in noise.items()},
-        base_noise={band3: found[4] for band3, found in noise.items()},
-        load=load, load_rf=load_rf, load_blocks=load_blocks,
+        node_noise={band3: node_noise(signoff, band3, amp) for band3 in (0, 1)},
+        load=load, load_blocks=load_blocks, stepped_load=stepped_load, bias_step=BIAS_STEP_V,
         core_legs={band3: core_legs(signoff, band3) for band3 in (0, 1)},
         coil=coil_admittance, inductance=inductance,
         divider=divider(signoff),
-        large_signal={band3: core_large_signal(signoff, band3, amp, core[band3], load, coil_admittance)
-                      for band3 in (0, 1)},
+        large_signal={band3: found[0] for band3, found in large_signal.items()},
+        transient_ns=sum(found[1] for found in large_signal.values()),
     )

@@ -24,7 +24,7 @@ Ramp2 amp2_drive amp2 1k
 Ivb_load vb 0 {vb_load}
 Ivmid_load vmid 0 {vmid_load}
 
-Xdut iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias
+Xdut iref amp2 amp1 amp0 vb vbuf vmid vhigh vddd 0 vco_bias
 
 .control
 set num_threads=1
@@ -91,6 +91,8 @@ set vmid_free = $&v(vmid)
 let vmid_now = v(vmid)
 let vbuf_now = v(vbuf)
 echo "vmid = $&vmid_now"
+let vhigh_now = v(vhigh)
+echo "vhigh = $&vhigh_now"
 echo "vbuf = $&vbuf_now"
 alterparam vb_load = 15u
 alterparam vmid_load = 1u

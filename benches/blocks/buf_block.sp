@@ -14,7 +14,7 @@ Xmirror_out iref pref vcc vcc sg13_lv_pmos w=100u l=1u ng=10 as=19p ad=19p ps=12
 Ramp2 vddd amp2 1k
 Ramp1 0 amp1 1k
 Ramp0 0 amp0 1k
-Xbias iref amp2 amp1 amp0 vb vbuf vmid vddd 0 vco_bias
+Xbias iref amp2 amp1 amp0 vb vbuf vmid vhigh vddd 0 vco_bias
 
 * Antiphase tank drive
 Vtankp tank_drive_p 0 dc 1.35 ac 0.5 sin(1.35 {tank_peak} 5g 0 0 0)

@@ -1,6 +1,6 @@
 Viecol varactor alone, capacitance over vtune, Q and device stress
 
-Xvar tankp tankn vtune vmid 0 vco_var
+Xvar tankp tankn vtune vmid vhigh 0 vco_var
 
 .param tune_voltage=0.6 tank_peak=0
 Vtp tankp 0 dc 1.3 ac 1 sin(1.3 {tank_peak} 5g)
@@ -8,6 +8,7 @@ Vtn tankn 0 dc 1.3 ac 1 180 sin(1.3 {-tank_peak} 5g)
 Vtune vts 0 {tune_voltage}
 Rtune vts vtune 10k
 Vmid vmid 0 {vddd/2}
+Vhigh vhigh 0 {0.7*vddd}
 
 .control
 set num_threads=1
@@ -72,8 +73,8 @@ foreach tenths 0 3 6 9 12
   let tune = v(vtune)
   let peak = vecmax(abs(tune))
   let swing = 0
-  foreach side p n
-    let gate = v(xvar.x{$side}.gate)
+  foreach gate_node xp.gate_low xp.gate_high xn.gate_low xn.gate_high
+    let gate = v(xvar.{$gate_node})
     let across = vecmax(abs(gate-tune))
     let peak = across gt peak ? across : peak
     let across = vecmax(abs(gate))

@@ -14,33 +14,39 @@ Viecol is a trimmed 5 GHz differential Colpitts VCO hard macro in IHP SG13G2, th
              |          |     rppd tails, enable switches, emitter bleeds, clamps from vcc
  vco_bank  --+ band2..0 +--   7 cap_cmim unit pairs, one sg13_lv switch across each pair,
              |          |     bias legs to a 0.16 V lift rail
- vco_var   --+  vtune   +--   sg13_lv varactors behind cap_cmim, gate bias from vmid
+ vco_var   --+  vtune   +--   two sg13_lv varactor slices behind cap_cmim, gates on vmid and vhigh
  vco_buf   --+----------+--   emitter followers --> outp, outn (50 fF and 2 kohm each)
-                 vb | vmid | vbuf
+                 vb | vmid | vhigh | vbuf
  vco_bias  iref, amp2..0 --> replica npn13G2 with rsil and rppd trim string, 250 pF on vb,
-                             vmid divider, buffer bias
+                             rppd gate ladder with 100 pF filters, buffer bias
 ```
 
 Each block is one hand-written SPICE subcircuit in `spice/`, and `spice/vco.spice` wires them. vco_core and vco_bank are drawn (see Layout), and every bench simulates their extracted netlists. The other blocks are schematics with estimated wire loads. The trim register `rtl/vco_trim.sv` sets band, amp and en, and the Python package `viecol/` holds the measurements, the model with its Leeson phase-noise estimate and the tester's trim. The datasheet is `doc/datasheet.md`.
 
 ## How the core starts at 105 C
 
-The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 20.3 um C1 section and a 27.2 um C2 section in bands 8 to 15, which take the place of the bank's eight top-bit units. Switching both keeps the emitter's share of the tank swing near a third in every band, where switching C2 alone gave 0.51 in bands 0 to 7 and 0.36 in bands 8 to 15. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 115 ohm rppd, sized for a start-up loop gain of 1.3 in band 7 at slow_hot on amplitude code 0. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
+The core's negative conductance cannot exceed w Cs / 2, where Cs is the divider's series capacitance, so a divider sized for the top band is too small for the bottom one. band3 therefore closes a 20.3 um C1 section and a 27.2 um C2 section in bands 8 to 15, which take the place of the bank's eight top-bit units. Switching both keeps the emitter's share of the tank swing near a third in every band, where switching C2 alone gave 0.51 in bands 0 to 7 and 0.36 in bands 8 to 15. The fixed part of the replica's trim string is rsil, whose +3100 ppm/K gives the tail current a PTAT share, so gm holds at 105 C where the coil loses most. The tails are 115 ohm rppd, sized for a start-up loop gain of 1.3 in band 7 at slow_hot on amplitude code 0 with the varactor on its quasi-static model. With the varactor's RF loss in every bench the least loop gain there reads 1.24, in band 7 at vtune 0, and a longer replica segment that would restore 1.3 raises the pushing past what the phase noise at slow_cold allows. The pair is Nx 16 per side, whose lower base resistance and flicker corner hold the phase noise at 105 C. The design failure notes give the attempts that led here under "No start-up at the hot corners in band 15".
 
 ## How the swing is limited
 
 A diode-connected npn13G2 from vcc to each side of the tank conducts once the tank falls about a Vbe below vcc. The swing per side then stops near Vbe - (vcc - ct), which follows the clamp's Vbe and the drop across the 64 ohm center-tap resistor, but not vcc. The earlier core limited its swing where the collector's lowest point forward-biased the pair's base-collector junction, a knee that followed ct and so vcc, and it moved by about 0.5 V per side between fast_cold and slow_hot. The clamps conduct at the troughs of the tank voltage, where the phase is least sensitive to what they inject. In the trim's band at 27 C the swing is already limited on amplitude code 0, so the trim picks code 0 on every die, and the clamps absorb the current that the hot corners need for start-up. The center-tap resistor is the smallest that keeps the pair's Vce at 1.5 V on code 0 at fast_cold. The two C1 switches take their gates from band3_gate, where the two sides' swings cancel, so the gates stay an RF ground and never ride the emitters above vddd. The design failure notes give the attempts under "One feedback ratio with swing clamps".
 
+## How the varactor tunes
+
+Each side of the tank carries two varactor slices. A slice is eleven sg13_lv_nmos instances of 15 um with their sources and drains on vtune, behind a 220 fF cap_cmim, with its gates biased through a 4 kohm rppd leg. The lower slice's gates sit at vmid, half of vddd, and the upper slice's at vhigh, 0.7 of vddd, so their edges fall near vtune 0.1 and 0.4 V. A single gate bias high enough to put the edge at mid tuning would take the gate past the sg13_lv limit to the body at the top of its swing, so the curve stays steeper below mid tuning than above it. The bias block makes vmid and vhigh with an rppd ladder on vddd, each node filtered by a 100 pF PMOS capacitor, since the noise at the gates turns into FM through the tuning gain.
+
+Every bench runs one varactor. The kit's RF model stops the transients at their first step, so each slice runs on the quasi-static model with a 5.3 ohm series resistor, the largest loss that the RF model adds over the tuning range at 5 GHz. The model bench takes its tank load from the same netlist. The design failure notes give the attempts under "The varactor on the kit's RF model", "Varactor slices" and "Quiet varactor bias".
+
 ## What is open
 
-The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Three things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 180 to 1080 MHz/V of vb at the trimmed code (design review X5). Three attempts to filter it or to run with less current did not hold. The loaded Q at tt stays under 8, since the coil and the varactor on its RF model now take most of the loss. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and coverage at the trimmed amplitude code, where the slow corners leave gaps, and a mismatch bench that reads the tank with the core biased as it runs (design review W2, W5, W8 and X3).
+The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Several things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 180 to 1080 MHz/V of vb at the trimmed code (design review X5). Three attempts to filter it or to run with less current did not hold. The tuning curve is steeper below mid tuning than above it, and the FM of the varactor gates' noise comes within 0.8 dB of the Leeson term at slow_cold, where the design aims to stay 10 dB under it (design review Y1 and Y2). The coverage bench now reads the trimmed amplitude code, where the slow corners leave gaps at the top of the range and between bands 7 and 8. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and a mismatch bench that reads the tank with the core biased as it runs (design review W2, W5, X3 and Y5).
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
 | vcc | supply | 1.35 to 1.65 V | core, tank, buffer |
-| vddd | supply | 1.14 to 1.26 V | switch gates, drivers, vmid, lift rail |
+| vddd | supply | 1.14 to 1.26 V | switch gates, drivers, varactor gate ladder, lift rail |
 | gnd | supply | 0 V | |
 | iref | input | 100 uA into the macro | replica bias, from a PMOS mirror on vcc |
 | en | input | vddd logic | tail switches and buffer on |
@@ -188,13 +194,13 @@ At typical the function bench reads 5.012 GHz and 1130 mVpp on the schematics an
 | bench | kind | what it does |
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing read from 8 to 14 ns |
-| startup | command | the tester's trim at 27 C and 1.5 V, then an enable edge with a seeded noise current sized from .noise, over 26 ns; band 0 at vtune 0.6 V and band 15 at 0.6 and 0 V, each seeded differentially and mainly in common mode; the small-signal loop gain of each case, with the enabled and disabled tank read at one frequency |
-| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at amplitude code 6, read from 4 to 9 ns |
+| startup | command | the tester's trim at 27 C and 1.5 V, then the small-signal loop gain at every band code at vtune 0 and 1.2 V and at the start-up tanks, with the enabled and disabled tank read at one frequency; then an enable edge with a seeded noise current sized from .noise, over 26 ns, in band 0 at vtune 0.6 V, band 15 at 0.6 and 0 V and the tank with the least loop gain, each seeded differentially and mainly in common mode; a case not settled by 26 ns runs on to 66 ns |
+| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at the trimmed amplitude code 0, read from 3.5 to 9 ns |
 | bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
 | stress | command | the worst case of each device class from a recorded sweep at fast_cold (`make stress-sweep`), over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected and the largest voltage between two terminals of any sg13_lv device, also per class (bank switch, divider switch, varactor, other, core pair, follower); it fails if a class is empty |
 | amplitude | command | the tester's trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed band and amplitude code (at typical, all 8 codes of the trim sweep) |
 | drift | command | the tester's trim at 27 C and 1.5 V, then the mid-tuning frequency with vcc at 1.35 and 1.65 V and vddd at 1.14 and 1.26 V crossed, at -40 and 105 C (8 extremes) |
-| model | command | the tester's trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise with its replica bias for the noise at vb, pair flicker corner, tank load per bank code and vtune and by block, varactor RF model, coil, divider, kicked runs of the core on its bias with an equivalent tank for its large-signal capacitance, at the trimmed code and at the reading's code 4), the model's figures with the Leeson and FM terms and the loss by block, kicked transients of all 16 band codes at mid tuning for the comparison, and of six of them with vb lowered by 10 mV for the pushing; band 8 at the reading's code for the tester's band table |
+| model | command | the tester's trim, then the model's block simulations at the corner (core at 26 base voltages, core .noise, .noise of the whole circuit at its running bias for the noise at vb, the bases, vmid, vhigh and the varactor gates, pair flicker corner, tank load per bank code and vtune and by block, with vmid and vhigh stepped for the gates' gain, coil, divider, kicked runs of the core on its bias with an equivalent tank for its large-signal capacitance, at the trimmed code and at the reading's code 4), the model's figures at every band code and tuning point with the Leeson term and each FM term apart, the tuning gains and the loss by block, kicked transients of all 16 band codes at mid tuning for the comparison, and of six of them with vb lowered by 10 mV for the pushing; band 8 at the reading's code for the tester's band table |
 | logic | command | Icarus bench of vco_trim against a behavioural model, random and directed frames, and the reset test |
 | flow | command | the kit's stock OpenROAD flow on vco_trim, then route violations and setup and hold slack at the slow and fast corners |
 

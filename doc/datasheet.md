@@ -108,7 +108,7 @@ The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones
 
 ### Loss budget
 
-The model splits the tank's loss at its resonance by block, from the power that each block takes in its own .ac runs, with the varactor on the kit's RF model. The blocks add up to the model's loss. In mS, differential:
+The model splits the tank's loss at its resonance by block, from the power that each block takes in its own .ac runs, on the same netlist that the transients run. The blocks add up to the model's loss. In mS, differential:
 
 | band | corner | coil | core, pair off | bank | varactor | buffer | bias legs | total | loaded Q |
 |---|---|---|---|---|---|---|---|---|---|
@@ -154,7 +154,7 @@ The varactor, bias and buffer blocks are schematics with estimated wire loads, a
 
 ## Limitations
 
-ngspice has no periodic steady-state or periodic noise analysis, so every phase-noise figure here is a Leeson estimate at 1 MHz offset, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The estimate takes the tank's loaded Q from .ac with the varactors on the kit's RF model, the signal power from the transient's tank amplitude, and the noise factor from .noise on the running core. The transient benches use the varactor's quasi-static model, since the RF one is too slow for them. The pair's flicker corner comes from .noise on one pair transistor at the core's bias. The FM term takes the noise density at vb at 1 MHz from .noise on the core with its replica bias and the bench's reference mirror, and the pushing from kicked transients with vb lowered by 10 mV at three band codes of each divider state, with a parabola between them.
+ngspice has no periodic steady-state or periodic noise analysis, so every phase-noise figure here is a Leeson estimate at 1 MHz offset, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb, at the bases and at the varactor gates added as powers. The estimate takes the tank's loaded Q from .ac of the same netlist that the transients run, the signal power from the transient's tank amplitude, and the noise factor from .noise on the running core. Every bench runs the varactor on the kit's quasi-static model with the loss of its RF model as a 5.3 ohm resistor in series with each slice, since the RF model stops the transients at their first step. The pair's flicker corner comes from .noise on one pair transistor at the core's bias. The FM terms take the noise density of each node at 1 MHz from .noise on the whole circuit at its running bias with the bench's reference mirror. Each node is split into a part common to both sides (vb for the bases, vmid or vhigh for the gates) and each side's own part. The pushing comes from kicked transients with vb lowered by 10 mV at three band codes of each divider state, with a parabola between them, and half of it acts on each base. The gates' gain is that of their bias node on the model's frequency, with the node stepped by 10 mV in .ac, and half of it acts on each side's gate.
 
 About nine tenths of the noise at vb comes from the two PMOS devices of the bench's reference mirror (100 um by 1 um each, at 100 uA), not from the macro. A noisier reference raises the FM term in step with its noise current, so the radio's bias generator should be no noisier than that mirror at 1 MHz.
 

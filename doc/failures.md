@@ -275,6 +275,63 @@ Less current does not lower the pushing where it is largest (attempt 3). At tt, 
 
 The pair's base current sets a floor as well. Its shot noise flows into the same 250 pF. Worked out by hand from the base currents that the .noise runs report, it gives 0.34 nV/rtHz at fast_cold and 1.3 nV/rtHz at slow_hot. Band 8 at slow_cold needs 0.66 nV/rtHz at vb for the budget, about what the base current alone gives there. So even a noiseless bias would leave that band near the limit of the budget. The budget stays open, and the way left is a core whose frequency depends less on its current.
 
+## The varactor on the kit's RF model
+
+The model bench charged the varactor its RF model (rfmode 1), with a Q of about 4, while the transients ran the quasi-static model, with a Q of about 137. The RF model adds a gate offset of 40 ohm per instance, and one 330 um device in 66 fingers is one instance. Written as many instances, the offset is divided among them. We read one side's branch (coupling capacitor, 10 kohm gate leg, device) in .ac at 5 GHz at tt, with the gate leg on an ideal 0.6 V.
+
+| varactor per side | Q on rfmode 1 | series resistance that rfmode 1 adds |
+|---|---|---|
+| one 330 um device, 66 fingers | 3 to 4 | 40.2 to 41.5 ohm |
+| 11 instances of 30 um, 6 fingers | 30 to 32 | 3.9 to 4.1 ohm |
+| 16 instances of 20 um, 4 fingers | 40 to 41 | 2.8 to 2.9 ohm |
+| 22 instances of 15 um, 3 fingers | 49 to 50 | 2.1 to 2.2 ohm |
+| 33 instances of 10 um, 2 fingers | 54 to 59 | 1.5 to 1.8 ohm |
+
+We took 22 instances of 15 um per side, in two slices of eleven. With the RF model in the whole circuit, the function bench's transient stopped at its first step (time step too small at 67 fs, at the core pair's VBIC instance). Every bench therefore runs the quasi-static model with a resistor in series with each slice's gate. On one slice with its own coupling capacitor and 4 kohm gate leg, the RF model adds 4.7 to 5.3 ohm over the tuning range at 5 GHz, and we took 5.3 ohm. A first fit of 4.4 ohm, taken from the 22 instances behind one coupling capacitor, read the varactor's loss in band 0 at tt about a quarter under the RF model's in the model bench. The RF model also reads 2 to 5 fF less capacitance per slice than the quasi-static one, which the benches leave out. The 22 instances hold about 15 fF more fixed capacitance per side than the single device, so every band moved down by about 0.7 %.
+
+The varactor's Q rose from about 4 to 22 to 31 in .ac of the varactor block at tt, with the legs' loss, while the transients' tank lost the quasi-static model's Q of 137, so the small-signal loop gain in the transients fell. The start-up bench's sweep of every band and tuning end at slow_hot found the least loop gain in band 7 at vtune 0, 1.247 with a 4.4 ohm fit and 1.241 with 5.3 ohm, where the design aims for 1.3. A longer rfixed segment in the replica raises the tail current on every code. With 5.3 ohm, 220 um gave 1.301 and 230 um 1.314, and at 230 um the stress bench at fast_cold read 1.295 V on the divider switches and the vcc current at tt rose from 6.79 to 7.22 mA on code 0. But the clamped core's pushing rose with the current, to 1445 MHz/V in band 8 at slow_cold, and the model bench read the phase noise at -104.4 dBc/Hz at slow_cold (band 8, FM of vb -105.9) and -105.8 at fast_hot (band 0, vtune 0.3 V), over the specification's -106. The segment stays at 185 um, and the start-up row, which is met, stands on a loop gain of 1.24 at slow_hot.
+
+## Varactor slices
+
+With its source and drain on vtune and its gate at vmid, the varactor's edge sat near vtune 0.1 V, and 104 of band 3's 136 MHz at tt lay below 0.3 V. The edge sits about 0.5 V under the gate's bias, and the gate's bias plus its swing, about half the tank's, must stay under 1.3 V to the body. A single gate bias can therefore move the edge no higher than about vtune 0.4 V. We tried three ways to spread the tuning towards mid tuning, in .ac runs of one side's branch at tt.
+
+Attempt 1 put the gate on vtune, and the source and drain behind the coupling capacitor on a bias of their own, so that the gate carries no swing.
+
+| device | bias of source and drain | edge | tuning range per side, quasi-static / RF model | frequency with vtune |
+|---|---|---|---|---|
+| 12 sg13_lv_pmos of 15 um, well on the bias | 0.9 V | vtune 0.5 V | 60 / 44 fF | rises |
+| 22 sg13_lv_nmos of 15 um | 0.3 V | vtune 0.75 V | 49 / 43 fF | falls |
+
+The edge moves to mid tuning within the stress rows, but the junctions of the source and drain now hang on the tank side. The RF model then reads about a quarter less tuning range than the quasi-static one, short of the band plan's 1.5 band steps. With the NMOS the frequency also falls with vtune, which the ports and the trim do not expect. We did not take it.
+
+Attempt 2 raised the one gate bias to 0.85 V. On the RF model the edge moved to vtune 0.35 V (228 to 200 fF between 0.2 and 0.4 V), and the whole tuning gain sat in those 0.2 V.
+
+Attempt 3, which we took, has two slices per side of eleven instances each, with their gates at 0.5 and 0.7 of vddd, 0.6 and 0.84 V. The two edges sit near vtune 0.1 and 0.4 V. The stress sweep at fast_cold (88 cases and its second stage, 12 minutes on two workers, with the 185 um rfixed segment) read the varactor's largest voltage as 1.224 V, vtune to body in band 6 at vtune 1.2 V on code 7. The upper slice's gate stays under that.
+
+| class | largest voltage | case |
+|---|---|---|
+| divider switch | 1.294 V, gate to bulk | band 8, vtune 1.2 V, amplitude code 7 |
+| other sg13_lv (band3 driver) | 1.294 V | band 8, vtune 1.2 V, amplitude code 7 |
+| bank switch | 1.276 V, gate to bulk | band 4, vtune 1.2 V, amplitude code 7 |
+| varactor | 1.224 V, vtune to body | band 6, vtune 1.2 V, amplitude code 7 |
+| core pair Vce | 1.495 V | band 0, vtune 1.2 V, amplitude code 0 |
+| follower Vce | 1.493 V | band 12, vtune 1.2 V, amplitude code 0 |
+
+The stress bench's CI cases follow these. In the model bench at tt, band 3 now reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz at vtune 0, 0.3, 0.6, 0.9 and 1.2 V, where the single slice read 5.062, 5.166, 5.175, 5.186 and 5.198 GHz. The largest tuning gain fell from about 3.1 times the band's average to 1.71 times, but mid tuning still sits above both edges. A loop that holds the part at 0.6 V can follow 18 MHz upward in band 3, and the least gain between 0.2 and 1.0 V is 0.29 times the average (band 12 at 0.9 V) against the budget's 0.4. The budget stays open.
+
+## Quiet varactor bias
+
+The rhigh divider of vddd put 21.2 nV/rtHz on vmid at 1 MHz, and the 10 kohm rhigh gate legs 25.5 nV/rtHz on each gate (design review, Y2). The ladder for vmid and vhigh is now rppd, whose flicker coefficient is a tenth of rhigh's, and each of its two nodes has a 100 pF PMOS capacitor. The gate legs are 4 kohm rppd. A larger leg would filter its own noise only above a few MHz, since the gate sees about 0.5 pF, and at 1 MHz the noise of a leg grows with its value up to about 1 Mohm. A smaller one costs Q, since its loss at the tank is the leg's value over the square of the gate's share of the swing. In .noise of the whole circuit's schematic at tt in band 3 on code 0 at vtune 0.6 V, vmid now reads 3.39 nV/rtHz, vhigh 3.29 nV/rtHz and each gate 8.8 nV/rtHz, of which 8.1 nV/rtHz is its own leg's thermal noise.
+
+The budget asks for the FM of the gates' noise 10 dB or more under the Leeson term at every corner, band code and tuning point. The model bench at tt, with the extracted core and bank:
+
+| gate bias | least margin at tt | where | start-up loop gain, slow_hot, band 7, vtune 0 |
+|---|---|---|---|
+| 4 kohm legs, 100 pF, 4.4 ohm fit | 6.4 dB | band 0, vtune 0.3 V | 1.314 with the 5.3 ohm fit |
+| 2 kohm legs, 200 pF, 5.3 ohm fit | 9.8 dB | band 0, vtune 0.3 V | 1.284, and 1.301 with a 245 um segment |
+
+Both rows ran with a 230 um rfixed segment. Halving the legs halves their noise power and doubles their loss, and the loop gain that it costs takes a longer segment still, which raises the pushing and with it the FM of vb (see "The varactor on the kit's RF model"). We kept the 4 kohm legs. With the 5.3 ohm fit and the 185 um segment, the model bench at tt reads the gates' FM 6.5 dB under the Leeson term in band 0 at vtune 0.3 V, -121.1 against -114.6 dBc/Hz. At slow_cold the upper slice's edge is sharper, its gates move band 0 by 312 MHz/V at vtune 0.3 V, and the margin there is 0.8 dB. The budget stays open.
+
 ## Operating point of one mismatch sample
 
 With the replica's fixed segment at 185 um, the mismatch bench's sample 10 at slow_hot found no operating point in band 9 at either tuning end. Gmin stepping, source stepping and the transient operating point all failed, and every node went to NaN. Tighter iteration limits, another integration method and other gmin or pivot settings did not help, and the same sample converged with a 180 um segment. A starting guess for iref, the mirror's gate, vb and the center tap (1.0, 0.8, 1.0 and 1.3 V) lets it converge. The other 30 band edges of that sample, and all 32 of five more samples at the other corners, read the same to the last digit with and without the guess, so the bench keeps it.
@@ -297,3 +354,5 @@ The budget asks for a loaded Q of 8 or more in every band at tt, with the varact
 | the kit's sg13_hv_svaricap, 9.74 by 0.8 um, Nx 4 and 10 | 2.2 to 3.1 and 0.9 to 1.1 |
 
 The finger count barely matters. The RF model's body resistance grows with the number of fingers as its gate resistance falls, and the best count, 22 to 33, gains 3 %. The kit's high-voltage varactor is lossier still in this place. What is left is a smaller share of the varactor in the tank, through a smaller coupling capacitor, and that takes tuning range that the band plan needs. So the budget stays open until the band plan is reworked.
+
+Written as 22 instances per side, the varactor's RF loss is divided among its gate straps (see "The varactor on the kit's RF model"). The model bench at tt, in the run that wrote the band table, then reads a loaded Q of 8.03 to 9.13 over the 16 bands at mid tuning, the least in band 15, and the budget is met there.
