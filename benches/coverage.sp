@@ -19,11 +19,11 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam band=$code
   alterparam vtune=0
   reset
-  tran 2p 9n 0 2p
+  tran 2p 9.5n 0 2p
   wrdata cov_{$code}_lo.txt v(outp) v(outn)
   alterparam vtune=1.2
   reset
-  tran 2p 9n 0 2p
+  tran 2p 9.5n 0 2p
   wrdata cov_{$code}_hi.txt v(outp) v(outn)
 end
 .endc

@@ -2,7 +2,7 @@
 
 Viecol is a 5 GHz differential Colpitts VCO for the local oscillator of a radio transceiver, built as a hard macro in IHP SG13G2. It covers 4.7 to 5.3 GHz with 16 band codes and a tuning voltage of 0 to 1.2 V at every corner, and a trim register sets its band, amplitude and enable. After trim at 27 C and 1.5 V, the mid-tuning frequency stays within 2 % of 5.15 GHz over supply and temperature. The model's Leeson estimate of its phase noise is -107.3 dBc/Hz at 1 MHz offset at the worst corner and -111.5 dBc/Hz at typical.
 
-Two npn13G2 transistors in common base drive a center-tapped tank through a C1/C2 divider at their emitters. The coil is outside the macro. band3 switches a section of C2 in the core, and band2 to band0 switch a binary bank of MIM capacitors across the tank. A MOS varactor pair on vtune gives the fine tuning. A replica biases the bases, and amp2 to amp0 trim its current so that the tester can set the amplitude just at the onset of limiting. Emitter followers drive the prescaler.
+Two npn13G2 transistors in common base drive a center-tapped tank through a C1/C2 divider at their emitters. The coil is outside the macro. band3 switches a section of C1 and a section of C2 in the core, and band2 to band0 switch a binary bank of MIM capacitors across the tank. Two slices of MOS varactors per side, with their gates biased at half and at 0.7 of vddd, give the fine tuning. A replica biases the bases, and amp2 to amp0 trim its current so that the tester can set the amplitude just at the onset of limiting. Emitter followers drive the prescaler.
 
 ## Pins
 
@@ -134,6 +134,8 @@ The model adds the FM of the noise at vb, which the core's pushing turns into ph
 ![Frequency against vtune](tuning.png)
 
 ![Phase noise against offset](phase_noise.png)
+
+![Phase noise at 1 MHz against vtune, worst band code of each corner](phase_noise_tuning.png)
 
 ![Swing and current against the amplitude code](amplitude.png)
 
