@@ -217,7 +217,7 @@ Once every row had been signed off on the extracted core and bank, the whole cir
      - serious
      - The model adds the FM term from .noise on the bias at vb and the pushing from kicked runs with vb lowered. A 250 pF capacitor on vb filters the reference's noise.
      - phase_noise row
-     - phase_noise met with the FM term; the clamped core pushes its frequency by 180 to 1080 MHz/V at the trimmed code, and the FM term comes over the Leeson term at four corners (X5); worst sum -107.30 dBc/Hz at fast_hot
+     - phase_noise met with the FM terms of vb, the bases and the varactor gates (Y2, Y4); the clamped core pushes its frequency by 160 to 900 MHz/V at the trimmed code, and the FM of vb comes over the Leeson term at four corners (X5); worst sum -106.37 dBc/Hz at fast_hot in the run of 02a2311
    * - W5
      - The rhigh bias legs are lumped, though at 5 GHz each is an RC line.
      - serious
@@ -287,12 +287,12 @@ The one-ratio core changes the architecture, so the whole circuit was read again
      - serious
      - None that holds. A series resistor between the replica and vb filters the reference but takes up to half of the current at slow_hot through the base current's drop, and less current does not lower the pushing in band 0. Even with a noiseless bias, the base current's shot noise in the 250 pF leaves band 8 at slow_cold at about the budget (design failure notes, "Attempts to bring the FM term 10 dB under the Leeson term").
      - phase_noise row; the model bench prints both terms
-     - open; the FM term is up to 8.1 dB over the Leeson term (slow_cold, band 8); phase_noise met, -107.30 dBc/Hz at fast_hot
+     - open; the FM of vb is up to 6.3 dB over the Leeson term (slow_cold, band 8); phase_noise met at every band code and tuning point, -106.37 dBc/Hz at fast_hot in the run of 02a2311
 
 Review of the varactor and its bias
 -----------------------------------
 
-With every locked row but one met, the varactor and its bias were read again at the operating point. Three rows stood on a tank that was not the part's. The state column gives the figures of the runs named there, on the extracted core and bank.
+With every locked row but one met, the varactor and its bias were read again at the operating point. Three rows stood on a tank that was not the part's. The state column gives the figures of the CI run of 02a2311 quoted in the README, on the extracted core and bank, where it names no other run.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ With every locked row but one met, the varactor and its bias were read again at 
      - serious
      - Two varactor slices per side, with their gates at 0.5 and 0.7 of vddd, put edges near vtune 0.1 and 0.4 V. A gate bias that put an edge at mid tuning would take the gate past 1.3 V to the body at fast_cold, and the gate on vtune with the source and drain biased lost a quarter of the tuning range on the RF model (design failure notes, "Varactor slices").
      - the model bench's tuning gains at five points per band; the stress rows over every band and amplitude code at fast_cold
-     - open; band 3 at tt reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz, 18 MHz above mid tuning; the gain between 0.2 and 1.0 V lies at 0.29 to 1.71 times each band's average, against 0.4 to 2.5; the varactor's largest voltage is 1.224 V
+     - open; band 3 at tt reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz, 18 MHz above mid tuning; the gain between 0.2 and 1.0 V lies at 0.295 to 1.705 times each band's average, against 0.4 to 2.5; the varactor's largest voltage is 1.224 V
    * - Y2
      - The varactor gates carry 25.5 nV/rtHz at 1 MHz from the rhigh divider and the 10 kohm rhigh gate legs, and the model reads the phase noise at mid tuning only.
      - serious
@@ -333,4 +333,4 @@ With every locked row but one met, the varactor and its bias were read again at 
      - serious
      - The coverage bench runs code 0, which the amplitude bench prints as the trimmed code at every corner.
      - coverage rows
-     - open; the highest frequency reads 5.248 GHz at slow_cold and 5.268 GHz at slow_hot, and the overlap -14.9 MHz between bands 7 and 8 at slow_hot, until the band plan is re-centred
+     - open; in the run of 02a2311 the highest frequency reads 5.248 GHz at slow_cold and 5.268 GHz at slow_hot, and the overlap between bands 7 and 8 -16.1 MHz at slow_hot and -0.2 MHz at fast_hot, until the band plan is re-centred

@@ -39,7 +39,7 @@ Every bench runs one varactor. The kit's RF model stops the transients at their 
 
 ## What is open
 
-The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Several things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 180 to 1080 MHz/V of vb at the trimmed code (design review X5). Three attempts to filter it or to run with less current did not hold. The tuning curve is steeper below mid tuning than above it, and the FM of the varactor gates' noise comes within 0.8 dB of the Leeson term at slow_cold, where the design aims to stay 10 dB under it (design review Y1 and Y2). The coverage bench now reads the trimmed amplitude code, where the slow corners leave gaps at the top of the range and between bands 7 and 8. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and a mismatch bench that reads the tank with the core biased as it runs (design review W2, W5, X3 and Y5).
+The core now has one feedback ratio, and the stress rows are met over every band and amplitude code. Several things stay open, each on `signoff/pending` with its figure. The FM of the noise at vb comes above the Leeson term, because the clamped core pushes its frequency by 160 to 900 MHz/V of vb at the trimmed code (design review X5). Three attempts to filter it or to run with less current did not hold. The tuning curve is steeper below mid tuning than above it, and the FM of the varactor gates' noise comes within 0.8 dB of the Leeson term at slow_cold, where the design aims to stay 10 dB under it (design review Y1 and Y2). The coverage bench now reads the trimmed amplitude code, where the slow corners leave gaps at the top of the range and between bands 7 and 8. The band plan still needs the bias legs as RC lines, a vmid that mismatch cannot move, and a mismatch bench that reads the tank with the core biased as it runs (design review W2, W5, X3 and Y5).
 
 ## Ports
 
@@ -57,67 +57,71 @@ The core now has one feedback ratio, and the stress rows are met over every band
 
 ## Results
 
-The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores. Later commits change only documents and the wording of the pending list. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF OPEN on viecol, where everything that failed is on the pending list: coverage_mismatch at slow_hot and the small_pair fault. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
+The figures come from the run of `.ci/run` on a clean clone of commit 02a2311, on 8 cores. Later commits change only documents, the datasheet's plots and the wording of the pending list. It ended in SIGNOFF PASS on skewed, vco_core and vco_bank, and in SIGNOFF FAIL on viecol. Its spec check was open, with everything that failed on the pending list: coverage_high at both slow corners, coverage_overlap at slow_hot and fast_hot, and coverage_mismatch at slow_hot. Its faults check failed only because the pending list still held the small_pair fault as uncaught, and the fault is now caught, at -105.7 dBc/Hz at slow_hot. A later commit removes that row from the pending list, and `.ci/run` has not been run on it. Every analog bench simulated the Magic extractions of vco_core and vco_bank, with capacitance only, and the schematics of the other blocks with their estimated wire loads. signoff's own table, which every run writes to `build/signoff/viecol/spec/table.md`, labels these rows "met on the schematic". The netlists it simulated are in `build/signoff/viecol/netlists`. Each cell gives the worst case at that corner.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|
-| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.849 |  |  |  |  | met |
-| oscillates, buffer swing, mVpp | 300 min | 1118 | 1166 | 822 | 1328 | 1065 | met |
-| startup, t90, ns | 50 max | 8.70 | 9.12 | 13.53 | 7.07 | 9.85 | met |
-| coverage_low, lowest frequency, GHz | 4.7 max | 4.370 | 4.260 | 4.189 | 4.557 | 4.572 | met |
-| coverage_high, highest frequency, GHz | 5.3 min | 5.579 | 5.352 | 5.368 | 5.773 | 5.811 | met |
-| coverage_overlap, MHz | 0 min | 24.5 | 3.8 | 15.1 | 37.1 | 8.6 | met |
-| coverage_mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -32.7 | 39.0 | 36.2 | missed at slow_hot |
-| drift, % | 2 max | 1.36 | 1.33 |  |  | 1.34 | met |
-| vce_peak, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.506 | 1.481 | met |
-| mos_stress, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | met |
-| swing after trim, mVpp | 300 min | 1061 | 1140 | 869 | 1203 | 933 | met |
-| supply_current after trim, mA | 8 max at tt | 6.79 |  |  |  |  | met |
-| phase_noise, Leeson estimate with FM at 1 MHz, dBc/Hz | -106 max | -109.9 | -107.8 | -109.3 | -110.1 | -107.3 | met (model) |
-| phase_noise_stretch, dBc/Hz | -112 at tt | -109.9 |  |  |  |  | missed (model), stretch |
-| model_agreement, % | 1 max | 0.21 | 0.49 | 0.29 | 0.14 | 0.38 | met |
+| oscillates_tt, band 8 frequency, GHz | 4.7 to 5.3 at tt | 4.816 |  |  |  |  | met |
+| oscillates, buffer swing, mVpp | 300 min | 1093 | 1125 | 799 | 1301 | 1044 | met |
+| startup, t90, ns | 50 max | 12.17 | 11.99 | 20.86 | 10.64 | 16.78 | met |
+| coverage_low, lowest frequency, GHz | 4.7 max | 4.279 | 4.110 | 4.134 | 4.461 | 4.485 | met |
+| coverage_high, highest frequency, GHz | 5.3 min | 5.440 | 5.248 | 5.268 | 5.615 | 5.655 | missed at both slow corners |
+| coverage_overlap, MHz | 0 min | 16.9 | 14.9 | -16.1 | 31.7 | -0.2 | missed at slow_hot and fast_hot |
+| coverage_mismatch, 16 samples, MHz | 0 min | 25.6 | 18.9 | -26.1 | 32.2 | 30.3 | missed at slow_hot |
+| drift, % | 2 max | 1.34 | 1.31 |  |  | 1.56 | met |
+| vce_peak, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.494 | 1.480 | met |
+| mos_stress, V | 1.3 max | 1.225 | 1.219 | 1.212 | 1.294 | 1.280 | met |
+| swing after trim, mVpp | 300 min | 1025 | 1097 | 835 | 1160 | 887 | met |
+| supply_current after trim, mA | 8 max at tt | 6.65 |  |  |  |  | met |
+| phase_noise, Leeson estimate with FM at 1 MHz, worst band and tuning point, dBc/Hz | -106 max | -108.8 | -108.1 | -108.5 | -109.1 | -106.4 | met (model) |
+| phase_noise_stretch, dBc/Hz | -112 at tt | -108.8 |  |  |  |  | missed (model), stretch |
+| model_agreement, % | 1 max | 0.19 | 0.35 | 0.29 | 0.27 | 0.40 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | | met |
 | flow_routed, flow_setup, flow_hold | 0 violations, slack 0 min | 0, 3.560 ns, 0.120 ns | | | | | met |
 
-The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.47 % (sf), 1.21 % (fs), 1.27 % (ss transistors, fast passives) and 1.64 % (ff transistors, slow passives).
+The band 8 frequency is held to the band at typical only, since the trim moves it. The drift bench reads all four supply and temperature extremes itself, so it runs at three corners only. The skewed configuration runs the drift bench on four dies whose transistors and passives are skewed apart. Its trim lands within the drift row on all four: 1.52 % (sf), 1.24 % (fs), 1.74 % (ss transistors, fast passives) and 1.43 % (ff transistors, slow passives).
 
-The stress rows cover every band code, amplitude code and tuning end, and the stress bench runs the worst case of each device class from a sweep at fast_cold (the design failure notes give it under "Stress cases with one feedback ratio"). The clamps hold the tank's swing alike in every band, so the largest sg13_lv voltage is now the band3 gate's ripple over vddd, 1.296 V at fast_cold in band 8 on code 7, and an open bank switch sees at most 1.27 V. The pair's Vce reads 1.506 V at fast_cold in band 0 on code 0.
+The coverage rows now hold at the trimmed amplitude code 0, as their description says, and the varactor's 22 instances moved every band down by about 0.7 %. The highest frequency misses 5.3 GHz at both slow corners and the overlap between bands 7 and 8 misses at slow_hot, and by 0.2 MHz at fast_hot. These rows stand on the pending list until the band plan is re-centred, which is the next piece of work. The mismatch row misses at slow_hot, where all 16 seeds leave a gap. Its bench reads the small-signal resonance with the core held off, which misstates the band3 step there (design failure notes, "Mismatch bench with the core held off").
 
-The mismatch row misses at slow_hot only, between bands 7 and 8, where 15 of the 16 seeds leave a gap. Its bench reads the small-signal resonance with the core held off. The emitters then sit higher than in the running part, the closed C1 switches of bands 8 to 15 have little overdrive at slow_hot, and the held-off tank misstates the band3 step there. One seed read with the core on its static bias gives an overlap of 2.6 MHz where the held-off tank gives a gap (design failure notes, "Mismatch bench with the core held off"). The band plan is the next piece of work.
+The stress rows cover every band code, amplitude code and tuning end, and the stress bench runs the worst case of each device class from a sweep at fast_cold (design failure notes, "Varactor slices"). The largest sg13_lv voltage is the band3 gate's ripple over vddd, 1.294 V at fast_cold in band 8 on code 7, and a varactor sees at most 1.224 V, vtune to body.
 
-The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb added as a power. The clamped core runs with more current than it needs to cancel the loss, and its frequency rises with that current by 180 to 1080 MHz/V of vb at the trimmed code, where the earlier core pushed 76 to 333 MHz/V. The FM term is therefore over the Leeson term at four corners, by up to 8.1 dB at slow_cold in band 8, and the stretch row at tt, met before at -113.5 dBc/Hz, now misses. The Leeson term alone reads -114.5 dBc/Hz in its worst band at tt and -109.5 at slow_hot. The design failure notes give the FM term under "FM of the bias noise", with three attempts to bring it 10 dB under the Leeson term.
+The phase noise is a Leeson estimate, which sits 2 to 5 dB from a Floquet result, with the FM of the noise at vb, at each base and at each varactor gate added as powers. The model reads it at every band code and tuning point, and the row holds the worst. At tt that is band 0 at vtune 0.3 V, -108.8 dBc/Hz, from a Leeson term of -114.6 dBc/Hz, the FM of vb at -111.6, of the bases at -116.7 and of the gates at -121.1. The worst corner is fast_hot, -106.4 dBc/Hz in band 0 at vtune 0.3 V, where the FM of vb reads -109.2 against a Leeson term of -112.2. The clamped core pushes its frequency by 160 to 900 MHz/V of vb at the trimmed code (design review X5), and the FM of vb stays over the Leeson term at four corners. The FM of the gates' noise comes within 6.5 dB of the Leeson term at tt and 0.8 dB at slow_cold, where the design aims for 10 dB (design review Y2).
+
+The model bench prints the tuning gain at five points in every band. In band 3 at tt, where the tt die trims, the model reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz at vtune 0, 0.3, 0.6, 0.9 and 1.2 V, with gains of 207, 175, 86, 31 and 33 MHz/V. Between 0.2 and 1.0 V the gain lies at 0.295 to 1.705 times each band's average at tt, where the design aims for 0.4 to 2.5 (design review Y1).
 
 The model runs the core on its own bias with an equivalent tank to find how far the running core's capacitance departs from its small-signal state, because the current above balance moves the frequency (design failure notes, "Model frequency with the clamped core"). Without that run the model read 1.9 % low at tt on the schematic.
 
-The run took 4103 s of wall time and 16,626 s of CPU time (user and system, children included), 16,592 s of it in signoff, where the run before took 4735 s and 19,707 s on the same machine. The faults took 2410 s of the whole circuit's run and its rows 1654 s. Both runs simulated the same transient time, and we have not traced why the CPU time fell by 16 %. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
+The run took 4614 s of wall time and 17,826 s of CPU time (user and system, children included), 17,793 s of it in signoff. The faults took 2816 s of the whole circuit's run and its rows 1759 s. On a machine with two cores of this speed the sign-off part alone would take about 150 minutes, over the 120 minutes that CI may take. CPU seconds for the same runs differ about two-fold from one machine to the next, so we count CI's cost in simulated transient time as well, over every bench, corner, fault and skewed die:
 
-| bench | ns a corner or die | runs | ns, this run | ns, run before |
+| bench | ns a corner or die | runs | ns, this run | ns, run of b7c6d82 |
 |---|---|---|---|---|
 | function, with the weak_tail and wide_c1 faults | 14 | 15 | 210 | 210 |
-| startup | 237 | 5 | 1,185 | 1,185 |
-| coverage | 288 | 5 | 1,440 | 1,440 |
+| startup | 289, 355 at the hot corners | 5 | 1,577 | 1,185 |
+| coverage | 304 | 5 | 1,520 | 1,440 |
 | stress | 50 | 5 | 250 | 250 |
 | amplitude | 81 at tt, 90 elsewhere | 5 | 441 | 441 |
 | drift | 153 | 3 | 459 | 459 |
 | drift on the skewed dies | 153 | 4 | 612 | 612 |
-| model | 306 | 5 | 1,530 | 1,530 |
-| small_pair fault (model bench) | 306 | 5 | 1,530 | 1,530 |
-| no_vb_filter fault (model bench) | 306 | 5 | 1,530 | 1,530 |
-| total | | | 9,187 | 9,187 |
+| model | 306 at tt, 297 elsewhere | 5 | 1,494 | 1,530 |
+| small_pair fault (model bench) | 306 at tt, 342 at slow_hot, 297 elsewhere | 5 | 1,539 | 1,530 |
+| no_vb_filter fault (model bench) | 306 at tt, 297 elsewhere | 5 | 1,494 | 1,530 |
+| total | | | 9,596 | 9,187 |
 
-The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples cost CPU time but no transient time.
+The start-up bench now also starts the tank with the least loop gain, 52 ns a corner, and at both hot corners that tank's common-mode case has not settled by 26 ns and runs again to 66 ns. The coverage bench runs 9.5 ns where it ran 9 ns, since band 7 at vtune 0 at slow_hot had not settled to 2 % by the start of its window. The model bench reads band 8 at the reading's amplitude code only at tt, where the band table comes from, and saves 9 ns at every other corner. In the small_pair fault at slow_hot, kicked runs whose envelope still moved ran on, for 45 ns more. The function runs of the vco_core and vco_bank configurations (70 ns each) are in neither total. bank_match runs small-signal analyses only, and its mismatch samples cost CPU time but no transient time.
 
-The tester's trim at 27 C and 1.5 V picks band 3 on the tt die, band 1 on the slow dies and band 6 on the fast dies, and amplitude code 0 on every die. In band 3 at tt the swing reads 1061, 1066, 1068, 1068, 1067, 1065, 1061 and 1057 mVpp at codes 0 to 7, so the clamps already hold it on code 0, where the vcc current is 6.79 mA. The start-up bench then starts each case from noise at the trimmed code. The loop gain is the small-signal one at the enabled tank's resonance, from the same run:
+A simulated nanosecond costs more with the varactor's loss and its 22 instances a side. The function bench at tt, 14 ns, took 20.8 and 21.0 s of CPU time on b18ece6 and 21.3 and 22.5 s on 20f681f, on one machine while other runs shared it, about 5 % more.
 
-| corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | slowest case |
-|---|---|---|---|---|---|
-| tt | 0 | 3.11 | 2.13 | 2.08 | band 15, 0 V, common-mode seed, 8.70 ns |
-| slow_cold | 0 | 4.01 | 2.41 | 2.37 | band 15, 0 V, common-mode seed, 9.12 ns |
-| slow_hot | 0 | 2.29 | 1.33 | 1.31 | band 15, 0 V, common-mode seed, 13.53 ns |
-| fast_cold | 0 | 3.95 | 3.13 | 3.05 | band 15, 0 V, common-mode seed, 7.07 ns |
-| fast_hot | 0 | 2.38 | 1.77 | 1.72 | band 15, 0 V, common-mode seed, 9.85 ns |
+The tester's trim at 27 C and 1.5 V picks band 3 on the tt die, band 1 on the slow dies and band 6 on the fast dies, and amplitude code 0 on every die. In band 3 at tt the swing reads 1025, 1033, 1037, 1038, 1038, 1036, 1033 and 1030 mVpp at codes 0 to 7, so the clamps already hold it on code 0, where the vcc current is 6.65 mA. The start-up bench reads the small-signal loop gain at the enabled tank's resonance at every band code and both tuning ends, and starts each listed tank from noise at the trimmed code:
 
-Band 15 at vtune 0 at slow_hot reads 1.308, over the design's aim of 1.3 since the replica's fixed rsil segment went from 180 to 185 um, and starts in 13.53 ns. At slow_hot the trimmed code swings 0.47 V per side on the tank in band 1, where the earlier core swung 0.37 V on code 5.
+| corner | trim code | loop gain, band 0, 0.6 V | band 15, 0.6 V | band 15, 0 V | least, band 7, 0 V | slowest case |
+|---|---|---|---|---|---|---|
+| tt | 0 | 2.73 | 2.02 | 1.97 | 1.67 | band 7, 0 V, common-mode seed, 12.17 ns |
+| slow_cold | 0 | 3.43 | 2.27 | 2.24 | 1.97 | band 7, 0 V, common-mode seed, 11.99 ns |
+| slow_hot | 0 | 2.07 | 1.28 | 1.26 | 1.24 | band 7, 0 V, common-mode seed, 20.86 ns |
+| fast_cold | 0 | 3.35 | 2.89 | 2.83 | 2.11 | band 7, 0 V, common-mode seed, 10.64 ns |
+| fast_hot | 0 | 2.14 | 1.68 | 1.64 | 1.36 | band 7, 0 V, common-mode seed, 16.78 ns |
+
+The least loop gain sits in band 7 at vtune 0 at every corner, 1.24 at slow_hot against the design's aim of 1.3. A longer replica segment would lift it, but it raises the clamped core's pushing, and at 230 um the phase noise read -104.4 dBc/Hz at slow_cold (design failure notes, "The varactor on the kit's RF model").
 
 ## Use
 
@@ -195,7 +199,7 @@ At typical the function bench reads 5.012 GHz and 1130 mVpp on the schematics an
 |---|---|---|
 | function | deck | whole circuit, band 8, amplitude code 4, vtune 0.6 V, kicked, frequency and swing read from 8 to 14 ns |
 | startup | command | the tester's trim at 27 C and 1.5 V, then the small-signal loop gain at every band code at vtune 0 and 1.2 V and at the start-up tanks, with the enabled and disabled tank read at one frequency; then an enable edge with a seeded noise current sized from .noise, over 26 ns, in band 0 at vtune 0.6 V, band 15 at 0.6 and 0 V and the tank with the least loop gain, each seeded differentially and mainly in common mode; a case not settled by 26 ns runs on to 66 ns |
-| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at the trimmed amplitude code 0, read from 3.5 to 9 ns |
+| coverage | deck | 16 band codes at vtune 0 and 1.2 V, kicked, at the trimmed amplitude code 0, read from 4 to 9.5 ns |
 | bank_match | deck | small-signal tank resonance per code at the tuning extremes, where the tank's susceptance rises through zero, 16 mismatch samples |
 | stress | command | the worst case of each device class from a recorded sweep at fast_cold (`make stress-sweep`), over 10 ns from a gentler kick; peak Vce of every npn13G2 that is not diode-connected and the largest voltage between two terminals of any sg13_lv device, also per class (bank switch, divider switch, varactor, other, core pair, follower); it fails if a class is empty |
 | amplitude | command | the tester's trim at 27 C and 1.5 V, then swing, tank swing per side and vcc current at the corner at the trimmed band and amplitude code (at typical, all 8 codes of the trim sweep) |

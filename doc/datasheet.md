@@ -1,6 +1,6 @@
 # Viecol datasheet
 
-Viecol is a 5 GHz differential Colpitts VCO for the local oscillator of a radio transceiver, built as a hard macro in IHP SG13G2. It covers 4.7 to 5.3 GHz with 16 band codes and a tuning voltage of 0 to 1.2 V at every corner, and a trim register sets its band, amplitude and enable. After trim at 27 C and 1.5 V, the mid-tuning frequency stays within 2 % of 5.15 GHz over supply and temperature. The model's Leeson estimate of its phase noise is -107.3 dBc/Hz at 1 MHz offset at the worst corner and -111.5 dBc/Hz at typical.
+Viecol is a 5 GHz differential Colpitts VCO for the local oscillator of a radio transceiver, built as a hard macro in IHP SG13G2. It is built to cover 4.7 to 5.3 GHz with 16 band codes and a tuning voltage of 0 to 1.2 V at every corner, and a trim register sets its band, amplitude and enable. At the trimmed amplitude code the top of the range now reaches only 5.25 GHz at the slow corners, until the band plan is re-centred on the new varactor (see Performance). After trim at 27 C and 1.5 V, the mid-tuning frequency stays within 2 % of 5.15 GHz over supply and temperature. The model's Leeson estimate of its phase noise, with the FM of the bias and varactor-gate noise, is -106.4 dBc/Hz at 1 MHz offset at the worst corner, band code and tuning voltage, and -108.8 dBc/Hz at typical.
 
 Two npn13G2 transistors in common base drive a center-tapped tank through a C1/C2 divider at their emitters. The coil is outside the macro. band3 switches a section of C1 and a section of C2 in the core, and band2 to band0 switch a binary bank of MIM capacitors across the tank. Two slices of MOS varactors per side, with their gates biased at half and at 0.7 of vddd, give the fine tuning. A replica biases the bases, and amp2 to amp0 trim its current so that the tester can set the amplitude just at the onset of limiting. Emitter followers drive the prescaler.
 
@@ -50,7 +50,7 @@ The tank's coil is not part of the macro. The top level `spice/vco.spice` places
 | temperature coefficient of the series loss | 3.5e-3 per K, as for copper |
 | winding capacitance | 15 fF from each end to the substrate |
 
-No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 1.3 dB at fast_hot, and from the small-signal loop gain of band 15 at slow_hot, 1.31 at vtune 0.
+No other coil has been simulated. A coil of lower Q would take first from the phase-noise margin, 0.4 dB at fast_hot, and from the small-signal loop gain of band 7 at slow_hot, 1.24 at vtune 0.
 
 ## Trim register
 
@@ -75,36 +75,49 @@ The procedure stops with an error on readings of the wrong count, order or unit,
 
 ## Performance
 
-The figures come from the run of `.ci/run` on a clean clone of commit b7c6d82, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF OPEN on the whole circuit's, with one row missed at one corner (marked below) and listed as open. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
+The figures come from the run of `.ci/run` on a clean clone of commit 02a2311, on 8 cores, which ended in SIGNOFF PASS on the skewed, vco_core and vco_bank configurations and in SIGNOFF FAIL on the whole circuit's, whose only unlisted failure was a pending row for the small_pair fault, which is now caught. The rows missed are marked below and stand on the pending list. Every analog bench simulated the capacitance-only extractions of the drawn core and bank, with the varactor, bias and buffer blocks as schematics with estimated wire loads, so "extracted" below means extracted core and bank.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | source |
 |---|---|---|---|---|---|---|---|
-| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.849 | | | | | extracted |
-| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1118 | 1166 | 822 | 1328 | 1065 | extracted |
-| start-up, enable to 90 %, ns | 50 max | 8.70 | 9.12 | 13.53 | 7.07 | 9.85 | extracted |
-| lowest frequency, GHz | 4.7 max | 4.370 | 4.260 | 4.189 | 4.557 | 4.572 | extracted |
-| highest frequency, GHz | 5.3 min | 5.579 | 5.352 | 5.368 | 5.773 | 5.811 | extracted |
-| smallest overlap of adjacent bands, MHz | 0 min | 24.5 | 3.8 | 15.1 | 37.1 | 8.6 | extracted |
-| smallest overlap under mismatch, 16 samples, MHz | 0 min | 28.0 | 10.7 | -32.7, missed | 39.0 | 36.2 | extracted, small-signal resonance, core held off |
-| drift after trim, % | 2 max | 1.36 | 1.33 | | | 1.34 | extracted |
-| peak Vce, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.506 | 1.481 | extracted |
-| largest sg13_lv terminal voltage, V | 1.3 max | 1.226 | 1.220 | 1.213 | 1.296 | 1.281 | extracted |
-| buffer swing after trim, mVpp | 300 min | 1061 | 1140 | 869 | 1203 | 933 | extracted |
-| vcc current after trim, mA | 8 max at tt | 6.79 | | | | | extracted |
-| phase noise at 1 MHz, worst band code, dBc/Hz | -106 max | -109.9 | -107.8 | -109.3 | -110.1 | -107.3 | model (Leeson with FM), extracted blocks |
-| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -109.9, missed | | | | | model (Leeson with FM) |
-| model frequency against the transient, worst band code, % | 1 max | 0.21 | 0.49 | 0.29 | 0.14 | 0.38 | model against extracted |
+| band 8 frequency, untrimmed, GHz | 4.7 to 5.3 at tt | 4.816 | | | | | extracted |
+| buffer swing, untrimmed, band 8, amplitude code 4, mVpp | 300 min | 1093 | 1125 | 799 | 1301 | 1044 | extracted |
+| start-up, enable to 90 %, ns | 50 max | 12.17 | 11.99 | 20.86 | 10.64 | 16.78 | extracted |
+| lowest frequency, amplitude code 0, GHz | 4.7 max | 4.279 | 4.110 | 4.134 | 4.461 | 4.485 | extracted |
+| highest frequency, amplitude code 0, GHz | 5.3 min | 5.440 | 5.248, missed | 5.268, missed | 5.615 | 5.655 | extracted |
+| smallest overlap of adjacent bands, amplitude code 0, MHz | 0 min | 16.9 | 14.9 | -16.1, missed | 31.7 | -0.2, missed | extracted |
+| smallest overlap under mismatch, 16 samples, MHz | 0 min | 25.6 | 18.9 | -26.1, missed | 32.2 | 30.3 | extracted, small-signal resonance, core held off |
+| drift after trim, % | 2 max | 1.34 | 1.31 | | | 1.56 | extracted |
+| peak Vce, V | 1.6 max | 1.352 | 1.233 | 1.218 | 1.494 | 1.480 | extracted |
+| largest sg13_lv terminal voltage, V | 1.3 max | 1.225 | 1.219 | 1.212 | 1.294 | 1.280 | extracted |
+| buffer swing after trim, mVpp | 300 min | 1025 | 1097 | 835 | 1160 | 887 | extracted |
+| vcc current after trim, mA | 8 max at tt | 6.65 | | | | | extracted |
+| phase noise at 1 MHz, worst band code and tuning point, dBc/Hz | -106 max | -108.8 | -108.1 | -108.5 | -109.1 | -106.4 | model (Leeson with FM), extracted blocks |
+| phase noise at 1 MHz at tt, stretch, dBc/Hz | -112 max | -108.8, missed | | | | | model (Leeson with FM) |
+| model frequency against the transient, worst band code, % | 1 max | 0.19 | 0.35 | 0.29 | 0.27 | 0.40 | model against extracted |
 | trim register bench failures | 0 | 0 | | | | | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 | | | | | RTL in Icarus |
 | violations after detailed routing | 0 | 0 | | | | | routed layout, stock flow |
 | setup slack, slow and fast corners, 5 % derate, ns | 0 min | 3.560 | | | | | routed layout, stock flow |
 | hold slack, slow and fast corners, 5 % derate, ns | 0 min | 0.120 | | | | | routed layout, stock flow |
 
-The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.47 % (sf), 1.21 % (fs), 1.27 % (ss transistors with fast passives) and 1.64 % (ff transistors with slow passives).
+The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.52 % (sf), 1.24 % (fs), 1.74 % (ss transistors with fast passives) and 1.43 % (ff transistors with slow passives).
 
-The largest sg13_lv voltage is on the band3 gate, 1.296 V against the substrate, 36 mV over vddd, at fast_cold in band 8 at vtune 1.2 V on amplitude code 7. The swing clamps hold the tank alike in every band, so an open bank switch sees at most 1.27 V and a varactor 1.226 V. The core pair's Vce peaks at 1.506 V at fast_cold in band 0 on code 0.
+The coverage rows hold at amplitude code 0, the code that the trim picks. The varactor's 22 instances per side moved every band down by about 0.7 %, and the band plan has not yet been re-centred on the new tank, so the highest frequency misses 5.3 GHz at both slow corners and bands 7 and 8 leave a gap at slow_hot, and by 0.2 MHz at fast_hot.
 
-The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones, and amplitude code 0 on every die, since the clamps already hold the swing on code 0. At slow_hot the tank then swings 0.47 V per side in band 1. The worst band for phase noise is band 0 at tt, 8 at slow_cold, 15 at slow_hot and 0 at both fast corners. The model gives a loaded Q of 6.8 to 7.1 over all bands at tt and 6.1 to 6.5 at slow_hot.
+The largest sg13_lv voltage is on the band3 gate, 1.294 V against the substrate, at fast_cold in band 8 at vtune 1.2 V on amplitude code 7. A varactor sees at most 1.224 V, vtune to body. The core pair's Vce peaks at 1.494 V at fast_cold.
+
+The trim picks band 3 at tt, band 1 on the slow dies and band 6 on the fast ones, and amplitude code 0 on every die, since the clamps already hold the swing on code 0. The model gives a loaded Q of 8.03 to 9.13 over all bands at tt and 6.8 to 8.4 at slow_hot, at mid tuning.
+
+### Tuning
+
+Each side carries two varactor slices whose gates sit at half and at 0.7 of vddd, with edges near vtune 0.1 and 0.4 V. The frequency rises with vtune, steeply below mid tuning and slowly above it. In band 3 at tt the model reads:
+
+| vtune, V | 0 | 0.3 | 0.6 | 0.9 | 1.2 |
+|---|---|---|---|---|---|
+| frequency, GHz | 5.039 | 5.101 | 5.144 | 5.152 | 5.162 |
+| tuning gain, MHz/V | 207 | 175 | 86 | 31 | 33 |
+
+The band's average gain over 0 to 1.2 V is 103 MHz/V. Between 0.2 and 1.0 V the gain lies at 0.295 to 1.705 times each band's average at tt. A loop that holds the trimmed part at 0.6 V can follow 18 MHz upward and 105 MHz downward in band 3.
 
 ### Loss budget
 
@@ -112,22 +125,24 @@ The model splits the tank's loss at its resonance by block, from the power that 
 
 | band | corner | coil | core, pair off | bank | varactor | buffer | bias legs | total | loaded Q |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 0.988 | 0.697 | 0.000 | 0.762 | 0.012 | 0.029 | 2.489 | 6.8 |
-| 3 | tt | 1.096 | 0.688 | 0.139 | 0.694 | 0.013 | 0.017 | 2.647 | 6.8 |
-| 7 | tt | 1.234 | 0.679 | 0.252 | 0.622 | 0.014 | 0.003 | 2.805 | 6.8 |
-| 8 | tt | 1.280 | 0.772 | 0.000 | 0.602 | 0.014 | 0.026 | 2.694 | 7.1 |
-| 15 | tt | 1.538 | 0.731 | 0.202 | 0.508 | 0.016 | 0.001 | 2.997 | 7.0 |
-| 0 | slow_hot | 1.342 | 0.543 | 0.000 | 0.730 | 0.007 | 0.028 | 2.650 | 6.5 |
-| 3 | slow_hot | 1.486 | 0.534 | 0.210 | 0.665 | 0.009 | 0.017 | 2.920 | 6.3 |
-| 7 | slow_hot | 1.668 | 0.524 | 0.381 | 0.598 | 0.010 | 0.003 | 3.184 | 6.2 |
-| 8 | slow_hot | 1.748 | 0.705 | 0.000 | 0.573 | 0.011 | 0.025 | 3.061 | 6.4 |
-| 15 | slow_hot | 2.097 | 0.649 | 0.303 | 0.484 | 0.013 | 0.001 | 3.547 | 6.1 |
+| 0 | tt | 1.002 | 0.696 | 0.000 | 0.141 | 0.012 | 0.029 | 1.880 | 9.1 |
+| 3 | tt | 1.109 | 0.687 | 0.137 | 0.135 | 0.013 | 0.017 | 2.099 | 8.6 |
+| 7 | tt | 1.246 | 0.678 | 0.250 | 0.129 | 0.014 | 0.003 | 2.320 | 8.3 |
+| 8 | tt | 1.296 | 0.769 | 0.000 | 0.127 | 0.014 | 0.026 | 2.232 | 8.6 |
+| 15 | tt | 1.552 | 0.729 | 0.201 | 0.119 | 0.016 | 0.001 | 2.618 | 8.0 |
+| 0 | slow_hot | 1.361 | 0.542 | 0.000 | 0.139 | 0.007 | 0.028 | 2.078 | 8.4 |
+| 3 | slow_hot | 1.503 | 0.533 | 0.208 | 0.134 | 0.009 | 0.017 | 2.403 | 7.7 |
+| 7 | slow_hot | 1.681 | 0.523 | 0.378 | 0.128 | 0.010 | 0.003 | 2.723 | 7.2 |
+| 8 | slow_hot | 1.766 | 0.701 | 0.000 | 0.125 | 0.011 | 0.025 | 2.629 | 7.5 |
+| 15 | slow_hot | 2.113 | 0.647 | 0.301 | 0.118 | 0.013 | 0.001 | 3.192 | 6.8 |
 
-With one feedback ratio the core with its pair off takes 0.68 to 0.77 mS in every band at tt, where bands 0 to 7 took about 1.0 mS at the earlier ratio of 0.65. The coil and the varactor on its RF model now take most of the loss, so the loaded Q stays at 6.8 to 7.1 at tt, short of the design's aim of 8. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
+With one feedback ratio the core with its pair off takes 0.68 to 0.77 mS in every band at tt, and the coil takes most of the rest. The varactor takes 0.12 to 0.14 mS, where the single 330 um device on the RF model took 0.51 to 0.76 mS, since its loss is now divided among 22 gate straps per side. The loaded Q at tt is 8.03 to 9.13, at or over the design's aim of 8. The bias legs read under 0.03 mS because the kit's lumped rhigh model misses their loss as RC lines (see Limitations).
 
 ### Phase noise and the bias
 
-The model adds the FM of the noise at vb, which the core's pushing turns into phase noise, to the Leeson term as a power. The noise at vb reads 4.8 to 5.8 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on vb, and the reference's PMOS mirror gives most of it. The clamps hold the swing while the core runs with more current than it needs to cancel the loss, and the frequency rises with that current, by 180 to 1080 MHz/V of vb at the trimmed code. The FM term is therefore 2.4 dB under the Leeson term at slow_hot but over it at the other corners, by 2.7 dB at tt, 2.8 dB at fast_hot, 5.5 dB at fast_cold and 8.1 dB at slow_cold in band 8. The worst sum is -107.30 dBc/Hz at fast_hot, inside the specification's -106. The design failure notes record three attempts to bring the FM term 10 dB under the Leeson term, none of which holds with this core.
+The model adds to the Leeson term the FM of the noise at vb, at each base and at each varactor gate, as powers, at every band code and tuning point. vb carries 4.8 to 5.8 nV/rtHz at 1 MHz over the corners with the 250 pF capacitor on it, and the reference's PMOS mirror gives most of it. Each base adds 3.5 to 5.1 nV/rtHz of its own from its 1 kohm feed, with half of the pushing on each side. vmid and vhigh read about 3.4 nV/rtHz at tt behind their 100 pF filters, and each gate 8.8 nV/rtHz, most of it its own 4 kohm leg's.
+
+The clamps hold the swing while the core runs with more current than it needs to cancel the loss, and the frequency rises with that current, by 160 to 900 MHz/V of vb at the trimmed code over the corners and bands. The FM of vb therefore comes over the Leeson term at four corners. The worst sum is -106.4 dBc/Hz at fast_hot, in band 0 at vtune 0.3 V, inside the specification's -106. At tt the worst is -108.8 dBc/Hz in band 0 at vtune 0.3 V, from a Leeson term of -114.6 dBc/Hz, the FM of vb at -111.6, of the bases at -116.7 and of the gates at -121.1. The gates' FM sits 6.5 dB under the Leeson term at tt and 0.8 dB under it at slow_cold in band 0 at vtune 0.3 V, where the upper slice's edge is steepest. The design failure notes record the attempts on both FM terms.
 
 ## Plots
 

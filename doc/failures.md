@@ -120,6 +120,8 @@ The first model bench read -104.7 dBc/Hz at slow_hot in band 7, against the spec
 
 We took the Nx 16 pair, drawn as sixteen Nx 1 cells in four rows per side. The smaller C1 gives back the top band's frequency that the pair's larger capacitances took. The varactor went back to one device (see below), and the model bench then read -107.25 dBc/Hz at slow_hot.
 
+In the CI run of 02a2311, with the FM of the bases and the varactor gates counted at every band code and tuning point, the small_pair fault (the Nx 8 pair) reads -105.7 dBc/Hz at slow_hot, and the phase_noise row catches it.
+
 ## Bank switch stress with the Nx 16 pair
 
 With the Nx 16 pair the off switch of the bank's first unit read 1.304 V from drain to drain at fast_cold, band 0, amplitude code 7, against the specification's 1.3 V. The smaller C1 puts less of the tail's loss on the tank, so the swing grew where it is limited by the knee. Rct went from 45 to 48 ohm, which lowers the knee by about 16 mV. The stress bench then read 1.291 V there, and 1.527 V of Vce on the core pair.
@@ -317,7 +319,7 @@ Attempt 3, which we took, has two slices per side of eleven instances each, with
 | core pair Vce | 1.495 V | band 0, vtune 1.2 V, amplitude code 0 |
 | follower Vce | 1.493 V | band 12, vtune 1.2 V, amplitude code 0 |
 
-The stress bench's CI cases follow these. In the model bench at tt, band 3 now reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz at vtune 0, 0.3, 0.6, 0.9 and 1.2 V, where the single slice read 5.062, 5.166, 5.175, 5.186 and 5.198 GHz. The largest tuning gain fell from about 3.1 times the band's average to 1.71 times, but mid tuning still sits above both edges. A loop that holds the part at 0.6 V can follow 18 MHz upward in band 3, and the least gain between 0.2 and 1.0 V is 0.29 times the average (band 12 at 0.9 V) against the budget's 0.4. The budget stays open.
+The stress bench's CI cases follow these. In the model bench at tt, band 3 now reads 5.039, 5.101, 5.144, 5.152 and 5.162 GHz at vtune 0, 0.3, 0.6, 0.9 and 1.2 V, where the single slice read 5.062, 5.166, 5.175, 5.186 and 5.198 GHz. The largest tuning gain fell from about 3.1 times the band's average to 1.705 times, but mid tuning still sits above both edges. A loop that holds the part at 0.6 V can follow 18 MHz upward in band 3, and the least gain between 0.2 and 1.0 V is 0.295 times the average (band 12 at 0.9 V) against the budget's 0.4. The budget stays open.
 
 ## Quiet varactor bias
 
@@ -331,6 +333,10 @@ The budget asks for the FM of the gates' noise 10 dB or more under the Leeson te
 | 2 kohm legs, 200 pF, 5.3 ohm fit | 9.8 dB | band 0, vtune 0.3 V | 1.284, and 1.301 with a 245 um segment |
 
 Both rows ran with a 230 um rfixed segment. Halving the legs halves their noise power and doubles their loss, and the loop gain that it costs takes a longer segment still, which raises the pushing and with it the FM of vb (see "The varactor on the kit's RF model"). We kept the 4 kohm legs. With the 5.3 ohm fit and the 185 um segment, the model bench at tt reads the gates' FM 6.5 dB under the Leeson term in band 0 at vtune 0.3 V, -121.1 against -114.6 dBc/Hz. At slow_cold the upper slice's edge is sharper, its gates move band 0 by 312 MHz/V at vtune 0.3 V, and the margin there is 0.8 dB. The budget stays open.
+
+## Coverage window at the trimmed code
+
+At the trimmed code 0 with the new varactor, band 15 at vtune 0 sits near 4.1 GHz at slow_cold and gave 19 whole cycles in the coverage bench's 4 to 9 ns window, where the measure needs 20. A window from 3.5 ns gave 21, but in the first CI run of the new varactor band 7 at vtune 0 at slow_hot, the tank with the least loop gain, still decayed by 2.0 % across it. The runs now last 9.5 ns and the window opens at 4 ns, which gives 22 cycles at slow_cold and keeps the decay at slow_hot under 2 %, for 80 ns more over the five corners.
 
 ## Operating point of one mismatch sample
 
