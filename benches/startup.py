@@ -135,26 +135,12 @@ def startup_run(signoff, code, band, vtune, seed, stop_ns, name):
 
 
 def settled(trace, window, label):
-    """Whether the envelope has stopped moving in the window at the end of the run.
-
-    Settled means that the window holds measure.MIN_CYCLES whole cycles with a mean swing of at least
-    measure.MIN_SWING at the buffer, and that the mean swing of the last quarter of those cycles lies
-    within measure.MAX_ENVELOPE_CHANGE of the first quarter's. It is the rule of measure.oscillation.
-    """
+    """Whether measure.oscillation finds a steady oscillation in the window at the end of the run."""
     start, stop = window
-    cycles = measure.find_cycles(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9)
-    count = len(cycles.swings)
-    span = f"{start:g} to {stop:g} ns"
-    if count < measure.MIN_CYCLES:
-        print(f"{label}: {count} whole cycles from {span}, {measure.MIN_CYCLES} needed", file=sys.stderr)
-        return False
-
-    swing = float(np.mean(cycles.swings))
-    quarter = count // 4
-    change = float(np.mean(cycles.swings[-quarter:]) - np.mean(cycles.swings[:quarter])) / swing
-    if swing < measure.MIN_SWING or abs(change) > measure.MAX_ENVELOPE_CHANGE:
-        print(f"{label}: {swing * 1e3:.1f} mVpp from {span}, envelope moved by {change * 100:+.1f} %",
-              file=sys.stderr)
+    try:
+        measure.oscillation(trace.time, waveform.differential(trace), start * 1e-9, stop * 1e-9)
+    except waveform.MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
         return False
     return True
 

@@ -363,13 +363,15 @@ def kicked_runs(run, stops, signal, what="case"):
             start, end = kick_window(stop)
             try:
                 running = measure.oscillation(traces[case].time, signal(traces[case]), start * 1e-9, end * 1e-9)
-            except waveform.MeasureError as error:
-                # A dead or coarsely sampled run fails as it is, since more time would not help.
-                if "envelope not steady" not in str(error) or 2 * stop > RUN_ON_LIMIT_NS:
+            except waveform.UnsteadyError as error:
+                if 2 * stop > RUN_ON_LIMIT_NS:
                     raise waveform.MeasureError(f"{what} {case}: {error}") from None
                 print(f"{what} {case}: {error}; running again to {2 * stop:g} ns", file=sys.stderr)
                 longer[case] = 2 * stop
                 continue
+            except waveform.MeasureError as error:
+                # A dead or coarsely sampled run fails as it is, since more time would not help.
+                raise waveform.MeasureError(f"{what} {case}: {error}") from None
             found[case] = Kicked(traces[case], running, (start, end))
         pending = longer
     return found, simulated

@@ -14,6 +14,7 @@ import numpy as np
 
 from viecol.waveform import (
     MeasureError,
+    UnsteadyError,
     check_trace,
     differential,
     read_wrdata,
@@ -159,7 +160,8 @@ def oscillation(time, signal, start: float, stop: float) -> Oscillation:
     # fails here while it still gives clean zero crossings.
     quarter = max(1, count // 4)
     envelope_change = (np.mean(cycles.swings[-quarter:]) - np.mean(cycles.swings[:quarter])) / swing
-    if abs(envelope_change) > MAX_ENVELOPE_CHANGE:
+    unsteady = abs(envelope_change) > MAX_ENVELOPE_CHANGE
+    if unsteady:
         trend = "grows" if envelope_change > 0 else "decays"
         failures.append(
             f"envelope not steady, {trend} by {abs(envelope_change) * 100:.1f} % from the first "
@@ -174,9 +176,8 @@ def oscillation(time, signal, start: float, stop: float) -> Oscillation:
         )
 
     if failures:
-        raise MeasureError(
-            f"no trustworthy oscillation in {_window_text(start, stop)}: " + "; ".join(failures)
-        )
+        error = UnsteadyError if unsteady and len(failures) == 1 else MeasureError
+        raise error(f"no trustworthy oscillation in {_window_text(start, stop)}: " + "; ".join(failures))
 
     period = (cycles.edges[-1] - cycles.edges[0]) / count
     return Oscillation(float(1 / period), swing, float(envelope_change), count)

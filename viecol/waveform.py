@@ -15,6 +15,10 @@ class MeasureError(Exception):
     """A measurement that cannot give a trustworthy figure."""
 
 
+class UnsteadyError(MeasureError):
+    """An oscillation whose only fault is an envelope still moving, which a longer run may settle."""
+
+
 @dataclass(frozen=True)
 class Waveform:
     path: str
