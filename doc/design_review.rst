@@ -334,3 +334,9 @@ With every locked row but one met, the varactor and its bias were read again at 
      - The coverage bench runs code 0, which the amplitude bench prints as the trimmed code at every corner.
      - coverage rows
      - open; in the run of 02a2311 the highest frequency reads 5.248 GHz at slow_cold and 5.268 GHz at slow_hot, and the overlap between bands 7 and 8 -16.1 MHz at slow_hot and -0.2 MHz at fast_hot, until the band plan is re-centred
+   * - Y6
+     - Enable soon after power-up. iref alone charges the 250 pF on vb.
+     - minor
+     - The datasheet asks for en 7.5 us after power-up.
+     - bias block transients from zero supplies, outside CI
+     - in place; vb within 0.1 % after 7.4 us

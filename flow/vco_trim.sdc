@@ -29,7 +29,7 @@ set serial_inputs [get_ports {sdi sle rst_n}]
 set_input_delay {*}$outside -max [expr {$sclk_period - 8.0}] $serial_inputs
 set_input_delay {*}$outside -min 2.0 $serial_inputs
 
-# sdo is valid 10 ns after the edge and held for 2 ns, as the next register's sdi expects in a chain
+# sdo, the last bit of the shift register, is valid 10 ns after the edge and held for 2 ns
 set_output_delay {*}$outside -max 10.0 [get_ports sdo]
 set_output_delay {*}$outside -min -2.0 [get_ports sdo]
 

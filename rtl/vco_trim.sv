@@ -42,7 +42,7 @@ module vco_trim (
         end
     end
 
-    // Daisy chain
+    // Last bit of the shift register
     assign sdo = shift[WORD_BITS-1];
 
 endmodule

@@ -37,8 +37,8 @@ module vco_trim_tb;
     );
 
     // Model
-    bit         frame[$];    // bits since the last load edge, first bit first
-    bit         chain[$];    // last eight bits shifted since reset, oldest first
+    bit         frame[$];      // bits since the last load edge, first bit first
+    bit         shifted[$];    // last eight bits shifted since reset, oldest first
     logic [7:0] model_word;
 
     int    failures = 0;
@@ -50,16 +50,16 @@ module vco_trim_tb;
 
     function automatic void model_reset();
         frame.delete();
-        chain.delete();
+        shifted.delete();
         model_word = RESET_WORD;
     endfunction
 
     function automatic void model_edge(input bit data, input bit load);
         if (!load) begin
             frame.push_back(data);
-            chain.push_back(data);
-            if (chain.size() > WORD_BITS)
-                void'(chain.pop_front());
+            shifted.push_back(data);
+            if (shifted.size() > WORD_BITS)
+                void'(shifted.pop_front());
         end else begin
             if (frame.size() == WORD_BITS) begin
                 for (int i = 0; i < WORD_BITS; i++)
@@ -96,8 +96,8 @@ module vco_trim_tb;
               $sformatf("%b", band), $sformatf("%b", model_word[3:0]));
 
         // The architecture gives sdo no value before eight bits have passed since reset
-        if (chain.size() == WORD_BITS)
-            check("sdo", $isunknown(sdo), sdo === chain[0], $sformatf("%b", sdo), $sformatf("%b", chain[0]));
+        if (shifted.size() == WORD_BITS)
+            check("sdo", $isunknown(sdo), sdo === shifted[0], $sformatf("%b", sdo), $sformatf("%b", shifted[0]));
         else
             check("sdo", $isunknown(sdo), 1'b1, $sformatf("%b", sdo), "0 or 1");
     endfunction

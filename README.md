@@ -53,7 +53,7 @@ The core now has one feedback ratio, and the stress rows are met over every band
 | band3..band0 | input | vddd logic | band code, 15 is the lowest frequency; band3 goes to the core, band2..band0 to the bank |
 | amp2..amp0 | input | vddd logic | amplitude trim code |
 | vtune | input | 0 to 1.2 V | fine tuning, frequency rises with vtune |
-| outp, outn | output | 0.8 to 2 Vpp differential | to the prescaler, 50 fF and 2 kohm per side |
+| outp, outn | output | 0.3 Vpp differential or more | to the prescaler, 50 fF and 2 kohm per side |
 
 ## Results
 

@@ -25,7 +25,7 @@ The trim register runs on vddd:
 | sclk | input | serial clock, 50 MHz at most |
 | sdi | input | serial data, taken on rising sclk |
 | sle | input | load enable |
-| sdo | output | last bit of the shift register, for a chain |
+| sdo | output | last bit of the shift register |
 | en, amp[2:0], band[3:0] | output | to the VCO |
 
 ## Operating conditions
@@ -54,7 +54,7 @@ No other coil has been simulated. A coil of lower Q would take first from the ph
 
 ## Trim register
 
-The tester shifts an 8-bit word into sdi, MSB first, on rising sclk while sle is low. A rising sclk with sle high copies the word to the outputs, but only if exactly 8 bits arrived since the previous such edge. The bit count clears on that edge whether the word was copied or not, so a short or long frame leaves the oscillator as it was and the next good frame loads normally.
+The tester shifts an 8-bit word into sdi, MSB first, on rising sclk while sle is low. A rising sclk with sle high copies the word to the outputs, but only if exactly 8 bits arrived since the previous such edge. The bit count clears on that edge whether the word was copied or not, so a short or long frame leaves the oscillator as it was and the next good frame loads normally. Registers cannot be chained on sdo, because each one loads only a frame of exactly 8 bits.
 
 | bit | 7 | 6 to 4 | 3 to 0 |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The tester trims every part at 27 C, vcc 1.5 V and vddd 1.2 V, with vtune at 0.6
 
 1. At band code 8 and amplitude code 4, the register's reset word, read the frequency. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`), at the amplitude code that the trim picks there, are scaled by the ratio of this reading to the model's band 8 frequency at amplitude code 4, and one table serves every part. The model puts band 8 1.2 % higher at code 4 than at code 0 at tt, because the clamped core runs faster with more current, so the table keeps both.
 2. At that band code, read the buffer swing at all eight amplitude codes. The amplitude code is the lowest one whose swing is within 1 dB of the largest reading, which is where the swing starts to limit in the band that the part will run in.
-3. Load en 1 with the two codes.
+3. Load en 1 with the two codes, no sooner than 7.5 us after vcc, vddd and iref are present (see Performance).
 
 The procedure stops with an error on readings of the wrong count, order or unit, on a NaN, and on an amplitude code that does not oscillate. The drift row is tested on the five corners and on four skewed dies (ss and ff transistors against the other passives, and sf and fs) that the table was never fitted to.
 
@@ -99,6 +99,8 @@ The figures come from the run of `.ci/run` on a clean clone of commit 02a2311, o
 | violations after detailed routing | 0 | 0 | | | | | routed layout, stock flow |
 | setup slack, slow and fast corners, 5 % derate, ns | 0 min | 3.560 | | | | | routed layout, stock flow |
 | hold slack, slow and fast corners, 5 % derate, ns | 0 min | 0.120 | | | | | routed layout, stock flow |
+
+The start-up time counts from the enable edge with the bias settled, where the start-up bench begins. The bias block is not switched by en, and iref alone charges the 250 pF capacitor on vb, so vb settles only some microseconds after power-up. Transients of the bias block's schematic at commit e3efa84, run outside CI at the five corners on amplitude codes 0, 4 and 7, stepped vcc, vddd and iref from zero in 10 ns. vb settled slowest at fast_hot on code 7, where it came within 1 % of its final value after 5.0 us and within 0.1 % after 7.4 us. Assert en no sooner than 7.5 us after vcc, vddd and iref are all present. An enable asserted sooner is outside the start-up row. The core starts only as vb comes up, so while vb is still far from its value an enable does not start the core within 50 ns.
 
 The drift bench reads all four supply and temperature extremes itself, so it runs at three corners. On the four skewed dies of the same run, where the band table was never fitted, the drift after trim reads 1.52 % (sf), 1.24 % (fs), 1.74 % (ss transistors with fast passives) and 1.43 % (ff transistors with slow passives).
 
