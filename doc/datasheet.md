@@ -69,7 +69,7 @@ The tester trims every part at 27 C, vcc 1.5 V and vddd 1.2 V, with vtune at 0.6
 
 1. At band code 8 and amplitude code 4, the register's reset word, read the frequency. The band code is the one that the model puts nearest 5.15 GHz. The model's band frequencies at the typical corner (`viecol/band_table.py`), at the amplitude code that the trim picks there, are scaled by the ratio of this reading to the model's band 8 frequency at amplitude code 4, and one table serves every part. The model puts band 8 1.2 % higher at code 4 than at code 0 at tt, because the clamped core runs faster with more current, so the table keeps both.
 2. At that band code, read the buffer swing at all eight amplitude codes. The amplitude code is the lowest one whose swing is within 1 dB of the largest reading, which is where the swing starts to limit in the band that the part will run in.
-3. Load en 1 with the two codes, no sooner than 7.5 us after vcc, vddd and iref are present (see Performance).
+3. Load en 1 with the two codes, once vb has settled after power-up (see Performance).
 
 The procedure stops with an error on readings of the wrong count, order or unit, on a NaN, and on an amplitude code that does not oscillate. The drift row is tested on the five corners and on four skewed dies (ss and ff transistors against the other passives, and sf and fs) that the table was never fitted to.
 
